@@ -1,0 +1,102 @@
+"""Reading and checking the sizing file that every writer reads."""
+
+import tomllib
+from pathlib import Path
+
+from . import LadderError
+from .kit import kit_root
+
+
+class SizingError(LadderError):
+    pass
+
+
+# key: (type, lowest, highest); None leaves a side open
+_NUMBER = (int, float)
+SCHEMA = {
+    "design": {
+        "name": (str, None, None),
+        "kit": (str, None, None),
+        "polarity": (str, None, None),
+        "bits": (int, 1, 12),
+        "iin_ua": (_NUMBER, 0.01, 1000.0),
+        "vdd": (_NUMBER, 0.5, 1.5),
+    },
+    "cell4": {
+        "l_um": (_NUMBER, 0.13, 10.0),
+        "finger_um": (_NUMBER, 0.15, 10.0),
+        "fingers": (int, 1, 256),
+    },
+    "cell5": {
+        "name": (str, None, None),
+        "l_um": (_NUMBER, 0.13, 10.0),
+        "finger_um": (_NUMBER, 0.15, 10.0),
+        "fingers": (int, 1, 256),
+        "cascode_l_um": (_NUMBER, 0.13, 10.0),
+        "cascode_finger_um": (_NUMBER, 0.15, 10.0),
+        "cascode_fingers": (int, 1, 256),
+    },
+    "cell5.switch": {
+        "l_um": (_NUMBER, 0.13, 10.0),
+        "nmos_w_um": (_NUMBER, 0.15, 10.0),
+        "pmos_w_um": (_NUMBER, 0.15, 10.0),
+        "inverter_nmos_w_um": (_NUMBER, 0.15, 10.0),
+        "inverter_pmos_w_um": (_NUMBER, 0.15, 10.0),
+    },
+    "levels": {
+        name: (_NUMBER, 0.0, 40.0) for name in ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
+    },
+}
+
+
+def _section(data, dotted):
+    node = data
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            return None
+        node = node[part]
+    return node
+
+
+def check(data, source="sizing file"):
+    """Raise SizingError naming the first missing, mistyped or out-of-range key."""
+    for dotted, keys in SCHEMA.items():
+        section = _section(data, dotted)
+        if not isinstance(section, dict):
+            raise SizingError(f"{source}: section [{dotted}] is missing")
+        for key, (kind, low, high) in keys.items():
+            if key not in section:
+                raise SizingError(f"{source}: [{dotted}] has no key {key!r}")
+            value = section[key]
+            if isinstance(value, bool) or not isinstance(value, kind):
+                raise SizingError(f"{source}: [{dotted}] {key} = {value!r} has the wrong type")
+            if low is not None and value < low:
+                raise SizingError(f"{source}: [{dotted}] {key} = {value} is below {low}")
+            if high is not None and value > high:
+                raise SizingError(f"{source}: [{dotted}] {key} = {value} is above {high}")
+
+    if data["design"]["polarity"] not in ("n", "p"):
+        raise SizingError(f"{source}: [design] polarity must be \"n\" or \"p\"")
+    cell5 = data["cell5"]
+    for key in ("fingers", "cascode_fingers"):
+        if cell5[key] % 8:
+            raise SizingError(
+                f"{source}: [cell5] {key} = {cell5[key]} is no multiple of 8, "
+                "which the common-centroid arrays need")
+    kit_root(data["design"]["kit"])
+    return data
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_bytes()
+    except FileNotFoundError:
+        raise SizingError(f"sizing file {path} does not exist") from None
+    except OSError as error:
+        raise SizingError(f"sizing file {path} cannot be read: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text.decode("utf-8"))
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"sizing file {path} is not valid TOML: {error}") from None
+    return check(data, str(path))
