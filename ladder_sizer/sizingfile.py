@@ -77,11 +77,13 @@ def check(data, source="sizing file"):
 
     if data["design"]["polarity"] not in ("n", "p"):
         raise SizingError(f"{source}: [design] polarity must be \"n\" or \"p\"")
+    # four rows of two-finger units: MA1 to MA3 need an even count of units
+    # of each device in every row, MA4 and MA5 any count
     cell5 = data["cell5"]
-    for key in ("fingers", "cascode_fingers"):
-        if cell5[key] % 8:
+    for key, step in (("fingers", 16), ("cascode_fingers", 8)):
+        if cell5[key] % step:
             raise SizingError(
-                f"{source}: [cell5] {key} = {cell5[key]} is no multiple of 8, "
+                f"{source}: [cell5] {key} = {cell5[key]} is no multiple of {step}, "
                 "which the common-centroid arrays need")
     kit_root(data["design"]["kit"])
     return data

@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import pytest
+
+from ladder_sizer import LadderError, kit, sizingfile
+from ladder_sizer.sizingfile import SizingError
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "sizing" / "cdn6_n.toml"
+
+
+def load_error(path):
+    with pytest.raises(SizingError) as caught:
+        sizingfile.load(path)
+    return str(caught.value)
+
+
+# committed file
+
+def test_committed_file_loads(pdk_root):
+    data = sizingfile.load(SIZING)
+    assert data["cell5"]["name"] == "cdn6_n_cell5"
+    assert data["cell5"]["fingers"] % 16 == 0
+
+
+# file and syntax
+
+def test_missing_file(tmp_path):
+    message = load_error(tmp_path / "absent.toml")
+    assert "absent.toml" in message and "does not exist" in message
+
+
+def test_garbled_toml(pdk_root):
+    message = load_error(ROOT / "tests" / "cases" / "garbled.toml")
+    assert "garbled.toml" in message and "not valid TOML" in message
+
+
+def test_not_utf8(tmp_path, pdk_root):
+    path = tmp_path / "latin1.toml"
+    path.write_bytes(SIZING.read_bytes() + b"# \xb5m\n")
+    assert "not valid TOML" in load_error(path)
+
+
+# keys and types
+
+def test_missing_key(sizing_copy, pdk_root):
+    message = load_error(sizing_copy("cell5", "l_um", None))
+    assert "[cell5] has no key 'l_um'" in message
+
+
+def test_missing_section(tmp_path, pdk_root):
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING.read_text().replace("[levels]", "[level]"))
+    assert "section [levels] is missing" in load_error(path)
+
+
+def test_missing_nested_section(tmp_path, pdk_root):
+    path = tmp_path / "sizing.toml"
+    path.write_text(SIZING.read_text().replace("[cell5.switch]", "[cell5.switches]"))
+    assert "section [cell5.switch] is missing" in load_error(path)
+
+
+@pytest.mark.parametrize("section, key, value", [
+    ("cell5", "l_um", '"7.0"'),
+    ("cell5", "fingers", "16.0"),
+    ("design", "bits", "true"),
+    ("design", "name", "6"),
+])
+def test_wrong_type(sizing_copy, pdk_root, section, key, value):
+    message = load_error(sizing_copy(section, key, value))
+    assert f"[{section}] {key} = " in message and "wrong type" in message
+
+
+def test_integer_accepted_for_length(sizing_copy, pdk_root):
+    data = sizingfile.load(sizing_copy("cell5", "l_um", "7"))
+    assert data["cell5"]["l_um"] == 7
+
+
+# limits of one numeric key, L of cell 5 from 0.13 to 10 um
+
+@pytest.mark.parametrize("value", ["0.13", "10.0"])
+def test_length_at_limit(sizing_copy, pdk_root, value):
+    assert sizingfile.load(sizing_copy("cell5", "l_um", value))["cell5"]["l_um"] == float(value)
+
+
+@pytest.mark.parametrize("value, side", [("0.1299", "below 0.13"), ("10.001", "above 10.0")])
+def test_length_past_limit(sizing_copy, pdk_root, value, side):
+    message = load_error(sizing_copy("cell5", "l_um", value))
+    assert f"[cell5] l_um = {value} is {side}" in message
+
+
+# common-centroid fingers
+
+@pytest.mark.parametrize("key, value, step", [
+    ("fingers", "24", 16), ("fingers", "8", 16), ("cascode_fingers", "20", 8)])
+def test_fingers_off_the_array_step(sizing_copy, pdk_root, key, value, step):
+    message = load_error(sizing_copy("cell5", key, value))
+    assert f"{key} = {value} is no multiple of {step}" in message
+
+
+@pytest.mark.parametrize("key, value", [("fingers", "32"), ("cascode_fingers", "24")])
+def test_fingers_on_the_array_step(sizing_copy, pdk_root, key, value):
+    assert sizingfile.load(sizing_copy("cell5", key, value))["cell5"][key] == int(value)
+
+
+def test_bad_polarity(sizing_copy, pdk_root):
+    assert "polarity" in load_error(sizing_copy("design", "polarity", '"x"'))
+
+
+# kit
+
+def test_pdk_root_unset(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.kit_root("ihp-sg13g2")
+
+
+def test_unknown_kit(pdk_root):
+    with pytest.raises(kit.KitError, match="kit 'nokit' is not supported"):
+        kit.kit_root("nokit")
+
+
+def test_kit_not_installed(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="not installed under PDK_ROOT"):
+        kit.kit_root("ihp-sg13g2")
+
+
+def test_sizing_with_pdk_root_unset(sizing_copy, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LadderError, match="PDK_ROOT is not set"):
+        sizingfile.load(sizing_copy())
+
+
+def test_sizing_with_nokit(sizing_copy, pdk_root):
+    with pytest.raises(LadderError, match="kit 'nokit' is not supported"):
+        sizingfile.load(sizing_copy("design", "kit", '"nokit"'))

@@ -1,0 +1,64 @@
+# EstLadderSizer
+
+EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer reads a sizing file (sizing/cdn6_n.toml) and writes the views of the MSB cell (cdn6_n_cell5) from it: the netlist in cells/, and the layout, which it draws in Magic and writes to build/gds/. The sizing file is read by every writer, so a change in it reaches schematic and layout alike.
+
+## Getting started
+
+On a fresh machine, the main job is run with
+
+    python3 -m pip install . && make
+
+and the tests are passed with
+
+    python3 -m pip install '.[test]' && make check
+
+which is what CI runs (.ci/run).
+
+`make check` builds every view from source, runs pytest and then runs `signoff run signoff/cdn6_n.toml` whole. It prints the time of each stage (for example `stage build: 42 s`), and after the signoff run it prints the open list in signoff/pending whatever the verdict. It stops at the first stage that fails and then fails itself. A pytest run that collects no test counts as a failure.
+
+## Tools
+
+The project needs these tools besides Python 3.11 or newer. The Makefile sets PDK to ihp-sg13g2 and takes PDK_ROOT from the environment, with /opt/pdk as the default.
+
+| Tool | Used for | Version on our machines |
+|---|---|---|
+| Magic | drawing the layout and writing GDS | 8.3.629 |
+| netgen | LVS, inside signoff | 1.5.321 |
+| KLayout | the kit's DRC deck, inside signoff | 0.30.8 |
+| ngspice | every bench | 45 |
+| IHP SG13G2 kit | models and rules, under $PDK_ROOT/ihp-sg13g2 | |
+| signoff | the sign-off of every block | 1.6c |
+
+These come with the machine image (in /usr/local/bin and /opt/signoff) and are not installed by the project. The Python packages (numpy, scipy, sympy, Jinja2, matplotlib and, for the tests, pytest) are taken from PyPI by pip. make, patch and rsync are taken from Debian's packages, and .ci/run installs them when they are missing.
+
+## Make targets
+
+| Target | What it does |
+|---|---|
+| `make` or `make all` | writes cells/cdn6_n_cell5.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make test` | runs pytest |
+| `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
+| `make check` | the test command above |
+| `make cellbench` | builds, then runs `python -m ladder_sizer cellbench sizing/cdn6_n.toml`, which simulates the split error of the MSB cell at every corner |
+| `make clean` | removes build/ |
+
+The views are always rebuilt, because the committed netlist in cells/ must equal the one just built and the tests compare the two byte for byte.
+
+## Sign-off
+
+`signoff` judges what the project has built, and its verdict is the last line it prints. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists what is not built yet. The limits (signoff/cdn6_n.limits.toml and signoff/cdn6_p.limits.toml) and the pending list are locked copies. The project never edits the limits. It may drop or narrow rows of the pending list, and add only rows whose reason starts with `tool:`.
+
+A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff extract signoff/cdn6_n.toml cdn6_n_cell5`, which `make` runs, takes a few seconds and writes the flat extracted netlist with the schematic's port order.
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| ladder_sizer/ | the package, with its Jinja2 and Magic templates in templates/ |
+| sizing/ | the sizing file of each block (cdn6_n.toml so far) |
+| cells/ | committed netlists, each equal to what the build writes |
+| signoff/ | signoff configurations, the locked limits and the pending list |
+| doc/ | design notes |
+| tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
+| .ci/run | the CI script |
+| build/ | everything generated (GDS, Magic work files, extraction, signoff reports), never committed |
