@@ -645,7 +645,7 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
     if over:
         out += [f"The spread of I(OUT) exceeds the compliance limit of {COMPLIANCE_LSB} LSB at "
                 f"{len(over)} of {len(splits)} corners, up to {widest.out_change_lsb:.3f} LSB at "
-                f"{widest.corner.name}, so this cell alone already breaks the compliance row at code 32.",
+                f"{widest.corner.name}, so this cell alone would already break the compliance row at code 32.",
                 ""]
     else:
         out += [f"The spread of I(OUT) stays within the compliance limit of {COMPLIANCE_LSB} LSB, "
@@ -663,7 +663,7 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
         "Two hand forms are used. The first takes gds/ID of MA1 alone, which sits at the upper end "
         "of the offset. The second takes the mean gds of MA1 and MA3, which sit at its two ends, "
         "over the current of MA3. "
-        f"Either must come within {HAND_BAND * 100:g} % of the simulated r1.",
+        f"Each is held to a band of {HAND_BAND * 100:g} % around the simulated r1.",
         "",
     ]
     rows = [
@@ -761,7 +761,8 @@ def summary(splits, hands, netlist_type):
                      f"{lsb(split.worst_dump_at_vdd[0]):>9} {split.out_change_lsb:>10.3f}")
     missed = misses(splits)
     lines.append(f"{len(missed)} of {len(splits)} corners miss the aim"
-                 + (": " + ", ".join(split.corner.name for split in missed) if missed else ""))
+                 + (": " + ", ".join(f"{split.corner.name} ({lsb(split.weight)} LSB)" for split in missed)
+                    if missed else ""))
     for hand in hands:
         lines.append(
             f"hand calculation at tt 27 C, cascode finger {hand.finger_um:.2f} um: "

@@ -194,6 +194,15 @@ def test_one_corner_meets_aim(tt_27):
     assert "made on the schematic netlist" in text
 
 
+def test_sweep_point_equals_operating_point(tt_27, tmp_path):
+    sizing = tomllib.loads(SIZING.read_text())
+    run = cellbench.op_run(sizing, "op_tt_27", tmp_path / "op_tt_27",
+                           sizing["cell5"]["cascode_finger_um"], "python -m ladder_sizer cellbench test")
+    table = cellbench.execute(run, sizing["design"]["kit"])["op.dat"]
+    r1 = table["i(vout)"][0] / table["i(vr3)"][0] - 1
+    assert tt_27[0][0].r1_at(0.75) == pytest.approx(r1, abs=1e-6)
+
+
 def test_hand_calculation_with_mean_gds(tt_27):
     for hand in tt_27[1]:
         assert hand.offset_v > 0
