@@ -50,7 +50,7 @@ def main(argv=None):
         elif arguments.command == "trim":
             from .cellbench import trim
             value, offset, runs = trim(arguments.sizing, arguments.build)
-            print(f"cascode_finger_um = {value:.2f}")
+            print(f"upper_finger_um = {value:.2f}")
             print(f"V(DA1) - V(S4) = {offset * 1000:+.3f} mV at tt 27 C after {runs} runs", file=sys.stderr)
     except LadderError as error:
         print(f"ladder_sizer: error: {error}", file=sys.stderr)

@@ -28,7 +28,7 @@ DUMP_POINTS_V = (0.5, 0.75, 1.0)
 STEP_V = 0.05
 GRID_TOLERANCE_V = 1e-6
 
-PORTS = ("IIN", "S4", "OUT", "DUMP", "VB5", "VB4", "D5", "VDD", "VSS")
+PORTS = ("IIN", "S4", "OUT", "DUMP", "VB5", "VB4", "VB3", "VBC", "D5", "VDD", "VSS")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MARKER = "cellbench run complete"
 
@@ -143,10 +143,58 @@ def replica(finger_um, fingers, l_um):
     return {"w": um(finger_um * fingers), "l": um(l_um), "ng": fingers}
 
 
+LEVELS = ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
+LINES = ("5", "4", "3", "2", "1", "0", "c")
+
+
+def level_sums(levels):
+    """R5 to R0 and R_C in units of U_T."""
+    steps = [levels[name] for name in LEVELS]
+    return [sum(steps[:index + 1]) for index in range(len(steps))]
+
+
+def bias_lines(sizing, ut):
+    """Level, replica and current of VB5 to VB0 and VB_C; VB_C uses cell 0's device."""
+    iin = sizing["design"]["iin_ua"] * 1e-6
+    steps = [sizing["levels"][name] for name in LEVELS]
+    result = []
+    for index, name in enumerate(LINES):
+        cell = sizing[f"cell{min(5 - index, 5) if name != 'c' else 0}"]
+        device = replica(cell["finger_um"], cell["fingers"], cell["l_um"])
+        share = 2 ** (index + 1) if name != "c" else 64
+        result.append({"name": name, "level": sum(steps[:index + 1]) * ut,
+                       "device": device, "current": iin / share})
+    return result
+
+
+def side_device(width_um, l_um):
+    fingers = max(1, math.ceil(width_um / 10.0 - 1e-9))
+    return {"w": um(width_um), "l": um(l_um), "ng": fingers}
+
+
+def upper_stack(sizing):
+    """Cells 4 to 0 above MA3, with the cascode of each and MC merged at the top."""
+    levels = sizing["levels"]
+    result = []
+    for cell_index in range(4, -1, -1):
+        cell = sizing[f"cell{cell_index}"]
+        pair_um = cell["finger_um"] * cell["fingers"]
+        if cell_index > 0:
+            upper = sizing[f"cell{cell_index - 1}"]
+            width = 2 * upper["finger_um"] * upper["fingers"] * (1 - math.exp(-levels[f"d{cell_index - 1}"]))
+            drain, side_gate = f"n{cell_index - 1}", str(cell_index - 1)
+        else:
+            width = 2 * pair_um
+            drain, side_gate = "nc", "c"
+        result.append({"cell": str(cell_index), "drain": drain, "side_gate": side_gate,
+                       "pair": replica(cell["finger_um"], 2 * cell["fingers"], cell["l_um"]),
+                       "side": side_device(width, cell["l_um"])})
+    return result
+
+
 def deck_text(sizing, corner, netlist_path, mode, command, a5=True,
               out=NOMINAL_V, dump=NOMINAL_V):
-    design, cell4, cell5 = sizing["design"], sizing["cell4"], sizing["cell5"]
-    levels = sizing["levels"]
+    design, cell5 = sizing["design"], sizing["cell5"]
     ut = thermal_voltage(corner.temp)
     iin = design["iin_ua"] * 1e-6
     top = corner.vdd
@@ -158,15 +206,9 @@ def deck_text(sizing, corner, netlist_path, mode, command, a5=True,
         library=kit.mos_library(design["kit"]),
         netlist=Path(netlist_path).resolve(),
         ut=ut,
-        levels={
-            "r5": levels["s5"] * ut,
-            "r4": (levels["s5"] + levels["d5"]) * ut,
-            "r3": (levels["s5"] + levels["d5"] + levels["d4"]) * ut,
-        },
-        pair=replica(cell5["finger_um"], cell5["fingers"], cell5["l_um"]),
-        next=replica(cell4["finger_um"], cell4["fingers"], cell4["l_um"]),
-        ib5=iin / 2,
-        ib4=iin / 4,
+        lines=bias_lines(sizing, ut),
+        stack=upper_stack(sizing),
+        nominal=NOMINAL_V,
         iin=iin,
         out=out,
         dump=dump,
@@ -178,12 +220,12 @@ def deck_text(sizing, corner, netlist_path, mode, command, a5=True,
     )
 
 
-def schematic_with_cascode(sizing, finger_um, command):
-    """The cell netlist with MA4 and MA5 at another finger width, headed by the command that used it."""
+def schematic_with_upper(sizing, finger_um, command):
+    """The cell netlist with MA6 and MA7 at another finger width, headed by the command that used it."""
     trial = copy.deepcopy(sizing)
-    trial["cell5"]["cascode_finger_um"] = finger_um
+    trial["cell5"]["upper_finger_um"] = finger_um
     body = cell_netlist(trial, "-").split("\n", 1)[1]
-    return f"* {trial['cell5']['name']} with a cascode finger of {finger_um:.2f} um, for `{command}`\n{body}"
+    return f"* {trial['cell5']['name']} with MA6 and MA7 fingers of {finger_um:.2f} um, for `{command}`\n{body}"
 
 
 # runs
@@ -349,7 +391,7 @@ def worst(splits):
 
 def ratio(name, selected, always_on, iin):
     """Split error from two terminal currents, after checking that each carries about half of I_IN."""
-    for label, current in (("selected output", selected), ("R3", always_on)):
+    for label, current in (("selected output", selected), ("S4", always_on)):
         if np.any(np.abs(current) < 0.25 * iin) or np.any(np.abs(current) > 0.75 * iin):
             raise BenchError(f"run {name}: the {label} current is not near I_IN/2, "
                              "so the cell is not biased as the bench expects")
@@ -365,14 +407,14 @@ def corner_split(corner, tables, iin):
         if got.shape != expected.shape or np.max(np.abs(got - expected)) > GRID_TOLERANCE_V:
             raise BenchError(f"run {corner.name}: the {label} sweep has {got.size} points, "
                              f"not the {expected.size} expected")
-    r1 = ratio(corner.name, high["i(vout)"], high["i(vr3)"], iin)
-    r2 = ratio(corner.name, low["i(vdump)"], low["i(vr3)"], iin)
+    r1 = ratio(corner.name, high["i(vout)"], high["i(vs4)"], iin)
+    r2 = ratio(corner.name, low["i(vdump)"], low["i(vs4)"], iin)
     return CornerSplit(corner, out_volts, r1, dump_volts, r2, np.abs(high["i(vout)"]), iin)
 
 
-SWEEP_OUTPUTS = (("a5_high.dat", ("v-sweep", "i(vout)", "i(vdump)", "i(vr3)")),
-                 ("a5_low.dat", ("v-sweep", "i(vout)", "i(vdump)", "i(vr3)")))
-OP_COLUMNS = ("v(xdut.da1)", "v(s4)", "i(vout)", "i(vr3)", "gds_ma1", "ids_ma1", "gds_ma3", "ids_ma3")
+SWEEP_OUTPUTS = (("a5_high.dat", ("v-sweep", "i(vout)", "i(vdump)", "i(vs4)")),
+                 ("a5_low.dat", ("v-sweep", "i(vout)", "i(vdump)", "i(vs4)")))
+OP_COLUMNS = ("v(xdut.da1)", "v(s4)", "i(vout)", "i(vs4)", "gds_ma1", "ids_ma1", "gds_ma3", "ids_ma3")
 OP_OUTPUTS = (("op.dat", OP_COLUMNS),)
 
 
@@ -381,18 +423,19 @@ def reference_corner(sizing):
 
 
 def untrimmed_finger(sizing):
-    cell4, cell5 = sizing["cell4"], sizing["cell5"]
-    return 2 * cell4["finger_um"] * cell4["fingers"] / cell5["cascode_fingers"]
+    """MA6 at four times the width of a cell 3 pair device, as it carries four times the current."""
+    cell3, cell5 = sizing["cell3"], sizing["cell5"]
+    return 4 * cell3["finger_um"] * cell3["fingers"] / cell5["upper_fingers"]
 
 
 def first_guess(sizing):
-    d4 = sizing["levels"]["d4"]
-    return untrimmed_finger(sizing) * (1 - math.exp(-d4))
+    d3 = sizing["levels"]["d3"]
+    return untrimmed_finger(sizing) * (1 - math.exp(-d3))
 
 
 def op_run(sizing, name, folder, finger_um, command):
     corner = reference_corner(sizing)
-    dut = schematic_with_cascode(sizing, finger_um, command)
+    dut = schematic_with_upper(sizing, finger_um, command)
     deck = deck_text(sizing, corner, folder / "dut.spice", "op", command)
     return Run(name, folder, deck, OP_OUTPUTS, dut)
 
@@ -429,7 +472,7 @@ class HandCheck:
 
 
 def hand_check_from(name, finger_um, table, iin):
-    r1 = ratio(name, table["i(vout)"], table["i(vr3)"], iin)
+    r1 = ratio(name, table["i(vout)"], table["i(vs4)"], iin)
     check = HandCheck(finger_um, float(table["v(xdut.da1)"][0] - table["v(s4)"][0]),
                       float(table["gds_ma1"][0]), float(table["ids_ma1"][0]),
                       float(table["gds_ma3"][0]), float(table["ids_ma3"][0]), float(r1[0]))
@@ -440,7 +483,7 @@ def hand_check_from(name, finger_um, table, iin):
 
 
 def hand_points(sizing):
-    """Cascode finger widths of the hand check, untrimmed and at the first guess."""
+    """MA6 finger widths of the hand check, untrimmed and at the first guess."""
     return (("handcalc_untrimmed", round(untrimmed_finger(sizing), 2)),
             ("handcalc_first_guess", round(first_guess(sizing), 2)))
 
@@ -466,12 +509,12 @@ def hand_calculation(sizing_path, build="build/cellbench", jobs=2):
 # trim
 
 def trim(sizing_path, build="build/cellbench"):
-    """Cascode finger width, on the 0.01 um grid, that puts V(DA1) on V(S4) at tt 27 C."""
+    """MA6 finger width, on the 0.01 um grid, that puts V(DA1) on V(S4) at tt 27 C."""
     sizing = sizingfile.load(sizing_path)
     kit_name = sizing["design"]["kit"]
     command = f"python -m ladder_sizer trim {Path(sizing_path).as_posix()}"
     low_limit, high_limit = (round(bound / TRIM_STEP_UM) for bound in
-                             sizingfile.SCHEMA["cell5"]["cascode_finger_um"][1:])
+                             sizingfile.SCHEMA["cell5"]["upper_finger_um"][1:])
     offsets = {}
 
     def offset(steps):
@@ -548,8 +591,10 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
         f"The MSB cell ({cell5['name']}) sends half of the input current through MA3 to cell 4 "
         "and the other half through MA1 to OUT or through MA2 to DUMP, as D5 selects. "
         "The two halves are equal when the drain of the selected device sits at the voltage of S4, "
-        "the drain of MA3. The cascodes MA4 and MA5 are sized so that their sources land there, "
-        "and this page gives what is left of the split error at every corner.",
+        "the drain of MA3. Each side reaches its output through a chain of three devices. MA4 and MA5 "
+        "are replicas of cell 4's pair at twice its width, MA6 and MA7 on VB3 hold their drains where "
+        "cell 4's pair drains sit, and MA8 and MA9 on VB_C keep OUT and DUMP off that node. "
+        "This page gives what is left of the split error at every corner.",
         "",
     ]
     if netlist_type == "schematic":
@@ -563,24 +608,27 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
 
     out += ["Testbench", "---------", ""]
     out += [
-        "Every corner is one ngspice run with ideal sources around the cell. The levels R5, R4 and R3 "
-        f"are placed at {levels['s5']:g}, {levels['s5'] + levels['d5']:g} and "
-        f"{levels['s5'] + levels['d5'] + levels['d4']:g} U_T at the corner's temperature. "
-        f"VB5 is the gate of a diode-connected replica of MA3 on R5, fed {iin / 2:g} uA, and VB4 "
-        f"that of one cell 4 pair device on R4, fed {iin / 4:g} uA. Two cell 4 pair devices with "
-        "their gates on VB4 form the cascode of MA3 and carry its current into R3. "
-        f"The input is an ideal {iin:g} uA sink, and OUT and DUMP each have their own source at "
+        "Every corner is one ngspice run with ideal sources around the cell. The levels R5 to R0 "
+        "and R_C are placed at the plan's steps in units of U_T at the corner's temperature "
+        f"({', '.join(f'{value:g}' for value in level_sums(levels))} U_T). Each bias line is the gate "
+        "of a diode-connected replica of its cell's pair device on its level, fed that device's "
+        "current, and VB_C uses cell 0's device. Above MA3 stand cells 4 to 0, each cell's pair "
+        "drawn as one device of twice the width with the cascode that takes its other half beside it, "
+        "and a device on VB_C for MC and cell 0's cascode at the top. These cascodes take their "
+        "widths from the weak inversion correction without a trim and return their current to a "
+        f"source of their own at {NOMINAL_V} V. The stack sets the drain of MA3 where the divider "
+        "will set it, below R4 because the pairs run short of saturation. "        f"The input is an ideal {iin:g} uA sink, and OUT and DUMP each have their own source at "
         f"{NOMINAL_V} V unless swept.",
         "",
         "The split errors are taken from the terminal currents:",
         "",
-        "* r1 = I(OUT)/I(R3) - 1 with D5 high,",
-        "* r2 = I(DUMP)/I(R3) - 1 with D5 low.",
+        "* r1 = I(OUT)/I(S4) - 1 with D5 high,",
+        "* r2 = I(DUMP)/I(S4) - 1 with D5 low.",
         "",
         "Their weight at code 32 is 16 (r1 + r2) LSB, because the LSB is I_IN/64. "
         f"The aim is a weight within {AIM_LSB} LSB at every corner. "
-        f"The sizing file gives MA4 and MA5 {cell5['cascode_fingers']} fingers of "
-        f"{cell5['cascode_finger_um']:.2f} um, the result of the cascode trim at tt 27 C "
+        f"The sizing file gives MA6 and MA7 {cell5['upper_fingers']} fingers of "
+        f"{cell5['upper_finger_um']:.2f} um, the result of the trim at tt 27 C "
         f"(python -m ladder_sizer trim).",
         "",
     ]
@@ -599,7 +647,7 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
     out += ["Output voltages", "---------------", ""]
     out += [
         f"The linearity rows check DNL with OUT at {NOMINAL_V} V only, and a user may tie DUMP to VDD. "
-        "The drain-induced shift of the cascodes moves the split as the outputs move, so r1 is swept "
+        "Any drain-induced shift that reaches MA4 or MA5 moves the split as the outputs move, so r1 is swept "
         f"over OUT and r2 over DUMP in steps of {STEP_V * 1000:g} mV, with the other output at "
         f"{NOMINAL_V} V. VDD is {' or '.join(sorted({f'{split.corner.vdd:g}' for split in splits}))} V. "
         "The split errors below are in percent.",
@@ -656,8 +704,8 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
     out += [
         "MA1 and MA3 share gate and source, so their currents differ by gds integrated over the offset "
         "between their drains, and r1 is about (gds/ID) (V(DA1) - V(S4)). "
-        "This is checked at tt 27 C on the schematic with the cascodes wider than the trim, "
-        f"first untrimmed at {untrimmed.finger_um:.2f} um fingers (twice the width of cell 4's pair) "
+        "This is checked at tt 27 C on the schematic with MA6 and MA7 off the trim, "
+        f"first untrimmed at {untrimmed.finger_um:.2f} um fingers (four times the width of cell 3's pair) "
         f"and then at the trim's first guess of {guess.finger_um:.2f} um. "
         "The gds and ID of each device are read from its operating point. "
         "Two hand forms are used. The first takes gds/ID of MA1 alone, which sits at the upper end "
@@ -667,7 +715,7 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
         "",
     ]
     rows = [
-        ("Cascode finger", *(f"{hand.finger_um:.2f} um" for hand in hands)),
+        ("MA6 finger", *(f"{hand.finger_um:.2f} um" for hand in hands)),
         ("V(DA1) - V(S4)", *(f"{hand.offset_v * 1000:.3f} mV" for hand in hands)),
         ("gds of MA1", *(f"{hand.gds1 * 1e6:.3f} uS" for hand in hands)),
         ("ID of MA1", *(f"{hand.ids1 * 1e6:.4f} uA" for hand in hands)),
@@ -765,7 +813,7 @@ def summary(splits, hands, netlist_type):
                     if missed else ""))
     for hand in hands:
         lines.append(
-            f"hand calculation at tt 27 C, cascode finger {hand.finger_um:.2f} um: "
+            f"hand calculation at tt 27 C, MA6 finger {hand.finger_um:.2f} um: "
             f"simulated {percent(hand.r1_sim)} %, from MA1 {percent(hand.r1_drain_end)} % "
             f"({100 * hand.difference(hand.r1_drain_end, hand.r1_sim):+.1f} %), "
             f"from mean gds {percent(hand.r1_mean)} % "

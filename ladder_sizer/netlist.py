@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from . import sizingfile
+from . import floorplan, sizingfile
 from .render import render, write_atomic
 
 
@@ -9,14 +9,10 @@ def um(value):
     return f"{round(value / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
 
 
-# two dummies closing each island of each of the four rows
-DUMMIES = 8
-
-
 def cell_netlist(sizing, sizing_path):
-    return render("cell_msb.spice.j2", d=sizing["design"], c=sizing["cell5"],
-                  s=sizing["cell5"]["switch"], um=um, dummies=DUMMIES,
-                  sizing_path=sizing_path)
+    cell = sizing["cell5"]
+    return render("cell_msb.spice.j2", d=sizing["design"], c=cell, s=cell["switch"], um=um,
+                  dummies=floorplan.dummies(cell), sizing_path=sizing_path)
 
 
 def write_cell(sizing_path, out_folder):

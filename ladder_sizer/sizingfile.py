@@ -22,11 +22,11 @@ SCHEMA = {
         "iin_ua": (_NUMBER, 0.01, 1000.0),
         "vdd": (_NUMBER, 0.5, 1.5),
     },
-    "cell4": {
+    **{f"cell{index}": {
         "l_um": (_NUMBER, 0.13, 10.0),
         "finger_um": (_NUMBER, 0.15, 10.0),
         "fingers": (int, 1, 256),
-    },
+    } for index in range(5)},
     "cell5": {
         "name": (str, None, None),
         "l_um": (_NUMBER, 0.13, 10.0),
@@ -35,6 +35,12 @@ SCHEMA = {
         "cascode_l_um": (_NUMBER, 0.13, 10.0),
         "cascode_finger_um": (_NUMBER, 0.15, 10.0),
         "cascode_fingers": (int, 1, 256),
+        "upper_l_um": (_NUMBER, 0.13, 10.0),
+        "upper_finger_um": (_NUMBER, 0.15, 10.0),
+        "upper_fingers": (int, 1, 256),
+        "stack_l_um": (_NUMBER, 0.13, 10.0),
+        "stack_finger_um": (_NUMBER, 0.15, 10.0),
+        "stack_fingers": (int, 1, 256),
     },
     "cell5.switch": {
         "l_um": (_NUMBER, 0.13, 10.0),
@@ -77,10 +83,11 @@ def check(data, source="sizing file"):
 
     if data["design"]["polarity"] not in ("n", "p"):
         raise SizingError(f"{source}: [design] polarity must be \"n\" or \"p\"")
-    # four rows of two-finger units: MA1 to MA3 need an even count of units
-    # of each device in every row, MA4 and MA5 any count
+    # MA1 to MA3 need an even count of two-finger units of each device in each
+    # of the four rows, the cascode chain an equal share of fingers per row
     cell5 = data["cell5"]
-    for key, step in (("fingers", 16), ("cascode_fingers", 8)):
+    for key, step in (("fingers", 16), ("cascode_fingers", 4), ("upper_fingers", 4),
+                      ("stack_fingers", 4)):
         if cell5[key] % step:
             raise SizingError(
                 f"{source}: [cell5] {key} = {cell5[key]} is no multiple of {step}, "

@@ -12,8 +12,8 @@ SIZING = ROOT / "sizing" / "cdn6_n.toml"
 LIMITS = ROOT / "signoff" / "cdn6_n.limits.toml"
 SCHEMATIC = ROOT / "cells" / "cdn6_n_cell5.spice"
 
-HEADER = " v-sweep             i(vout)             i(vdump)            i(vr3)\n"
-COLUMNS = ("v-sweep", "i(vout)", "i(vdump)", "i(vr3)")
+HEADER = " v-sweep             i(vout)             i(vdump)            i(vs4)\n"
+COLUMNS = ("v-sweep", "i(vout)", "i(vdump)", "i(vs4)")
 TT_27 = Corner("tt_27", "tt", 1.2, 27.0)
 
 
@@ -38,7 +38,7 @@ def test_result_parses(tmp_path):
                  + " 5.5e-01 -5.03e-06 -1.24e-09 -4.96e-06\n")
     table = cellbench.read_table("tt_27", path, COLUMNS)
     assert table["v-sweep"].tolist() == [0.5, 0.55]
-    assert table["i(vr3)"][1] == -4.96e-06
+    assert table["i(vs4)"][1] == -4.96e-06
 
 
 def test_missing_result_fails(tmp_path):
@@ -60,7 +60,7 @@ def test_garbled_result_fails(tmp_path, body, message):
 
 def test_result_without_column_fails(tmp_path):
     path = write(tmp_path / "a5_high.dat", " v-sweep i(vout)\n 0.5 -5e-06\n")
-    with pytest.raises(BenchError, match=r"lacks i\(vdump\), i\(vr3\)"):
+    with pytest.raises(BenchError, match=r"lacks i\(vdump\), i\(vs4\)"):
         cellbench.read_table("tt_27", path, COLUMNS)
 
 
@@ -197,15 +197,18 @@ def test_one_corner_meets_aim(tt_27):
 def test_sweep_point_equals_operating_point(tt_27, tmp_path):
     sizing = tomllib.loads(SIZING.read_text())
     run = cellbench.op_run(sizing, "op_tt_27", tmp_path / "op_tt_27",
-                           sizing["cell5"]["cascode_finger_um"], "python -m ladder_sizer cellbench test")
+                           sizing["cell5"]["upper_finger_um"], "python -m ladder_sizer cellbench test")
     table = cellbench.execute(run, sizing["design"]["kit"])["op.dat"]
-    r1 = table["i(vout)"][0] / table["i(vr3)"][0] - 1
+    r1 = table["i(vout)"][0] / table["i(vs4)"][0] - 1
     assert tt_27[0][0].r1_at(0.75) == pytest.approx(r1, abs=1e-6)
 
 
 def test_hand_calculation_with_mean_gds(tt_27):
+    # MA6 narrower than the trim holds MA4 lower, so MA1's drain and r1 fall, and wider raises them
+    trimmed = tomllib.loads(SIZING.read_text())["cell5"]["upper_finger_um"]
     for hand in tt_27[1]:
-        assert hand.offset_v > 0
+        side = 1 if hand.finger_um > trimmed else -1
+        assert hand.offset_v * side > 0 and hand.r1_sim * side > 0, hand
         assert hand.within_band(hand.r1_mean, hand.r1_sim), hand
 
 
@@ -214,10 +217,6 @@ def test_hand_calculation_from_ma1_at_first_guess(tt_27):
     assert hand.within_band(hand.r1_drain_end, hand.r1_sim), hand
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "gds/ID of MA1 alone at the untrimmed cascode (10 um fingers, 13.3 mV offset) reads 25.6 % "
-    "below the simulated r1 at tt 27 C, just outside the 25 % band, because gds falls across "
-    "the offset"))
 def test_hand_calculation_from_ma1_untrimmed(tt_27):
     hand = tt_27[1][0]
     assert hand.within_band(hand.r1_drain_end, hand.r1_sim), hand
@@ -231,7 +230,7 @@ def test_failed_run_is_named(tmp_path):
 
 
 def test_committed_trim_equals_fresh_bisection(tmp_path):
-    committed = tomllib.loads(SIZING.read_text())["cell5"]["cascode_finger_um"]
+    committed = tomllib.loads(SIZING.read_text())["cell5"]["upper_finger_um"]
     value, offset, runs = cellbench.trim(SIZING, tmp_path / "build")
     assert abs(value - committed) <= 0.01 + 1e-9
     assert abs(offset) < 0.1e-3

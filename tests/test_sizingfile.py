@@ -92,13 +92,14 @@ def test_length_past_limit(sizing_copy, pdk_root, value, side):
 # common-centroid fingers
 
 @pytest.mark.parametrize("key, value, step", [
-    ("fingers", "24", 16), ("fingers", "8", 16), ("cascode_fingers", "20", 8)])
+    ("fingers", "24", 16), ("fingers", "8", 16), ("cascode_fingers", "18", 4), ("upper_fingers", "22", 4), ("stack_fingers", "6", 4)])
 def test_fingers_off_the_array_step(sizing_copy, pdk_root, key, value, step):
     message = load_error(sizing_copy("cell5", key, value))
     assert f"{key} = {value} is no multiple of {step}" in message
 
 
-@pytest.mark.parametrize("key, value", [("fingers", "32"), ("cascode_fingers", "24")])
+@pytest.mark.parametrize("key, value", [("fingers", "32"), ("cascode_fingers", "20"),
+                                        ("upper_fingers", "24"), ("stack_fingers", "8")])
 def test_fingers_on_the_array_step(sizing_copy, pdk_root, key, value):
     assert sizingfile.load(sizing_copy("cell5", key, value))["cell5"][key] == int(value)
 

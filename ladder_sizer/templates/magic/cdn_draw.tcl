@@ -48,6 +48,11 @@ proc cdn::start {name} {
     set bbox {}
 }
 
+proc cdn::island_width {fingers l} {
+    variable sd
+    return [expr {$fingers * ($sd + $l) + $sd}]
+}
+
 # remember that a track of net at height y must reach x; tracks of one
 # group are joined by that group's spines only
 proc cdn::reach {layer net y x} {

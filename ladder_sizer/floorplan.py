@@ -1,0 +1,98 @@
+"""Device arrays of the MSB cell: which net every strip and finger of each row carries.
+
+The layout writer draws these rows, and the netlist writer takes the row-end
+dummies from them, so the two views hold the same devices.
+"""
+
+ROWS = 4
+
+# unit device of the main array -> (gate, drain); the source is IIN
+MAIN_UNITS = {"A": ("GA1", "DA1"), "B": ("GA2", "DA2"), "C": ("VB5", "S4")}
+
+# cascode chain of each side: (source, drain, gate) of MA4/MA5, MA6/MA7, MA8/MA9
+CHAIN = {
+    "A": (("DA1", "DA1C", "VB4"), ("DA1C", "DA1D", "VB3"), ("DA1D", "OUT", "VBC")),
+    "B": (("DA2", "DA2C", "VB4"), ("DA2C", "DA2D", "VB3"), ("DA2D", "DUMP", "VBC")),
+}
+CROSSED = [("A", "B"), ("B", "A"), ("B", "A"), ("A", "B")]
+
+
+def main_patterns(fingers):
+    """Units of MA1 (A), MA2 (B) and MA3 (C) in four rows, common centroid."""
+    per_row = fingers // 8          # two-finger units of each device in a row
+    half = per_row * 3 // 2
+    first = ("ABC" * per_row)[:half]
+    second = ("CAB" * per_row)[:half]
+    top = first + first[::-1]
+    middle = second + second[::-1]
+    return [top, middle, middle, top]
+
+
+def main_island(pattern):
+    strips = ["IIN", "IIN"]
+    gates = ["VSS"]
+    for unit in pattern:
+        gate, drain = MAIN_UNITS[unit]
+        gates += [gate, gate]
+        strips += [drain, "IIN"]
+    gates.append("VSS")
+    strips.append("IIN")
+    return strips, gates
+
+
+def chain_island(source, drain, gate, fingers, dummies):
+    """One device's fingers in a row, alternating source and drain, with a dummy at each end."""
+    strips = [source, source] if dummies else [source]
+    gates = ["VSS"] if dummies else []
+    net = source
+    for _ in range(fingers):
+        net = drain if net == source else source
+        strips.append(net)
+        gates.append(gate)
+    if dummies:
+        strips.append(net)
+        gates.append("VSS")
+    return strips, gates
+
+
+def island(kind, finger_um, l_um, strips, gates, gap):
+    return {"kind": kind, "w": finger_um, "l": l_um, "strips": strips, "gates": gates, "gap": gap}
+
+
+def rows(cell):
+    """The four rows, each a list of islands from left to right."""
+    levels = (
+        (cell["cascode_finger_um"], cell["cascode_l_um"], cell["cascode_fingers"] // ROWS, True),
+        (cell["upper_finger_um"], cell["upper_l_um"], cell["upper_fingers"] // ROWS, True),
+        (cell["stack_finger_um"], cell["stack_l_um"], cell["stack_fingers"] // ROWS, False),
+    )
+    result = []
+    for pattern, pair in zip(main_patterns(cell["fingers"]), CROSSED):
+        strips, gates = main_island(pattern)
+        row = [island("ndiff", cell["finger_um"], cell["l_um"], strips, gates, 2.0)]
+        for level, (finger_um, l_um, fingers, dummies) in enumerate(levels):
+            order = pair if dummies else ("A", "B")
+            for position, side in enumerate(order):
+                source, drain, gate = CHAIN[side][level]
+                strips, gates = chain_island(source, drain, gate, fingers, dummies)
+                gap = 1.0 if position == 0 else 2.0
+                row.append(island("ndiff", finger_um, l_um, strips, gates, gap))
+        result.append({"pattern": pattern + " | " + " ".join(pair), "islands": row})
+    return result
+
+
+def dummies(cell):
+    """Row-end dummies as (drain and source net, finger width, length, count)."""
+    counts = {}
+    for row in rows(cell):
+        for part in row["islands"]:
+            strips, gates = part["strips"], part["gates"]
+            for index, gate in enumerate(gates):
+                if gate != "VSS":
+                    continue
+                net = strips[index]
+                if strips[index + 1] != net:
+                    raise ValueError(f"dummy at strip {index} joins {net} and {strips[index + 1]}")
+                key = (net, part["w"], part["l"])
+                counts[key] = counts.get(key, 0) + 1
+    return [(net, w, l, count) for (net, w, l), count in counts.items()]
