@@ -16,7 +16,7 @@ start=$$(date +%s); $(2); status=$$?; \
 echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlist layout extract test signoff check cellbench clean
+.PHONY: all netlist layout extract test signoff check cellbench trim clean
 
 all: netlist layout extract
 
@@ -44,8 +44,13 @@ check:
 	@( $(call stage,signoff,signoff run $(SIGNOFF)) ); status=$$?; \
 	echo; echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
-cellbench: all
-	$(PYTHON) -m ladder_sizer cellbench $(SIZING)
+# split error of the MSB cell at every corner, on the extracted netlist
+cellbench: extract
+	$(PYTHON) -m ladder_sizer cellbench $(SIZING) --report doc/cell5_split.rst
+
+# prints the MA6 and MA7 finger width for the sizing file
+trim:
+	$(PYTHON) -m ladder_sizer trim $(SIZING)
 
 clean:
 	rm -rf build

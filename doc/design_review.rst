@@ -45,17 +45,20 @@ the MA1-wider fault) have no row.
      - High
      - MA4 and MA5 are sized at 2 W_(k-1) times a correction read from the
        tables' V_DS axis. OUT and DUMP sit on separate sources at 0.75 V, and
-       the cascodes have a long channel. In cell 5 the cascodes have
-       L = 7 um, and their width is trimmed by an ngspice bisection at tt 27 C
-       until their sources sit on MA3's drain with OUT = DUMP = 0.75 V.
+       the cascodes have a long channel. In cell 5 a single cascode did not
+       hold (rows A and B below), so each side now reaches its output through
+       a replica chain: MA4 and MA5 at exactly twice cell 4's pair, MA6 and
+       MA7 on VB3 trimmed by an ngspice bisection at tt 27 C until MA4's
+       source sits on MA3's drain with OUT = DUMP = 0.75 V, and MA8 and MA9 on
+       VB_C.
      - At the cell level, the cell bench
        (``python -m ladder_sizer cellbench``, ``tests/test_cellbench.py``)
        measures the MSB split errors r1 (MA1 against MA3) and r2 (MA2 against
-       MA3) and the code-32 weight
-       16 (r1 + r2) LSB on the extracted cell 5 at all 11 corners. The results
-       are in ``doc/cell5_split.rst``. The dnl row (the specification's
-       0.5 LSB) for the whole divider is built in step 5 and held on the
-       extracted netlist in step 6.
+       MA3) and the code-32 weight 16 (r1 + r2) LSB on the extracted cell 5 at
+       all 11 corners (``doc/cell5_split.rst``). It stays within 0.1 LSB at 10
+       corners and reaches +0.102 LSB at ff 85 C. The dnl row (the
+       specification's 0.5 LSB) for the whole divider is built in step 5 and
+       held on the extracted netlist in step 6.
    * - 3
      - The matching budget was 1.3 times too low
      - The plan took sigma(DNL) as 22 times the pair error, while the major
@@ -95,7 +98,8 @@ the MA1-wider fault) have no row.
        comes near 2.5 LSB in the review's model. The entry is added only after
        ``signoff sim`` shows the clean design passing and the faulted copy
        failing at all corners.
-     - The [[fault]] entry on spec:compliance is planted in step 6.
+     - The [[fault]] entry on spec:compliance is planted in step 6. Row E
+       below moves it to a cell that keeps a single cascode.
    * - 6
      - The full-scale gain error can hardly move
      - At code 63 I_OUT equals I_IN less the off-device leakage, which runs
@@ -162,7 +166,9 @@ Second review of the plan
 
 A second review of the plan added two cases. They were worked from the plan
 alone, and nothing was simulated for them. Both concern the voltages at OUT and
-DUMP while the linearity bench holds both at 0.75 V.
+DUMP while the linearity bench holds both at 0.75 V. Both held: the cell bench
+showed them on the MSB cell with the plan's single cascode, before the change
+of row A.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -176,26 +182,159 @@ DUMP while the linearity bench holds both at 0.75 V.
    * - DNL and INL are checked at OUT = 0.75 V only
      - OUT can sit anywhere from 0.5 to 1.0 V. Code 32 passes its MSB half
        through MA4, whose drain-induced shift follows OUT, while code 31
-       barely moves. DNL(32) can then pass at 0.75 V and fail at 1.0 V with
-       every row green, because the compliance row lets each code move by up
-       to 0.5 LSB.
-     - The linearity bench computes dnl_lsb and inl_lsb at OUT = 0.5, 0.75
-       and 1.0 V and reports the worst. The extra sweeps add to the linearity
-       runs in the CI time table.
-     - The cell bench gives the code-32 weight at OUT = 0.5, 0.75 and 1.0 V
-       at all 11 corners. The linearity bench at the three OUT values is built
-       in step 5.
-     - see doc/cell5_split.rst
+       barely moves. With the single cascode the cell bench put the code-32
+       weight at -0.83 to -1.00 LSB with OUT = DUMP = 0.5 V, while it stayed
+       within 0.061 LSB at 0.75 V.
+     - The replica chain of row A, and the rows dnl_out_ends, inl_out_ends,
+       dnl_out_ends_mc and inl_out_ends_mc in ``signoff/cdn6_n.toml``, which
+       hold the divider's DNL and INL with OUT at 0.5 V and at 1.0 V.
+     - The cell bench sweeps OUT from 0.5 to 1.0 V at all 11 corners. With
+       the chain the worst code-32 weight over OUT and DUMP from 0.5 to
+       1.0 V is 0.112 LSB (ff 85 C). The new rows wait for the linearity
+       bench of step 5 and stand under cdn6_n:spec:* on the pending list.
+     - Fixed in cell 5. Open for the divider.
    * - No allowed range for DUMP
      - The plan gives no DUMP range, and an unused DUMP is likely to be tied
        to VDD. MA5's drain-induced shift then pulls more current into DUMP at
-       code 31, which raises DNL(32). Before the cascode correction, the
-       first review put MA5's source 17.5 mV above MA3's drain with DUMP at
-       VDD.
-     - The design file and the datasheet state an allowed DUMP range, and the
-       linearity bench runs at both ends of it.
-     - The cell bench gives the code-32 weight with DUMP at 0.5, 0.75, 1.0 and
-       1.2 V at all 11 corners. The range in the design file and the
-       linearity bench at both ends are built in step 5, and the datasheet's
-       range in step 8.
-     - see doc/cell5_split.rst
+       code 31, which raises DNL(32). With the single cascode the cell bench
+       put the code-32 weight at +0.82 to +0.89 LSB with DUMP at 1.2 V.
+     - DUMP may sit anywhere from 0.5 V to VDD. The rows dnl_dump_ends and
+       inl_dump_ends in ``signoff/cdn6_n.toml`` hold both ends. The design
+       file and the datasheet state the range.
+     - The cell bench runs DUMP up to VDD at all 11 corners. With the chain
+       the worst weight with DUMP at VDD is 0.115 LSB (ff 85 C). The rows wait
+       for step 5, the design file for step 3 and the datasheet for step 8.
+     - Fixed in cell 5. Open for the divider.
+
+Cascode chain of cell 5
+-----------------------
+
+The cell bench found rows A and B on the MSB cell. The change of row A was
+then given, with the plan and the specification only, to two fresh reviews,
+one for the stacked cascode of row B and one for the replica chain, and rows
+C to K are what they found. Their figures come from their own schematic models
+of the whole divider with ideal levels and untrimmed cascodes in cells 4 to 0,
+and are marked as the reviews'.
+
+.. list-table:: Findings on the cascode chain
+   :header-rows: 1
+   :widths: 4 14 24 8 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A
+     - A single long cascode does not hold its source on this kit
+     - An sg13_lv_nmos of 120/7 um at 5 uA has gds/ID near 0.42 /V at
+       V_DS = 0.6 V (0.35 /V at L = 10 um). MA4's source moves about 6.5 mV as
+       OUT goes from 0.5 to 1.0 V, so r1 moves from -2.8 % to +2.0 % and
+       I(OUT) at code 32 spreads by 0.75 to 0.83 LSB at every corner.
+     - High
+     - The replica chain of row 2: MA4 copies cell 4's pair exactly, MA6 on
+       VB3 holds its drain, and MA8 on VB_C keeps OUT away. No new line and
+       no bias current are added.
+     - Cell bench on the extracted cell: I(OUT) at code 32 spreads by at most
+       0.015 LSB over OUT 0.5 to 1.0 V.
+   * - B
+     - A stacked device on VB_C alone drifts with temperature
+     - With MA6 on VB_C above a trimmed MA4, MA4 keeps only about 5.6 U_T, and
+       the weight at 0.75 V ran from -0.19 LSB (ss 0 C) to +0.27 LSB
+       (ff 85 C) for every size of MA6 tried.
+     - Medium
+     - Replaced by the replica chain, whose MA4 runs at the next pair's own
+       V_DS.
+     - Cell bench: the weight at 0.75 V runs from -0.075 to +0.102 LSB.
+   * - C
+     - The trim fitted the bench, not the divider
+     - The first bench held cell 4's pair drains on the ideal R3. In the
+       divider they sit on cell 3's unsaturated pair, 11 to 13 mV lower, and
+       a chain trimmed on R3 gave a code-32 weight of +0.73 to +0.83 LSB in
+       the review's model of the whole divider.
+     - High
+     - The bench now stands cells 4 to 0 and MC above MA3, and MA6 is trimmed
+       there (7.76 um fingers against 9.25 um on R3).
+     - Cell bench and ``tests/test_cellbench.py`` (the committed trim equals a
+       fresh bisection). The trim is held on the whole divider in step 5.
+   * - D
+     - Compliance still fails through cells 4 to 0
+     - With cell 5 fixed, codes 16 to 20 move by 0.53 to 0.66 LSB over OUT 0.5
+       to 1.0 V and code 8 by 0.33 to 0.37 LSB, through the single cascodes
+       of cells 4 and 3 (the reviews' figures).
+     - High
+     - Cell 4 gets the same chain, and cells 3 to 0 are budgeted from MA1's
+       gds/ID at their own d_k, which goes as 1/(U_T (exp(d/U_T) - 1)), with
+       longer cascodes or a larger d3 where needed.
+     - Sizing of the whole divider in step 3. compliance and compliance_mc
+       are built in step 5. Open.
+   * - E
+     - The planted compliance fault has no path into cell 5
+     - With the chain, lowering d5 to 1.16 U_T or 0.7 U_T moves code 32 by
+       only 0.08 to 0.10 LSB (1.3 to 1.5 LSB with a single cascode), and a
+       high R_C leaves MA6 shielding MA4 (the reviews' figures).
+     - High
+     - The fault sizes the level composite of a cell that keeps a single
+       cascode (d3 once cell 4 has the chain), and is entered only after
+       ``signoff sim`` shows it failing at all 11 corners.
+     - Step 6. fault:bias_ladder stays on the pending list.
+   * - F
+     - The ratio-sigma prediction must model the cascode
+     - At tt 0 C the weight moves 0.308 LSB per mV of MA1's threshold, while
+       16 gm/ID at MA1's operating point gives 0.424. A prediction from gm/ID
+       alone puts sigma(msb_ratio_z) near 0.73, under the specification's
+       0.75 (the review's figures).
+     - Medium
+     - The prediction includes the feedback through MA1's drain and the
+       chain.
+     - ratio_sigma_prediction, step 4.
+   * - G
+     - The weight still moves with OUT and DUMP through cell 4
+     - Cell 4's single cascodes move the drains that MA4 copies. The weight
+       reached +0.31 LSB at ff 85 C with OUT = DUMP = 0.5 V, and DNL(32) moved
+       by -0.15 LSB with DUMP at 1.2 V (the reviews' figures).
+     - Medium
+     - The chain in cell 4 (row D), and the rows on both ends of OUT and DUMP.
+     - dnl_out_ends, dnl_dump_ends and their INL rows in
+       ``signoff/cdn6_n.toml``, step 5.
+   * - H
+     - The trim drifts with temperature
+     - Trimmed at tt 27 C, the weight at 0.75 V runs from -0.047 LSB at tt 0 C
+       to +0.085 LSB at tt 85 C, and reaches +0.102 LSB at ff 85 C, past the
+       cell's aim of 0.1 LSB.
+     - Low
+     - None yet. Trimming at the middle of 0 and 85 C would centre it. The
+       dnl rows keep more than 4 sigma of margin in the review's model.
+     - Cell bench. ff 85 C is a listed miss of the aim.
+   * - I
+     - Area
+     - The two chains hold about 4,600 um2 of gate, and the drawn cell is
+       25,500 um2, against about 20,000 um2 planned for the whole block.
+       MA6 and MA7 add only 0.004 LSB of sigma each. MA8 and MA9 (L = 4 um)
+       sit on islands of their own without dummies.
+     - Low
+     - The area row is a stretch row. A smaller MA6 is to be weighed against
+       row H. The matching check must tell MA8 and MA9 from matched rows, or
+       they get dummies.
+     - Sizing in step 3, the matching check in step 7, the area row in
+       step 10.
+   * - J
+     - Settling with the chain
+     - The gate load on VB3 grows about 2.7 times. The chain added 0.05 to
+       0.16 us to the code steps, 0.95 to 1.04 us and 0.42 to 0.57 us in all,
+       and VB4 and VB3 dipped by 62 and 38 mV (the review's figures).
+     - Low
+     - None needed so far. The tail is to be checked on the extracted
+       divider at ff 85 C.
+     - settling and settling_mc, step 5.
+   * - K
+     - The pairs sit below their levels
+     - The bias replicas are diodes while the pairs run at 1 to 2 U_T, so each
+       cell's source sits about 8 to 13 mV below its level (8 mV at S4 and
+       IIN in the cell bench at tt 27 C).
+     - Medium
+     - The sizing predicts node voltages from the tables at the pairs' own
+       V_DS, and trims in the whole stack.
+     - Step 3. bias_prediction compares the lines, which the replicas set
+       exactly.

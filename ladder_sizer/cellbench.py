@@ -646,7 +646,7 @@ def report_text(sizing, splits, hands, netlist_path, netlist_type, command, buil
 
     out += ["Output voltages", "---------------", ""]
     out += [
-        f"The linearity rows check DNL with OUT at {NOMINAL_V} V only, and a user may tie DUMP to VDD. "
+        f"The locked linearity rows check DNL with OUT and DUMP at {NOMINAL_V} V only, while OUT may sit anywhere from 0.5 to 1.0 V and DUMP anywhere from 0.5 V to VDD. "
         "Any drain-induced shift that reaches MA4 or MA5 moves the split as the outputs move, so r1 is swept "
         f"over OUT and r2 over DUMP in steps of {STEP_V * 1000:g} mV, with the other output at "
         f"{NOMINAL_V} V. VDD is {' or '.join(sorted({f'{split.corner.vdd:g}' for split in splits}))} V. "
