@@ -39,7 +39,8 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
 | `make check` | the test command above |
-| `make cellbench` | builds, then runs `python -m ladder_sizer cellbench sizing/cdn6_n.toml`, which simulates the split error of the MSB cell at every corner |
+| `make cellbench` | builds, then simulates the split error of the MSB cell on its extracted netlist at every corner and writes doc/cell5_split.rst |
+| `make trim` | finds the finger width of MA6 and MA7 by bisection in ngspice at tt 27 C and prints it for the sizing file |
 | `make clean` | removes build/ |
 
 The views are always rebuilt, because the committed netlist in cells/ must equal the one just built and the tests compare the two byte for byte.
@@ -58,7 +59,7 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 | sizing/ | the sizing file of each block (cdn6_n.toml so far) |
 | cells/ | committed netlists, each equal to what the build writes |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| doc/ | design notes |
+| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst) and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
 | build/ | everything generated (GDS, Magic work files, extraction, signoff reports), never committed |
