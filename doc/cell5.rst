@@ -62,4 +62,4 @@ Metal 2 tracks run along the rows over the devices, and vertical Metal 3 spines 
 Figures
 -------
 
-The last ``signoff run signoff/cdn6_n.toml`` on this layout passed drc, lvs and pex and gave an area of 25,501 um2 with 2,268 fF of wiring. The split error of the cell at all 11 corners, on the extracted netlist, is in ``doc/cell5_split.rst`` (``make cellbench``). Its code-32 weight stays within 0.1 LSB at 10 corners and reaches +0.102 LSB at ff 85 C.
+The last ``signoff run signoff/cdn6_n.toml`` on this layout passed drc, lvs and pex and gave an area of 25,501 um2 with 2,233 fF of wiring. The split error of the cell at all 11 corners, on the extracted netlist, is in ``doc/cell5_split.rst`` (``make cellbench``). Its code-32 weight stays within 0.1 LSB at 10 corners and reaches +0.102 LSB at ff 85 C.

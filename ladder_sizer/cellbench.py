@@ -144,7 +144,9 @@ def replica(finger_um, fingers, l_um):
 
 
 LEVELS = ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
-LINES = ("5", "4", "3", "2", "1", "0", "c")
+# bias line -> (cell whose pair device it copies, that device's share of I_IN)
+LINES = {"5": (5, 2), "4": (4, 4), "3": (3, 8), "2": (2, 16), "1": (1, 32), "0": (0, 64),
+         "c": (0, 64)}
 
 
 def level_sums(levels):
@@ -158,10 +160,9 @@ def bias_lines(sizing, ut):
     iin = sizing["design"]["iin_ua"] * 1e-6
     steps = [sizing["levels"][name] for name in LEVELS]
     result = []
-    for index, name in enumerate(LINES):
-        cell = sizing[f"cell{min(5 - index, 5) if name != 'c' else 0}"]
+    for index, (name, (cell_index, share)) in enumerate(LINES.items()):
+        cell = sizing[f"cell{cell_index}"]
         device = replica(cell["finger_um"], cell["fingers"], cell["l_um"])
-        share = 2 ** (index + 1) if name != "c" else 64
         result.append({"name": name, "level": sum(steps[:index + 1]) * ut,
                        "device": device, "current": iin / share})
     return result

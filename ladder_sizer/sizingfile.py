@@ -13,6 +13,17 @@ class SizingError(LadderError):
 
 # key: (type, lowest, highest); None leaves a side open
 _NUMBER = (int, float)
+
+
+def _device(prefix=""):
+    """Length, finger width and finger count of one device array."""
+    return {
+        f"{prefix}l_um": (_NUMBER, 0.13, 10.0),
+        f"{prefix}finger_um": (_NUMBER, 0.15, 10.0),
+        f"{prefix}fingers": (int, 1, 256),
+    }
+
+
 SCHEMA = {
     "design": {
         "name": (str, None, None),
@@ -22,25 +33,13 @@ SCHEMA = {
         "iin_ua": (_NUMBER, 0.01, 1000.0),
         "vdd": (_NUMBER, 0.5, 1.5),
     },
-    **{f"cell{index}": {
-        "l_um": (_NUMBER, 0.13, 10.0),
-        "finger_um": (_NUMBER, 0.15, 10.0),
-        "fingers": (int, 1, 256),
-    } for index in range(5)},
+    **{f"cell{index}": _device() for index in range(5)},
     "cell5": {
         "name": (str, None, None),
-        "l_um": (_NUMBER, 0.13, 10.0),
-        "finger_um": (_NUMBER, 0.15, 10.0),
-        "fingers": (int, 1, 256),
-        "cascode_l_um": (_NUMBER, 0.13, 10.0),
-        "cascode_finger_um": (_NUMBER, 0.15, 10.0),
-        "cascode_fingers": (int, 1, 256),
-        "upper_l_um": (_NUMBER, 0.13, 10.0),
-        "upper_finger_um": (_NUMBER, 0.15, 10.0),
-        "upper_fingers": (int, 1, 256),
-        "stack_l_um": (_NUMBER, 0.13, 10.0),
-        "stack_finger_um": (_NUMBER, 0.15, 10.0),
-        "stack_fingers": (int, 1, 256),
+        **_device(),
+        **_device("cascode_"),
+        **_device("upper_"),
+        **_device("stack_"),
     },
     "cell5.switch": {
         "l_um": (_NUMBER, 0.13, 10.0),
