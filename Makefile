@@ -1,4 +1,6 @@
-PYTHON ?= python3
+PYTHON3 ?= python3
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 
 # The machine's environment sets PDK=sky130A, so it is overridden here rather
@@ -16,21 +18,33 @@ start=$$(date +%s); $(2); status=$$?; \
 echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlist layout extract test signoff check cellbench trim clean
+.PHONY: all netlist layout extract views test signoff check cellbench trim clean
 
 all: netlist layout extract
 
-# views are rebuilt every time
-netlist:
-	$(PYTHON) -m ladder_sizer netlist $(SIZING) -o cells
+# A virtual environment keeps the project's packages off the system's Python,
+# which Debian marks as externally managed.
+$(VENV)/ready: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-input --quiet --upgrade pip
+	$(PYTHON) -m pip install --no-input --quiet -e '.[test]'
+	touch $@
 
-layout:
+# Views are written under build/ and compared with the committed ones by
+# signoff's rebuilt check; `make views` copies them over after a change.
+netlist: $(VENV)/ready
+	$(PYTHON) -m ladder_sizer netlist $(SIZING) -o build/cells
+
+layout: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer layout $(SIZING) -o build/gds --work build/magic
 
 extract: netlist layout
 	signoff extract $(SIGNOFF) $(CELL)
 
-test:
+views: netlist
+	cp build/cells/*.spice cells/
+
+test: $(VENV)/ready
 	$(PYTHON) -m pytest
 
 signoff:
@@ -39,17 +53,18 @@ signoff:
 # The open list is printed even when signoff fails, because it tells
 # which failures are expected.
 check:
+	@$(call stage,install,$(MAKE) --no-print-directory $(VENV)/ready)
 	@$(call stage,build,$(MAKE) --no-print-directory all)
 	@$(call stage,test,$(MAKE) --no-print-directory test)
 	@( $(call stage,signoff,signoff run $(SIGNOFF)) ); status=$$?; \
 	echo; echo "Open items in signoff/pending:"; cat signoff/pending; exit $$status
 
-# split error of the MSB cell at every corner, on the extracted netlist
+# code-32 weight and split error of the MSB cell at every corner, on the extracted netlist
 cellbench: extract
 	$(PYTHON) -m ladder_sizer cellbench $(SIZING) --report doc/cell5_split.rst
 
 # prints the MA6 and MA7 finger width for the sizing file
-trim:
+trim: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer trim $(SIZING)
 
 clean:

@@ -6,13 +6,15 @@ EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a s
 
 On a fresh machine, the main job is run with
 
-    python3 -m pip install . && make
+    make
 
 and the tests are passed with
 
-    python3 -m pip install '.[test]' && make check
+    make check
 
 which is what CI runs (.ci/run).
+
+Both create a virtual environment in .venv with `python3 -m venv` on first use and install the package and its Python packages there, so the system's Python is left alone. This also works where python3 is the distribution's own and refuses `pip install` as externally managed (Debian's Python 3.13, for example). On Debian the venv module comes in the package python3-venv, which .ci/run installs when it is missing. Another interpreter is chosen with `make PYTHON3=/path/to/python3`.
 
 `make check` builds every view from source, runs pytest and then runs `signoff run signoff/cdn6_n.toml` whole. It prints the time of each stage (for example `stage build: 42 s`), and after the signoff run it prints the open list in signoff/pending whatever the verdict. It stops at the first stage that fails and then fails itself. A pytest run that collects no test counts as a failure.
 
@@ -29,21 +31,22 @@ The project needs these tools besides Python 3.11 or newer. The Makefile sets PD
 | IHP SG13G2 kit | models and rules, under $PDK_ROOT/ihp-sg13g2 | |
 | signoff | the sign-off of every block | 1.6c |
 
-These come with the machine image (in /usr/local/bin and /opt/signoff) and are not installed by the project. The Python packages (numpy, scipy, sympy, Jinja2, matplotlib and, for the tests, pytest) are taken from PyPI by pip. make, patch and rsync are taken from Debian's packages, and .ci/run installs them when they are missing.
+These come with the machine image (in /usr/local/bin and /opt/signoff) and are not installed by the project. The Python packages (numpy, scipy, sympy, Jinja2, matplotlib and, for the tests, pytest) are taken from PyPI by pip into .venv. make, patch and rsync are taken from Debian's packages, and .ci/run installs them when they are missing.
 
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make` or `make all` | writes cells/cdn6_n_cell5.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make` or `make all` | writes build/cells/cdn6_n_cell5.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make views` | copies the netlists just written in build/cells/ over the committed ones in cells/, after a change to the sizing file or a template |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
 | `make check` | the test command above |
-| `make cellbench` | builds, then simulates the split error of the MSB cell on its extracted netlist at every corner and writes doc/cell5_split.rst |
+| `make cellbench` | builds, then simulates the code-32 weight and split error of the MSB cell on its extracted netlist at every corner and writes doc/cell5_split.rst |
 | `make trim` | finds the finger width of MA6 and MA7 by bisection in ngspice at tt 27 C and prints it for the sizing file |
-| `make clean` | removes build/ |
+| `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-The views are always rebuilt, because the committed netlist in cells/ must equal the one just built and the tests compare the two byte for byte.
+The build never writes the committed views. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
 
 ## Sign-off
 
@@ -62,4 +65,5 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 | doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst) and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
-| build/ | everything generated (GDS, Magic work files, extraction, signoff reports), never committed |
+| build/ | everything generated (netlists, GDS, Magic work files, extraction, signoff reports), never committed |
+| .venv/ | the virtual environment that the Makefile creates, never committed |
