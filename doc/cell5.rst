@@ -11,6 +11,8 @@ On this kit a single long cascode cannot do that. An sg13_lv_nmos of 7 um length
 
 The chain uses bias lines that the divider has anyway, and adds no bias current. The local inverter and four transmission gates tie the gate of MA1 to VB5 when D5 is high and to VSS when it is low, and the gate of MA2 the other way round.
 
+The deselected device is not quite off. Its gate sits at VSS while its source sits at IIN, about 0.1 V up, so it still carries a current from its output into IIN: about 1 nA at tt 27 C, 10 nA at tt 85 C and 21 nA at ff 85 C (0.13 LSB). With D5 high MA2 takes that current from the input, which leaves less for MA1 and MA3, and with D5 low MA1 adds it to OUT. Both pull the step across the major carry down, so the cell's figures are taken from its terminal currents, where the leakage counts.
+
 Ports
 -----
 
@@ -62,4 +64,4 @@ Metal 2 tracks run along the rows over the devices, and vertical Metal 3 spines 
 Figures
 -------
 
-The last ``signoff run signoff/cdn6_n.toml`` on this layout passed drc, lvs and pex and gave an area of 25,501 um2 with 2,233 fF of wiring. The split error of the cell at all 11 corners, on the extracted netlist, is in ``doc/cell5_split.rst`` (``make cellbench``). Its code-32 weight stays within 0.1 LSB at 10 corners and reaches +0.102 LSB at ff 85 C.
+The last ``signoff run signoff/cdn6_n.toml`` on this layout passed drc, lvs and pex and gave an area of 25,501 um2 with 2,233 fF of wiring. The code-32 weight and split error of the cell at all 11 corners, on the extracted netlist, are in ``doc/cell5_split.rst`` (``make cellbench``). The weight is the step of I_OUT from code 31 to code 32 taken from the terminal currents, with cells 4 to 0 ideal, so the leakage of the deselected device counts. At OUT = DUMP = 0.75 V it runs from -0.075 LSB (ss 0 C) to +0.035 LSB (ss 85 C), within the cell's aim of 0.1 LSB at every corner. The split of the selected devices alone, 16 (r1 + r2), reaches +0.102 LSB at ff 85 C, where the leakage takes 0.136 LSB off it and leaves -0.034 LSB.

@@ -46,7 +46,7 @@ def main(argv=None):
             line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
             result = cellbench(arguments.sizing, arguments.netlist, arguments.limits, arguments.build,
                                arguments.jobs, arguments.report, line, arguments.corner)
-            print(summary(*result))
+            print(summary(result))
         elif arguments.command == "trim":
             from .cellbench import trim
             value, offset, runs = trim(arguments.sizing, arguments.build)

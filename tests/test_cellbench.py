@@ -5,16 +5,19 @@ import numpy as np
 import pytest
 
 from ladder_sizer import cellbench
-from ladder_sizer.cellbench import BenchError, Corner, CornerSplit
+from ladder_sizer.cellbench import BenchError, Corner, CornerSplit, HandCheck, SecondCheck
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "cdn6_n.toml"
 LIMITS = ROOT / "signoff" / "cdn6_n.limits.toml"
 SCHEMATIC = ROOT / "cells" / "cdn6_n_cell5.spice"
 
-HEADER = " v-sweep             i(vout)             i(vdump)            i(vs4)\n"
-COLUMNS = ("v-sweep", "i(vout)", "i(vdump)", "i(vs4)")
+HEADER = " v(out)              v(dump)             i(vout)             i(vdump)            i(vs4)\n"
+COLUMNS = cellbench.SWEEP_COLUMNS
 TT_27 = Corner("tt_27", "tt", 1.2, 27.0)
+IIN = 10e-6
+OUT_AXIS = cellbench.sweep_axis(0.5, 1.0)
+DUMP_AXIS = cellbench.sweep_axis(0.5, 1.2)
 
 
 def write(path, text):
@@ -22,22 +25,37 @@ def write(path, text):
     return path
 
 
-def flat_split(r1, r2, corner=TT_27, iin=10e-6):
-    """A corner whose split errors do not move with OUT or DUMP."""
-    out_volts = np.round(np.arange(11) * 0.05 + 0.5, 6)
-    dump_volts = np.round(np.arange(15) * 0.05 + 0.5, 6)
-    return CornerSplit(corner, out_volts, np.full(11, r1), dump_volts, np.full(15, r2),
-                       np.full(11, iin / 2), iin)
+def side_currents(r, leak, iin=IIN):
+    """Selected, always-on and leakage currents of a cell whose split error is r."""
+    always_on = (iin - leak) / (2 + r)
+    return always_on * (1 + r), always_on, leak
+
+
+def grid_split(r1=0.0, r2=0.0, leak_dump=0.0, leak_out=0.0, corner=TT_27):
+    """A synthetic corner; each argument is a number or an [OUT, DUMP] array."""
+    shape = (OUT_AXIS.size, DUMP_AXIS.size)
+    r1, r2, leak_dump, leak_out = (np.broadcast_to(np.asarray(value, dtype=float), shape)
+                                   for value in (r1, r2, leak_dump, leak_out))
+    out, s4, dump = side_currents(r1, leak_dump)
+    high = {"out": out, "dump": dump, "s4": s4}
+    dump, s4, out = side_currents(r2, leak_out)
+    low = {"out": out, "dump": dump, "s4": s4}
+    return CornerSplit(corner, OUT_AXIS, DUMP_AXIS, high, low, IIN, 6)
+
+
+def r1_for_weight(weight):
+    """r1 that gives this code-32 weight with r2 and the leakage at zero: w = 31 r1 / (2 + r1)."""
+    return 2 * weight / (31 - weight)
 
 
 # ngspice results
 
 def test_result_parses(tmp_path):
     path = write(tmp_path / "a5_high.dat", HEADER
-                 + " 5.0e-01 -5.02e-06 -1.25e-09 -4.97e-06\n"
-                 + " 5.5e-01 -5.03e-06 -1.24e-09 -4.96e-06\n")
+                 + " 5.0e-01 5.0e-01 -5.02e-06 -1.25e-09 -4.97e-06\n"
+                 + " 5.5e-01 5.0e-01 -5.03e-06 -1.24e-09 -4.96e-06\n")
     table = cellbench.read_table("tt_27", path, COLUMNS)
-    assert table["v-sweep"].tolist() == [0.5, 0.55]
+    assert table["v(out)"].tolist() == [0.5, 0.55]
     assert table["i(vs4)"][1] == -4.96e-06
 
 
@@ -47,9 +65,9 @@ def test_missing_result_fails(tmp_path):
 
 
 @pytest.mark.parametrize("body, message", [
-    (" 5.0e-01 -5.02e-06 -1.25e-09\n", "line 2 has 3 fields"),
-    (" 5.0e-01 -5.02e-06 -1.25e-09 -4.9x7e-06\n", "line 2 is not numeric"),
-    (" 5.0e-01 -5.02e-06 nan -4.97e-06\n", "NaN or infinite"),
+    (" 5.0e-01 5.0e-01 -5.02e-06 -1.25e-09\n", "line 2 has 4 fields"),
+    (" 5.0e-01 5.0e-01 -5.02e-06 -1.25e-09 -4.9x7e-06\n", "line 2 is not numeric"),
+    (" 5.0e-01 5.0e-01 -5.02e-06 nan -4.97e-06\n", "NaN or infinite"),
     ("", "holds no data"),
 ])
 def test_garbled_result_fails(tmp_path, body, message):
@@ -59,7 +77,7 @@ def test_garbled_result_fails(tmp_path, body, message):
 
 
 def test_result_without_column_fails(tmp_path):
-    path = write(tmp_path / "a5_high.dat", " v-sweep i(vout)\n 0.5 -5e-06\n")
+    path = write(tmp_path / "a5_high.dat", " v(out) v(dump) i(vout)\n 0.5 0.5 -5e-06\n")
     with pytest.raises(BenchError, match=r"lacks i\(vdump\), i\(vs4\)"):
         cellbench.read_table("tt_27", path, COLUMNS)
 
@@ -74,51 +92,227 @@ def test_bad_log_fails(log, message):
         cellbench.check_log("tt_27", log)
 
 
+def nested_table(out_axis, dump_axis):
+    """A sweep table in ngspice's order, OUT inner and DUMP outer, with currents that name their point."""
+    dump, out = np.meshgrid(dump_axis, out_axis, indexing="ij")
+    out, dump = out.ravel(), dump.ravel()
+    return {"v(out)": out, "v(dump)": dump, "i(vout)": -(out + 10 * dump),
+            "i(vdump)": -(2 * out + 20 * dump), "i(vs4)": -(3 * out + 30 * dump)}
+
+
+def test_grid_is_indexed_out_then_dump():
+    currents = cellbench.grid_currents("tt_27", nested_table(OUT_AXIS, DUMP_AXIS), OUT_AXIS, DUMP_AXIS)
+    assert currents["out"].shape == (11, 15)
+    assert currents["out"][2, 3] == pytest.approx(OUT_AXIS[2] + 10 * DUMP_AXIS[3])
+    assert currents["s4"][10, 14] == pytest.approx(3 * 1.0 + 30 * 1.2)
+
+
+def test_grid_with_sweeps_swapped_fails():
+    table = nested_table(DUMP_AXIS[:11], OUT_AXIS.tolist() + [1.05, 1.1, 1.15, 1.2])
+    table["v(out)"], table["v(dump)"] = table["v(dump)"], table["v(out)"]
+    with pytest.raises(BenchError, match="not the expected OUT and DUMP grid"):
+        cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+
+
+def test_short_grid_fails():
+    table = {name: values[:-1] for name, values in nested_table(OUT_AXIS, DUMP_AXIS).items()}
+    with pytest.raises(BenchError, match="has 164 points, not the 11 x 15 expected"):
+        cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+
+
+# split errors and their guards
+
 def test_bench_current_far_from_half_fails():
     with pytest.raises(BenchError, match="not near I_IN/2"):
-        cellbench.ratio("tt_27", np.array([-5e-6]), np.array([-1e-9]), 10e-6)
+        cellbench.ratio("tt_27", np.array([-5e-6]), np.array([-1e-9]), IIN)
 
 
-# aim and worst case
-
-def test_weight_just_past_aim_is_a_miss():
-    split = flat_split(0.1001 / 32, 0.1001 / 32)
-    assert split.weight == pytest.approx(0.1001)
-    assert not split.met
-    assert cellbench.misses([split]) == [split]
+@pytest.mark.parametrize("share, label", [(0.7501, "selected output"), (0.2499, "selected output")])
+def test_selected_current_just_past_its_bounds_fails(share, label):
+    with pytest.raises(BenchError, match=f"the {label} current is not near I_IN/2"):
+        cellbench.ratio("tt_27", np.array([share * IIN]), np.array([0.5 * IIN]), IIN)
 
 
-def test_weight_just_inside_aim_is_met():
-    split = flat_split(-0.0999 / 32, -0.0999 / 32)
-    assert split.weight == pytest.approx(-0.0999)
-    assert split.met
-    assert cellbench.misses([split]) == []
+@pytest.mark.parametrize("share", [0.7501, 0.2499])
+def test_always_on_current_just_past_its_bounds_fails(share):
+    with pytest.raises(BenchError, match="the S4 current is not near I_IN/2"):
+        cellbench.ratio("tt_27", np.array([0.5 * IIN]), np.array([share * IIN]), IIN)
+
+
+@pytest.mark.parametrize("share", [0.7499, 0.2501])
+def test_currents_just_inside_their_bounds_pass(share):
+    assert cellbench.ratio("tt_27", np.array([share * IIN]), np.array([share * IIN]), IIN)[0] == 0.0
+
+
+def test_split_errors_follow_their_own_sides():
+    split = grid_split(r1=0.003, r2=-0.001)
+    assert split.r1_at(0.75) == pytest.approx(0.003)
+    assert split.r2_at(0.75) == pytest.approx(-0.001)
+    assert split.split == pytest.approx(16 * 0.002)
+
+
+def test_point_just_off_the_grid_fails():
+    volts = np.array([0.5, 0.75 + 1.5e-6, 1.0])
+    with pytest.raises(BenchError, match="the sweep has no point at 0.75 V"):
+        cellbench.point_index("tt_27", volts, 0.75)
+
+
+def test_point_within_the_grid_tolerance_is_found():
+    volts = np.array([0.5, 0.75 + 0.5e-6, 1.0])
+    assert cellbench.point_index("tt_27", volts, 0.75) == 1
+
+
+# weight, leakage and aim
+
+@pytest.mark.parametrize("weight, met", [(0.1001, False), (-0.1001, False), (0.0999, True), (-0.0999, True)])
+def test_aim_at_both_limits(weight, met):
+    assert cellbench.meets_aim(weight) is met
+    split = grid_split(r1=r1_for_weight(weight))
+    assert split.weight == pytest.approx(weight, abs=1e-9)
+    assert split.met is met
+    assert cellbench.misses([split]) == ([] if met else [split])
+
+
+def test_aim_holds_its_own_limit():
+    assert cellbench.meets_aim(cellbench.AIM_LSB) and cellbench.meets_aim(-cellbench.AIM_LSB)
+
+
+def test_leakage_pulls_the_step_down():
+    clean = grid_split(r1=0.001, r2=0.001)
+    leaky = grid_split(r1=0.001, r2=0.001, leak_dump=20e-9, leak_out=10e-9)
+    assert leaky.split == pytest.approx(clean.split)
+    assert leaky.leak_dump == pytest.approx(20e-9) and leaky.leak_out == pytest.approx(10e-9)
+    assert leaky.weight - clean.weight == pytest.approx(cellbench.leakage_lsb(leaky), rel=0.02)
+    assert cellbench.leakage_lsb(leaky) == pytest.approx(-(20 * 33 / 64 + 10 / 2) / 156.25)
+
+
+def test_each_leakage_counts_on_its_own():
+    base = grid_split().weight
+    assert grid_split(leak_dump=15.625e-9).weight - base == pytest.approx(-0.1 * 33 / 64, rel=0.01)
+    assert grid_split(leak_out=15.625e-9).weight - base == pytest.approx(-0.05, rel=0.01)
 
 
 def test_worst_corner_in_both_orders():
-    small = flat_split(0.001, 0.001, Corner("ff_0", "ff", 1.2, 0.0))
-    large = flat_split(-0.002, -0.001, Corner("ss_85", "ss", 1.2, 85.0))
+    small = grid_split(r1=0.001, corner=Corner("ff_0", "ff", 1.2, 0.0))
+    large = grid_split(r1=-0.002, corner=Corner("ss_85", "ss", 1.2, 85.0))
     assert cellbench.worst([small, large]) is large
     assert cellbench.worst([large, small]) is large
 
 
+def test_leakiest_corner_in_both_orders():
+    cool = grid_split(leak_dump=1e-9, leak_out=1e-9, corner=TT_27)
+    hot = grid_split(leak_dump=20e-9, leak_out=2e-9, corner=Corner("ff_85", "ff", 1.2, 85.0))
+    assert cellbench.leakiest([cool, hot]) is hot
+    assert cellbench.leakiest([hot, cool]) is hot
+
+
 def test_worst_combination_in_both_orders():
     volts = np.array([0.5, 0.75, 1.0])
-    r1 = np.array([-0.03, 0.0, 0.02])
-    r2 = np.array([-0.01, 0.0, 0.005])
-    assert cellbench.worst_combination(volts, r1, volts, r2) == pytest.approx((-0.64, 0.5, 0.5))
-    assert cellbench.worst_combination(volts[::-1], r1[::-1], volts[::-1], r2[::-1]) == \
-        pytest.approx((-0.64, 0.5, 0.5))
-    assert cellbench.worst_combination(volts, -r1, volts, -r2) == pytest.approx((0.64, 0.5, 0.5))
-    r2 = np.array([-0.005, 0.0, 0.03])
-    assert cellbench.worst_combination(volts, r1, volts, r2) == pytest.approx((0.8, 1.0, 1.0))
+    weights = np.array([[-0.3, 0.0, 0.1], [0.0, 0.0, 0.0], [0.2, 0.0, 0.25]])
+    assert cellbench.worst_combination(weights, volts, volts) == pytest.approx((-0.3, 0.5, 0.5))
+    assert cellbench.worst_combination(-weights, volts, volts) == pytest.approx((0.3, 0.5, 0.5))
+    flipped = weights[::-1, ::-1]
+    assert cellbench.worst_combination(flipped, volts[::-1], volts[::-1]) == pytest.approx((-0.3, 0.5, 0.5))
+    weights[2, 2] = 0.35
+    assert cellbench.worst_combination(weights, volts, volts) == pytest.approx((0.35, 1.0, 1.0))
 
 
-def test_dump_at_vdd_uses_top_of_sweep():
-    split = flat_split(0.0, 0.0)
-    split.r2[-1] = 0.01
-    split.r1[0] = -0.002
-    assert split.worst_dump_at_vdd == pytest.approx((16 * 0.01, 0.55, 1.2))
+def test_window_leaves_dump_above_one_volt_out():
+    r2 = np.zeros((OUT_AXIS.size, DUMP_AXIS.size))
+    r2[:, DUMP_AXIS > 1.0 + 1e-9] = 0.01
+    r2[0, 0] = -0.002
+    split = grid_split(r2=r2)
+    weight, out, dump = split.worst_window
+    assert (out, dump) == pytest.approx((0.5, 0.5))
+    assert weight == pytest.approx(grid_split(r2=-0.002).weight)
+    at_vdd, out, dump = split.worst_dump_at_vdd
+    assert dump == pytest.approx(1.2)
+    assert at_vdd == pytest.approx(grid_split(r2=0.01).weight)
+
+
+def test_out_spread_in_lsb():
+    r1 = np.zeros((OUT_AXIS.size, DUMP_AXIS.size))
+    r1[:, :] = np.linspace(-0.002, 0.002, OUT_AXIS.size)[:, None]
+    split = grid_split(r1=r1)
+    assert split.out_change_lsb == pytest.approx(16 * 0.004, rel=0.01)
+
+
+def test_level_sums():
+    levels = tomllib.loads(SIZING.read_text())["levels"]
+    assert cellbench.level_sums(levels) == pytest.approx([4.0, 6.0, 7.75, 9.25, 10.5, 11.5, 12.5])
+
+
+@pytest.mark.parametrize("difference, agrees", [(0.00099, True), (-0.00099, True),
+                                                (0.00101, False), (-0.00101, False)])
+def test_second_simulation_band(difference, agrees):
+    assert SecondCheck("ff_85", -0.035, -0.035 + difference).agrees is agrees
+
+
+# hand calculation guards
+
+OP_TABLE = {"v(xdut.da1)": [0.1062], "v(xdut.da2)": [0.1059], "v(s4)": [0.1060],
+            "i(vout)": [-5.01e-6], "i(vdump)": [-4.99e-6], "i(vs4)": [-5.0e-6],
+            "gds_ma1": [44e-6], "ids_ma1": [5.01e-6], "gds_ma2": [45e-6], "ids_ma2": [4.99e-6],
+            "gds_ma3": [44.5e-6], "ids_ma3": [5.0e-6]}
+
+
+@pytest.mark.parametrize("side", [1, 2])
+def test_hand_check_reads_its_own_side(side):
+    table = {name: np.array(values) for name, values in OP_TABLE.items()}
+    hand = cellbench.hand_check_from("op", side, 7.76, table, IIN)
+    assert hand.offset_v == pytest.approx(0.2e-3 if side == 1 else -0.1e-3)
+    assert hand.r_sim == pytest.approx(0.002 if side == 1 else -0.002)
+    assert hand.gds_on == (44e-6 if side == 1 else 45e-6)
+
+
+@pytest.mark.parametrize("quantity", ["gds_ma1", "ids_ma1", "gds_ma3", "ids_ma3"])
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_hand_check_refuses_an_unusable_operating_point(quantity, value):
+    table = {name: np.array(values) for name, values in OP_TABLE.items()}
+    table[quantity] = np.array([value])
+    with pytest.raises(BenchError, match="cannot use"):
+        cellbench.hand_check_from("op", 1, 7.76, table, IIN)
+
+
+def test_hand_check_refuses_a_zero_split():
+    table = {name: np.array(values) for name, values in OP_TABLE.items()}
+    table["i(vout)"] = table["i(vs4)"]
+    with pytest.raises(BenchError, match="exactly zero"):
+        cellbench.hand_check_from("op", 1, 7.76, table, IIN)
+
+
+@pytest.mark.parametrize("hand, within", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
+def test_hand_band(hand, within):
+    assert HandCheck.within_band(hand * -0.002, -0.002) is within
+
+
+# trim search
+
+def linear(zero, slope=1e-5):
+    return lambda steps: slope * (steps - zero)
+
+
+@pytest.mark.parametrize("zero, nearest", [(776.3, 776), (776.7, 777), (620.2, 620), (900.6, 901)])
+@pytest.mark.parametrize("guess", [621, 700, 950])
+def test_trim_returns_the_nearer_end(zero, nearest, guess):
+    best, offset, runs = cellbench.find_zero(linear(zero), guess, 15, 1000)
+    assert best == nearest
+    assert offset == pytest.approx(1e-5 * (nearest - zero))
+    assert runs <= cellbench.TRIM_MAX_RUNS
+
+
+def test_trim_with_zero_at_the_guess():
+    assert cellbench.find_zero(linear(700), 700, 15, 1000) == (700, 0.0, 1)
+
+
+def test_trim_without_sign_change_fails():
+    with pytest.raises(BenchError, match="no sign change"):
+        cellbench.find_zero(linear(2000), 700, 15, 1000)
+
+
+def test_trim_past_its_run_limit_fails():
+    with pytest.raises(BenchError, match="did not converge in 5 runs"):
+        cellbench.find_zero(linear(776.3), 621, 15, 1000, max_runs=5)
 
 
 # inputs
@@ -158,7 +352,23 @@ def test_netlist_with_other_port_order_fails(tmp_path):
         cellbench.check_netlist(path, "cdn6_n_cell5")
 
 
-def test_deck_follows_corner(tmp_path):
+def test_netlist_kinds(tmp_path):
+    body = SCHEMATIC.read_text().split("\n", 1)[1]
+    extracted = write(tmp_path / "extracted.spice", "* cdn6_n_cell5, extracted by Magic\n" + body)
+    assert cellbench.netlist_kind(SCHEMATIC, "cdn6_n_cell5") == "schematic"
+    assert cellbench.netlist_kind(extracted, "cdn6_n_cell5") == "extracted"
+
+
+@pytest.mark.parametrize("first", ["* cdn6_n_cell5 drawn in xschem", "* other_cell, extracted by Magic", ""])
+def test_unknown_netlist_fails(pdk_root, tmp_path, first):
+    body = SCHEMATIC.read_text().split("\n", 1)[1]
+    path = write(tmp_path / "unknown.spice", first + "\n" + body)
+    with pytest.raises(BenchError, match="comes neither from"):
+        cellbench.cellbench(SIZING, path, LIMITS, tmp_path / "build", corner_names=["tt_27"])
+    assert not (tmp_path / "build").exists()
+
+
+def test_deck_follows_corner():
     sizing = tomllib.loads(SIZING.read_text())
     corner = Corner("ss_85", "ss", 1.2, 85.0)
     deck = cellbench.deck_text(sizing, corner, SCHEMATIC, "sweep", "python -m ladder_sizer cellbench x")
@@ -167,71 +377,144 @@ def test_deck_follows_corner(tmp_path):
     assert lines[1].endswith("cornerMOSlv.lib mos_ss")
     assert ".temp 85.0" in lines
     assert "set num_threads=1" in lines
+    assert not any(line.startswith("FSHARE") for line in lines)
     ut = cellbench.thermal_voltage(85.0)
     assert float(next(line for line in lines if line.startswith("VR3")).split()[-1]) == \
         pytest.approx(7.75 * ut, rel=1e-6)
 
 
-# ngspice runs, one corner
+# ngspice runs on the schematic, at tt 27 C and at ff 85 C
+
+CORNERS = ["tt_27", "ff_85"]
+
 
 @pytest.fixture(scope="module")
-def tt_27(tmp_path_factory):
+def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cellbench")
     report = folder / "cell5_split.rst"
-    splits, hands, kind = cellbench.cellbench(
+    result = cellbench.cellbench(
         SIZING, SCHEMATIC, LIMITS, folder / "build", jobs=3, report=report,
-        command="python -m ladder_sizer cellbench test", corner_names=["tt_27"])
-    return splits, hands, kind, report
+        command="python -m ladder_sizer cellbench test", corner_names=CORNERS)
+    return result, report
 
 
-def test_one_corner_meets_aim(tt_27):
-    splits, _, kind, report = tt_27
-    assert kind == "schematic"
-    assert [split.corner.name for split in splits] == ["tt_27"]
-    assert splits[0].met
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory):
+    """The cell at both corners as plain operating points, once with D5 high and once low."""
+    folder = tmp_path_factory.mktemp("op")
+    sizing = tomllib.loads(SIZING.read_text())
+    _, corners = cellbench.load_corners(LIMITS)
+    runs = [cellbench.op_run(sizing, f"{corner.name}_{a5}", folder / f"{corner.name}_{a5}",
+                             sizing["cell5"]["upper_finger_um"], "test", a5=a5, corner=corner)
+            for corner in corners if corner.name in CORNERS for a5 in (True, False)]
+    results = cellbench.execute_all(runs, sizing["design"]["kit"], 3)
+    return {name: result["op.dat"] for name, result in results.items()}
+
+
+def split_of(bench, name):
+    return next(split for split in bench[0].splits if split.corner.name == name)
+
+
+def test_corners_meet_aim(bench):
+    result, report = bench
+    assert result.netlist_type == "schematic"
+    assert [split.corner.name for split in result.splits] == CORNERS
+    assert all(split.met for split in result.splits)
     text = report.read_text()
     assert text.splitlines()[0] == ".. Generated by `python -m ladder_sizer cellbench test`; do not edit."
     assert "made on the schematic netlist" in text
 
 
-def test_sweep_point_equals_operating_point(tt_27, tmp_path):
-    sizing = tomllib.loads(SIZING.read_text())
-    run = cellbench.op_run(sizing, "op_tt_27", tmp_path / "op_tt_27",
-                           sizing["cell5"]["upper_finger_um"], "python -m ladder_sizer cellbench test")
-    table = cellbench.execute(run, sizing["design"]["kit"])["op.dat"]
-    r1 = table["i(vout)"][0] / table["i(vs4)"][0] - 1
-    assert tt_27[0][0].r1_at(0.75) == pytest.approx(r1, abs=1e-6)
+def test_report_gives_leakage_at_every_corner(bench):
+    result, report = bench
+    lines = report.read_text().splitlines()
+    for split in result.splits:
+        row = next(line for line in lines if line.startswith(split.corner.name + " ")).split()
+        assert float(row[4]) == pytest.approx(split.leak_dump * 1e9, abs=0.006)
+        assert float(row[5]) == pytest.approx(split.leak_out * 1e9, abs=0.006)
+        assert float(row[6]) == pytest.approx(split.weight, abs=0.0006)
 
 
-def test_hand_calculation_with_mean_gds(tt_27):
-    # MA6 narrower than the trim holds MA4 lower, so MA1's drain and r1 fall, and wider raises them
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sweep_point_equals_operating_point(bench, operating_points, corner):
+    split = split_of(bench, corner)
+    high, low = operating_points[f"{corner}_True"], operating_points[f"{corner}_False"]
+    r1 = high["i(vout)"][0] / high["i(vs4)"][0] - 1
+    r2 = low["i(vdump)"][0] / low["i(vs4)"][0] - 1
+    assert split.r1_at(0.75) == pytest.approx(r1, abs=1e-6)
+    assert split.r2_at(0.75) == pytest.approx(r2, abs=1e-6)
+    assert split.leak_dump == pytest.approx(-high["i(vdump)"][0], rel=1e-3)
+    assert split.leak_out == pytest.approx(-low["i(vout)"][0], rel=1e-3)
+
+
+def test_r1_and_r2_at_ff_85_are_positive(bench):
+    # MA4 and MA5 sit above S4 when hot, on both sides alike
+    split = split_of(bench, "ff_85")
+    assert 0.002 < split.r1_at(0.75) < 0.005
+    assert 0.002 < split.r2_at(0.75) < 0.005
+
+
+def test_second_simulation_agrees(bench):
+    second = bench[0].second
+    assert second.corner == "ff_85"
+    assert second.agrees, second
+    assert second.sweep == pytest.approx(split_of(bench, "ff_85").weight)
+
+
+def test_leakage_share_matches_hand_form(bench):
+    split = split_of(bench, "ff_85")
+    share = split.weight - split.split
+    assert share < -0.1
+    assert share == pytest.approx(cellbench.leakage_lsb(split), rel=0.05)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_out_spread_is_sixteen_times_r1(bench, corner):
+    split = split_of(bench, corner)
+    keep = split.window(split.out_volts)
+    _, nominal = split.at()
+    assert split.out_change_lsb == pytest.approx(16 * np.ptp(split.r1[keep, nominal]), rel=0.02)
+
+
+def test_hand_calculation_sign(bench):
+    # MA6 narrower than the trim holds MA4 lower, so the drain and the split fall, and wider raises them
     trimmed = tomllib.loads(SIZING.read_text())["cell5"]["upper_finger_um"]
-    for hand in tt_27[1]:
+    hands = bench[0].hands
+    assert sorted(hand.side for hand in hands) == [1, 1, 2, 2]
+    for hand in hands:
         side = 1 if hand.finger_um > trimmed else -1
-        assert hand.offset_v * side > 0 and hand.r1_sim * side > 0, hand
-        assert hand.within_band(hand.r1_mean, hand.r1_sim), hand
+        assert hand.offset_v * side > 0 and hand.r_sim * side > 0, hand
 
 
-def test_hand_calculation_from_ma1_at_first_guess(tt_27):
-    hand = tt_27[1][1]
-    assert hand.within_band(hand.r1_drain_end, hand.r1_sim), hand
+@pytest.mark.parametrize("index", range(4))
+def test_hand_calculation_with_mean_gds(bench, index):
+    hand = bench[0].hands[index]
+    assert hand.within_band(hand.r_mean, hand.r_sim), hand
 
 
-def test_hand_calculation_from_ma1_untrimmed(tt_27):
-    hand = tt_27[1][0]
-    assert hand.within_band(hand.r1_drain_end, hand.r1_sim), hand
+@pytest.mark.parametrize("index", range(4))
+def test_hand_calculation_from_selected_device(bench, index):
+    hand = bench[0].hands[index]
+    assert hand.within_band(hand.r_drain_end, hand.r_sim), hand
 
 
 def test_failed_run_is_named(tmp_path):
     broken = SCHEMATIC.read_text().replace("sg13_lv_nmos w=160u", "nomodel w=160u", 1)
     netlist = write(tmp_path / "broken.spice", broken)
-    with pytest.raises(BenchError, match=r"1 of 3 runs failed:\n  run tt_27: ngspice"):
+    with pytest.raises(BenchError, match=r"1 of 5 runs failed:\n  run tt_27: ngspice"):
         cellbench.cellbench(SIZING, netlist, LIMITS, tmp_path / "build", jobs=3, corner_names=["tt_27"])
 
 
-def test_committed_trim_equals_fresh_bisection(tmp_path):
-    committed = tomllib.loads(SIZING.read_text())["cell5"]["upper_finger_um"]
+def test_committed_trim_is_the_nearer_end(tmp_path):
+    sizing = tomllib.loads(SIZING.read_text())
+    committed = sizing["cell5"]["upper_finger_um"]
     value, offset, runs = cellbench.trim(SIZING, tmp_path / "build")
-    assert abs(value - committed) <= 0.01 + 1e-9
+    assert value == committed
     assert abs(offset) < 0.1e-3
     assert runs <= cellbench.TRIM_MAX_RUNS
+    neighbours = [cellbench.op_run(sizing, f"at_{finger:.2f}", tmp_path / f"at_{finger:.2f}", finger, "test")
+                  for finger in (committed - 0.01, committed + 0.01)]
+    results = cellbench.execute_all(neighbours, sizing["design"]["kit"], 2)
+    for result in results.values():
+        table = result["op.dat"]
+        assert abs(table["v(xdut.da1)"][0] - table["v(s4)"][0]) > abs(offset)
