@@ -54,11 +54,13 @@ the MA1-wider fault) have no row.
      - At the cell level, the cell bench
        (``python -m ladder_sizer cellbench``, ``tests/test_cellbench.py``)
        measures the MSB split errors r1 (MA1 against MA3) and r2 (MA2 against
-       MA3) and the code-32 weight 16 (r1 + r2) LSB on the extracted cell 5 at
-       all 11 corners (``doc/cell5_split.rst``). It stays within 0.1 LSB at 10
-       corners and reaches +0.102 LSB at ff 85 C. The dnl row (the
-       specification's 0.5 LSB) for the whole divider is built in step 5 and
-       held on the extracted netlist in step 6.
+       MA3) and the code-32 weight, the step of I_OUT from code 31 to code 32
+       taken from the terminal currents (row 11), on the extracted cell 5 at
+       all 11 corners (``doc/cell5_split.rst``). The weight stays within
+       0.1 LSB at every corner, from -0.075 LSB (ss 0 C) to +0.035 LSB
+       (ss 85 C). The dnl row (the specification's 0.5 LSB) for the whole
+       divider is built in step 5 and held on the extracted netlist in
+       step 6.
    * - 3
      - The matching budget was 1.3 times too low
      - The plan took sigma(DNL) as 22 times the pair error, while the major
@@ -112,6 +114,8 @@ the MA1-wider fault) have no row.
        switch.
      - gain_error and gain_error_mc are built in step 5 and held on the
        extracted netlist in step 6. The datasheet text is written in step 8.
+       The cell bench measures 20.6 nA through cell 5's deselected MA2 alone
+       at ff 85 C (``doc/cell5_split.rst``), more than the review's sum.
    * - 7
      - The device tables had no width axis
      - At equal density and L = 4 um, V_GS is 25.5 mV higher at a 3.1 um
@@ -188,10 +192,11 @@ of row A.
      - The replica chain of row A, and the rows dnl_out_ends, inl_out_ends,
        dnl_out_ends_mc and inl_out_ends_mc in ``signoff/cdn6_n.toml``, which
        hold the divider's DNL and INL with OUT at 0.5 V and at 1.0 V.
-     - The cell bench sweeps OUT from 0.5 to 1.0 V at all 11 corners. With
-       the chain the worst code-32 weight over OUT and DUMP from 0.5 to
-       1.0 V is 0.112 LSB (ff 85 C). The new rows wait for the linearity
-       bench of step 5 and stand under cdn6_n:spec:* on the pending list.
+     - The cell bench sweeps OUT and DUMP together at all 11 corners. With
+       the chain the worst code-32 weight, leakage counted, over OUT and
+       DUMP from 0.5 to 1.0 V is -0.090 LSB (ss 0 C). The new rows wait for
+       the linearity bench of step 5 and stand under cdn6_n:spec:* on the
+       pending list.
      - Fixed in cell 5. Open for the divider.
    * - No allowed range for DUMP
      - The plan gives no DUMP range, and an unused DUMP is likely to be tied
@@ -202,8 +207,9 @@ of row A.
        inl_dump_ends in ``signoff/cdn6_n.toml`` hold both ends. The design
        file and the datasheet state the range.
      - The cell bench runs DUMP up to VDD at all 11 corners. With the chain
-       the worst weight with DUMP at VDD is 0.115 LSB (ff 85 C). The rows wait
-       for step 5, the design file for step 3 and the datasheet for step 8.
+       the worst weight with DUMP at VDD, leakage counted, is -0.074 LSB
+       (ss 0 C). The rows wait for step 5, the design file for step 3 and the
+       datasheet for step 8.
      - Fixed in cell 5. Open for the divider.
 
 Cascode chain of cell 5
@@ -246,7 +252,9 @@ and are marked as the reviews'.
      - Medium
      - Replaced by the replica chain, whose MA4 runs at the next pair's own
        V_DS.
-     - Cell bench: the weight at 0.75 V runs from -0.075 to +0.102 LSB.
+     - Cell bench: the on-device weight 16 (r1 + r2) at 0.75 V runs from
+       -0.075 to +0.102 LSB, and the weight with leakage counted from -0.075
+       to +0.035 LSB.
    * - C
      - The trim fitted the bench, not the divider
      - The first bench held cell 4's pair drains on the ideal R3. In the
@@ -300,13 +308,18 @@ and are marked as the reviews'.
        ``signoff/cdn6_n.toml``, step 5.
    * - H
      - The trim drifts with temperature
-     - Trimmed at tt 27 C, the weight at 0.75 V runs from -0.047 LSB at tt 0 C
-       to +0.085 LSB at tt 85 C, and reaches +0.102 LSB at ff 85 C, past the
-       cell's aim of 0.1 LSB.
+     - Trimmed at tt 27 C, the on-device weight 16 (r1 + r2) at 0.75 V runs
+       from -0.047 LSB at tt 0 C to +0.085 LSB at tt 85 C, and reaches
+       +0.102 LSB at ff 85 C. That last figure was listed as a miss of the
+       cell's aim of 0.1 LSB until row 11 showed that it leaves the leakage
+       out.
      - Low
-     - None yet. Trimming at the middle of 0 and 85 C would centre it. The
-       dnl rows keep more than 4 sigma of margin in the review's model.
-     - Cell bench. ff 85 C is a listed miss of the aim.
+     - None yet. With the leakage counted the weight runs from -0.075 LSB
+       (ss 0 C) to +0.035 LSB (ss 85 C) and meets the aim at every corner,
+       because the leakage pulls the hot corners down by 0.03 to 0.14 LSB.
+       The trim that centres the terminal step over 0 to 85 C moves to the
+       sizing of the whole divider.
+     - Cell bench, ``doc/cell5_split.rst``. Step 3 for the centred trim.
    * - I
      - Area
      - The two chains hold about 4,600 um2 of gate, and the drawn cell is
@@ -338,3 +351,107 @@ and are marked as the reviews'.
        V_DS, and trims in the whole stack.
      - Step 3. bias_prediction compares the lines, which the replicas set
        exactly.
+
+Review of the replica chain
+---------------------------
+
+Once cell 5 had its chain, the plan was changed to give every cell one where
+the compliance budget needs it, and the changed plan had a review of its own
+("Design review of the architecture", section on the replica chain). It worked
+a schematic model of the whole divider with chains on the kit's models (ideal
+levels, W5 = 140/8 um, untrimmed MA6), and a second check simulated the drawn
+cell 5 on its extracted netlist in a deck of its own. Figures marked as the
+review's come from that model. The others come from this project's cell bench
+(``make cellbench``, ``doc/cell5_split.rst``) on the extracted cell 5.
+
+.. list-table:: Findings on the changed plan
+   :header-rows: 1
+   :widths: 4 14 24 8 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 11
+     - The code-32 weight of the MSB cell hid the deselected device's
+       leakage
+     - The weight 16 (r1 + r2) compared the selected devices only. With D5
+       high MA2 (gate at VSS, source at IIN near 0.1 V) still carries
+       20.6 nA from DUMP into IIN at ff 85 C, 14.3 nA at fs 85 C and 9.9 nA at
+       tt 85 C, and with D5 low MA1 carries as much from OUT. The weight read
+       +0.102 LSB at ff 85 C, listed as a miss of the cell's aim, while the
+       31-to-32 step from the terminal currents is -0.034 LSB.
+     - Medium
+     - The cell bench takes the weight from the terminal currents, as
+       (I_OUT(32) - I_OUT(31))/LSB - 1 with I_OUT(31) = I(S4) + I(OUT) at
+       D5 low and I_OUT(32) = I(OUT) + I(S4)/32 at D5 high, over a grid of
+       OUT and DUMP. It reports both leakage currents at every corner, and
+       the on-device split beside the weight so that the trim, which still
+       sets V(DA1) on V(S4) at tt 27 C, cannot hide the leakage. The
+       switches section of the plan states the leakage.
+     - ``doc/cell5_split.rst``: weight -0.075 to +0.035 LSB, leakage 0.14 to
+       20.6 nA. ``tests/test_cellbench.py``: the weight against a second
+       simulation (two operating points that read I_OUT on one ammeter) at
+       ff 85 C within 0.001 LSB, the leakage's share against the hand form
+       -(I_MA2 (1/2 + 1/64) + I_MA1/2)/LSB within 5 %, and r1, r2 and both
+       leakage currents against operating points at tt 27 C and ff 85 C.
+       The divider's dnl and gain_error rows in step 5.
+   * - 12
+     - The planted compliance fault could not fail at every corner
+     - The bias replicas are diodes, so a pair whose level is too low sinks
+       and restores its own V_DS (about 0.8 U_T even at d0 = 0). No
+       single-level error from -3 to +10 U_T failed compliance at every
+       corner. Low levels fail DNL first (1.05 LSB at -3 U_T while change_lsb
+       is 0.49), and a high top level fails only hot (1.19 LSB at ss 85 C,
+       0.05 at ss 0 C) (the review's figures).
+     - High
+     - The fault takes the site where the square-law sizing of equation (10)
+       makes the compliance row fail in signoff, and the corners where it
+       fails are recorded. The rule that it fail at every corner is dropped,
+       and the design is not weakened for it. This replaces the every-corner
+       condition of rows 5 and E.
+     - The [[fault]] entry on spec:compliance, step 6. fault:bias_ladder
+       stays on the pending list.
+   * - 13
+     - The settling budget stood on the wrong mechanism
+     - The plan budgeted a small-signal recovery of the line. When MA1's gate
+       is switched onto VB5 it takes its charge from the line, which falls
+       from 0.266 to 0.153 V at tt 85 C. S5 collapses to about 20 mV, and the
+       line recovers at its 1 uA branch current. The 0-to-63 step took 1.31
+       to 1.53 us (0.94 us with a single top device instead of the chain)
+       with ideal levels and light wiring (the review's figures).
+     - Medium
+     - A large-signal budget with an aim of 1.4 us on the schematic at the
+       worst corner, against the specification's 2 us. The levers are
+       charge sharing between the outgoing and incoming gate, more branch
+       current for VB5 and VB4 within the 10 uA row, and a smaller MSB gate.
+     - The settling bench, run at ff, ss and tt 85 C before the layout, and
+       the settling and settling_mc rows, step 5. Row J covers the chain's
+       share.
+   * - 14
+     - MA6 is not saturated below cell 5, so its starting width was short
+     - V_DS6 = S_C - S_(k-2) is 4.75, 3.25, 2.0 and 1.0 U_T in cells 5 to 2,
+       so the saturation formula was short by 1 %, 4 %, 16 % and 58 %, and
+       cell 2's chain node sat about 18 mV low at 85 C before the trim (the
+       review's figures).
+     - Low
+     - The starting width carries MA6's own factor
+       1/(1 - exp(-V_DS6/U_T)), taken from the tables' V_DS axis, and the
+       trim covers that range. In cell 5 the factor is 1.01, and MA6 is
+       trimmed on the cell bench.
+     - The sizing of the whole divider, step 3, and the dnl rows, step 5.
+   * - 15
+     - The matching numbers disagreed with the kit
+     - The plan took gm/ID as 28.6 at tt 0 C. The pair runs at 2 U_T, where
+       160/7 um at 5 uA gives 26.6 and 140/8 um gives 25.0 (28.7 only when
+       saturated), and 16 times 28.6 is 0.458 LSB per mV, not 0.424 (the
+       review's figures, rerun as single-device ngspice sweeps when the plan
+       was changed).
+     - Low
+     - The plan quotes the pair's own gm/ID, the area need becomes about 850
+       to 1,000 um2 per MSB device, and the prediction takes every
+       sensitivity from the tables. Cell 5 keeps 160/7 um (1,120 um2).
+     - ratio_sigma_prediction with the mismatch bench, step 4, and dnl_mc
+       and dnl_mc_cold_hot, step 5.
