@@ -376,7 +376,7 @@ class CornerSplit:
         self.r2 = ratio(self.corner.name, self.low["dump"], self.low["s4"], self.iin)
 
     @property
-    def lsb_a(self):
+    def lsb_current(self):
         return self.iin / 2 ** self.bits
 
     @property
@@ -446,7 +446,7 @@ class CornerSplit:
         """Spread of I(OUT) with D5 high as OUT moves over the window, DUMP nominal, in LSB."""
         keep_out = self.window(self.out_volts)
         _, nominal = self.at()
-        return float(np.ptp(self.high["out"][keep_out, nominal]) / self.lsb_a)
+        return float(np.ptp(self.high["out"][keep_out, nominal]) / self.lsb_current)
 
 
 def worst(splits):
@@ -523,7 +523,7 @@ def leakiest(splits):
 
 def leakage_lsb(split):
     """Hand form of the leakage's share of the weight: -(l2 (1/2 + 1/2^bits) + l1 / 2) / LSB."""
-    return -(split.leak_dump * (0.5 + 2.0 ** -split.bits) + 0.5 * split.leak_out) / split.lsb_a
+    return -(split.leak_dump * (0.5 + 2.0 ** -split.bits) + 0.5 * split.leak_out) / split.lsb_current
 
 
 @dataclass
