@@ -367,7 +367,7 @@ class CornerSplit:
     high: dict
     low: dict
     iin: float
-    bits: int = 6
+    bits: int
     r1: np.ndarray = field(init=False)
     r2: np.ndarray = field(init=False)
 

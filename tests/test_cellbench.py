@@ -1,3 +1,5 @@
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -31,7 +33,7 @@ def side_currents(r, leak, iin=IIN):
     return always_on * (1 + r), always_on, leak
 
 
-def grid_split(r1=0.0, r2=0.0, leak_dump=0.0, leak_out=0.0, corner=TT_27):
+def grid_split(r1=0.0, r2=0.0, leak_dump=0.0, leak_out=0.0, corner=TT_27, bits=6):
     """A synthetic corner; each argument is a number or an [OUT, DUMP] array."""
     shape = (OUT_AXIS.size, DUMP_AXIS.size)
     r1, r2, leak_dump, leak_out = (np.broadcast_to(np.asarray(value, dtype=float), shape)
@@ -40,7 +42,7 @@ def grid_split(r1=0.0, r2=0.0, leak_dump=0.0, leak_out=0.0, corner=TT_27):
     high = {"out": out, "dump": dump, "s4": s4}
     dump, s4, out = side_currents(r2, leak_out)
     low = {"out": out, "dump": dump, "s4": s4}
-    return CornerSplit(corner, OUT_AXIS, DUMP_AXIS, high, low, IIN, 6)
+    return CornerSplit(corner, OUT_AXIS, DUMP_AXIS, high, low, IIN, bits)
 
 
 def r1_for_weight(weight):
@@ -114,6 +116,22 @@ def test_grid_with_sweeps_swapped_fails():
         cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
 
 
+@pytest.mark.parametrize("column", ["v(out)", "v(dump)"])
+@pytest.mark.parametrize("offset", [2e-6, -2e-6])
+def test_grid_point_just_off_fails(column, offset):
+    table = nested_table(OUT_AXIS, DUMP_AXIS)
+    table[column] = table[column].copy()
+    table[column][17] += offset
+    with pytest.raises(BenchError, match="not the expected OUT and DUMP grid"):
+        cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+
+
+def test_grid_point_within_tolerance_passes():
+    table = nested_table(OUT_AXIS, DUMP_AXIS)
+    table["v(out)"] = table["v(out)"] + 0.5e-6
+    cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+
+
 def test_short_grid_fails():
     table = {name: values[:-1] for name, values in nested_table(OUT_AXIS, DUMP_AXIS).items()}
     with pytest.raises(BenchError, match="has 164 points, not the 11 x 15 expected"):
@@ -144,6 +162,23 @@ def test_currents_just_inside_their_bounds_pass(share):
     assert cellbench.ratio("tt_27", np.array([share * IIN]), np.array([share * IIN]), IIN)[0] == 0.0
 
 
+def test_one_current_past_its_bound_in_a_sweep_fails():
+    selected = np.full(5, 0.5 * IIN)
+    selected[3] = 0.76 * IIN
+    with pytest.raises(BenchError, match="selected output"):
+        cellbench.ratio("tt_27", selected, np.full(5, 0.5 * IIN), IIN)
+    selected[3] = 0.24 * IIN
+    with pytest.raises(BenchError, match="selected output"):
+        cellbench.ratio("tt_27", selected, np.full(5, 0.5 * IIN), IIN)
+
+
+@pytest.mark.parametrize("share", [0.25, 0.75])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bounds_of_the_currents_are_inclusive_and_either_sign(share, sign):
+    current = np.array([sign * share * IIN])
+    assert cellbench.ratio("tt_27", current, current, IIN)[0] == 0.0
+
+
 def test_split_errors_follow_their_own_sides():
     split = grid_split(r1=0.003, r2=-0.001)
     assert split.r1_at(0.75) == pytest.approx(0.003)
@@ -151,8 +186,9 @@ def test_split_errors_follow_their_own_sides():
     assert split.split == pytest.approx(16 * 0.002)
 
 
-def test_point_just_off_the_grid_fails():
-    volts = np.array([0.5, 0.75 + 1.5e-6, 1.0])
+@pytest.mark.parametrize("offset", [1.5e-6, -1.5e-6])
+def test_point_just_off_the_grid_fails(offset):
+    volts = np.array([0.5, 0.75 + offset, 1.0])
     with pytest.raises(BenchError, match="the sweep has no point at 0.75 V"):
         cellbench.point_index("tt_27", volts, 0.75)
 
@@ -186,6 +222,16 @@ def test_leakage_pulls_the_step_down():
     assert cellbench.leakage_lsb(leaky) == pytest.approx(-(20 * 33 / 64 + 10 / 2) / 156.25)
 
 
+def test_five_bit_cell():
+    # LSB = I_IN/32, the carry from code 15 to 16, and cell 4 passes 1/16 of S4
+    clean = grid_split(bits=5)
+    assert clean.lsb_current == pytest.approx(IIN / 32)
+    assert clean.weight == pytest.approx(0.0, abs=1e-12)
+    leaky = grid_split(leak_dump=31.25e-9, bits=5)
+    assert leaky.weight == pytest.approx(-0.1 * (0.5 + 1 / 32), rel=0.01)
+    assert cellbench.leakage_lsb(leaky) == pytest.approx(-0.1 * (0.5 + 1 / 32))
+
+
 def test_each_leakage_counts_on_its_own():
     base = grid_split().weight
     assert grid_split(leak_dump=15.625e-9).weight - base == pytest.approx(-0.1 * 33 / 64, rel=0.01)
@@ -199,9 +245,10 @@ def test_worst_corner_in_both_orders():
     assert cellbench.worst([large, small]) is large
 
 
-def test_leakiest_corner_in_both_orders():
-    cool = grid_split(leak_dump=1e-9, leak_out=1e-9, corner=TT_27)
-    hot = grid_split(leak_dump=20e-9, leak_out=2e-9, corner=Corner("ff_85", "ff", 1.2, 85.0))
+@pytest.mark.parametrize("dump, out", [(20e-9, 2e-9), (2e-9, 20e-9)])
+def test_leakiest_corner_in_both_orders(dump, out):
+    cool = grid_split(leak_dump=5e-9, leak_out=5e-9, corner=TT_27)
+    hot = grid_split(leak_dump=dump, leak_out=out, corner=Corner("ff_85", "ff", 1.2, 85.0))
     assert cellbench.leakiest([cool, hot]) is hot
     assert cellbench.leakiest([hot, cool]) is hot
 
@@ -237,6 +284,14 @@ def test_out_spread_in_lsb():
     assert split.out_change_lsb == pytest.approx(16 * 0.004, rel=0.01)
 
 
+def test_weights_follow_the_bit_count():
+    # five bits: LSB = I_IN/32, the major carry at code 16, and the split weighs 2^5/4
+    assert cellbench.split_lsb(0.001, 0.002, 5) == pytest.approx(8 * 0.003)
+    lsb = IIN / 32
+    assert cellbench.step_weight(0.5 * IIN, 0.5 * IIN + 1.1 * lsb, IIN, 5) == pytest.approx(0.1)
+    assert cellbench.step_weight(0.5 * IIN, 0.5 * IIN + 1.1 * IIN / 128, IIN, 7) == pytest.approx(0.1)
+
+
 def test_level_sums():
     levels = tomllib.loads(SIZING.read_text())["levels"]
     assert cellbench.level_sums(levels) == pytest.approx([4.0, 6.0, 7.75, 9.25, 10.5, 11.5, 12.5])
@@ -246,6 +301,79 @@ def test_level_sums():
                                                 (0.00101, False), (-0.00101, False)])
 def test_second_simulation_band(difference, agrees):
     assert SecondCheck("ff_85", -0.035, -0.035 + difference).agrees is agrees
+
+
+# bench devices
+
+def test_bias_lines_copy_each_cells_pair():
+    sizing = tomllib.loads(SIZING.read_text())
+    ut = cellbench.thermal_voltage(27.0)
+    lines = cellbench.bias_lines(sizing, ut)
+    assert [line["name"] for line in lines] == ["5", "4", "3", "2", "1", "0", "c"]
+    for line, cell_index, level in zip(lines, (5, 4, 3, 2, 1, 0, 0), (4, 6, 7.75, 9.25, 10.5, 11.5, 12.5)):
+        cell = sizing[f"cell{cell_index}"]
+        # cell k carries I_IN / 2^(5 - k), half of it in each pair device
+        assert line["current"] == pytest.approx(IIN / 2 ** (6 - cell_index))
+        assert line["device"] == cellbench.replica(cell["finger_um"], cell["fingers"], cell["l_um"])
+        assert line["level"] == pytest.approx(level * ut)
+
+
+@pytest.mark.parametrize("width, fingers", [(5.0, 1), (10.0, 1), (10.01, 2), (62.15, 7), (80.0, 8)])
+def test_side_device_fingers(width, fingers):
+    assert cellbench.side_device(width, 7.0)["ng"] == fingers
+
+
+def test_upper_stack_devices():
+    sizing = tomllib.loads(SIZING.read_text())
+    sizing["cell0"]["finger_um"], sizing["cell0"]["fingers"] = 2.5, 2
+    stack = {level["cell"]: level for level in cellbench.upper_stack(sizing)}
+    assert list(stack) == ["4", "3", "2", "1", "0"]
+    assert stack["4"]["pair"] == {"w": "160u", "l": "7u", "ng": 16}
+    assert stack["4"]["side"]["w"] == cellbench.um(2 * 40 * (1 - np.exp(-1.5)))
+    assert (stack["4"]["drain"], stack["4"]["side_gate"]) == ("n3", "3")
+    assert stack["0"]["pair"] == {"w": "10u", "l": "7u", "ng": 4}
+    assert stack["0"]["side"]["w"] == "10u"
+    assert (stack["0"]["drain"], stack["0"]["side_gate"]) == ("nc", "c")
+
+
+# runs
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    """Runs that only record how many are under way at once, and fail where their name says so."""
+    state = {"now": 0, "most": 0}
+    lock = threading.Lock()
+
+    def execute(run, kit_name):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(0.2)
+        with lock:
+            state["now"] -= 1
+        if "bad" in run.name:
+            raise BenchError(f"run {run.name}: failed")
+        return run.name
+
+    monkeypatch.setattr(cellbench, "execute", execute)
+    return state
+
+
+def runs_named(*names):
+    return [cellbench.Run(name, Path("unused"), "", ()) for name in names]
+
+
+@pytest.mark.parametrize("jobs, cores, count, most", [(2, 8, 6, 2), (None, 3, 6, 3), (10, 8, 4, 4), (None, None, 3, 1)])
+def test_runs_share_the_cores(fake_runs, monkeypatch, jobs, cores, count, most):
+    monkeypatch.setattr(cellbench.os, "cpu_count", lambda: cores)
+    results = cellbench.execute_all(runs_named(*(f"run{index}" for index in range(count))), "ihp-sg13g2", jobs)
+    assert len(results) == count
+    assert fake_runs["most"] == most
+
+
+def test_every_failed_run_is_named(fake_runs):
+    with pytest.raises(BenchError, match=r"2 of 4 runs failed:\n  run bad1: failed\n  run bad2: failed"):
+        cellbench.execute_all(runs_named("good1", "bad1", "good2", "bad2"), "ihp-sg13g2", 2)
 
 
 # hand calculation guards
@@ -281,6 +409,21 @@ def test_hand_check_refuses_a_zero_split():
         cellbench.hand_check_from("op", 1, 7.76, table, IIN)
 
 
+def test_hand_points():
+    sizing = tomllib.loads(SIZING.read_text())
+    # MA6 untrimmed: 4 x 40 um over 20 fingers; first guess times 1 - exp(-1.5)
+    assert cellbench.untrimmed_finger(sizing) == pytest.approx(8.0)
+    assert cellbench.first_guess(sizing) == pytest.approx(8.0 * (1 - np.exp(-1.5)))
+    assert cellbench.hand_points(sizing) == [
+        ("handcalc_ma1_untrimmed", 1, 8.0), ("handcalc_ma1_first_guess", 1, 6.21),
+        ("handcalc_ma2_untrimmed", 2, 8.0), ("handcalc_ma2_first_guess", 2, 6.21)]
+
+
+def test_hand_difference_sign():
+    assert HandCheck.difference(1.1e-3, 1.0e-3) == pytest.approx(0.1)
+    assert HandCheck.difference(-0.9e-3, -1.0e-3) == pytest.approx(-0.1)
+
+
 @pytest.mark.parametrize("hand, within", [(1.2499, True), (1.2501, False), (0.7501, True), (0.7499, False)])
 def test_hand_band(hand, within):
     assert HandCheck.within_band(hand * -0.002, -0.002) is within
@@ -301,13 +444,49 @@ def test_trim_returns_the_nearer_end(zero, nearest, guess):
     assert runs <= cellbench.TRIM_MAX_RUNS
 
 
+def inside(offset, low_limit, high_limit):
+    """offset, refusing a width outside the limits as ngspice would refuse a bad device."""
+    def checked(steps):
+        assert low_limit <= steps <= high_limit, steps
+        return offset(steps)
+    return checked
+
+
+@pytest.mark.parametrize("guess", [5, 2000])
+def test_trim_clamps_its_guess(guess):
+    assert cellbench.find_zero(inside(linear(500.2), 15, 1000), guess, 15, 1000)[0] == 500
+
+
+@pytest.mark.parametrize("zero, nearest", [(16.3, 16), (999.6, 1000)])
+def test_trim_stays_within_the_limits(zero, nearest):
+    for guess in (30, 621, 990):
+        assert cellbench.find_zero(inside(linear(zero), 15, 1000), guess, 15, 1000)[0] == nearest
+
+
+def test_trim_zero_on_a_bracket_step():
+    # ceil(621 x 1.25) = 777, so the bracket lands on the zero itself
+    assert cellbench.find_zero(linear(777), 621, 15, 1000)[:2] == (777, 0.0)
+
+
+@pytest.mark.parametrize("guess, zero, runs", [(621, 776.3, 10), (950, 620.2, 11)])
+def test_trim_run_count(guess, zero, runs):
+    # the bracket grows by 1.25 a step and the bisection halves it
+    assert cellbench.find_zero(linear(zero), guess, 15, 1000)[2] == runs
+    assert cellbench.find_zero(linear(zero), guess, 15, 1000, max_runs=runs)[2] == runs
+    with pytest.raises(BenchError, match=f"did not converge in {runs - 1} runs"):
+        cellbench.find_zero(linear(zero), guess, 15, 1000, max_runs=runs - 1)
+
+
 def test_trim_with_zero_at_the_guess():
     assert cellbench.find_zero(linear(700), 700, 15, 1000) == (700, 0.0, 1)
 
 
 def test_trim_without_sign_change_fails():
-    with pytest.raises(BenchError, match="no sign change"):
+    with pytest.raises(BenchError, match="no sign change of V\\(DA1\\) - V\\(S4\\) between the guess "
+                                         "7.00 um and the limit 10.00 um"):
         cellbench.find_zero(linear(2000), 700, 15, 1000)
+    with pytest.raises(BenchError, match="between the guess 7.00 um and the limit 0.15 um"):
+        cellbench.find_zero(linear(-5), 700, 15, 1000)
 
 
 def test_trim_past_its_run_limit_fails():
@@ -322,6 +501,23 @@ def test_corners_come_from_limits_file():
     names = tomllib.loads(LIMITS.read_text())["corner"]
     assert [corner.name for corner in corners] == [entry["name"] for entry in names]
     assert len(corners) == 11
+
+
+CORNER = 'name = "tt_27"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
+
+
+@pytest.mark.parametrize("text, message", [
+    ('kit = "nokit"\ncorner = []\n', "has no \\[\\[corner\\]\\] entries"),
+    ('kit = "nokit"\ncorner = "tt_27"\n', "has no \\[\\[corner\\]\\] entries"),
+    ("[[corner]]\n" + CORNER + "[[corner]]\n" + CORNER.replace('"tt_27"', '"tt 0"'), "corner 2 has no usable name"),
+    ("[[corner]]\n" + CORNER + "[[corner]]\n" + CORNER.replace("vdd = 1.2", "vdd = true"),
+     "corner 2 \\(tt_27\\) has no numeric vdd"),
+    ("[[corner]]\n" + CORNER.replace("temp = 27", 'temp = "27"'), "corner 1 \\(tt_27\\) has no numeric temp"),
+    ("[[corner]]\n" + CORNER + "[[corner]]\n" + CORNER, "names a corner twice"),
+])
+def test_bad_corner_fails(tmp_path, text, message):
+    with pytest.raises(BenchError, match=message):
+        cellbench.load_corners(write(tmp_path / "limits.toml", text))
 
 
 def test_limits_with_unknown_process_fails(tmp_path):
