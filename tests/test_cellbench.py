@@ -145,16 +145,18 @@ def test_bench_current_far_from_half_fails():
         cellbench.ratio("tt_27", np.array([-5e-6]), np.array([-1e-9]), IIN)
 
 
-@pytest.mark.parametrize("share, label", [(0.7501, "selected output"), (0.2499, "selected output")])
-def test_selected_current_just_past_its_bounds_fails(share, label):
-    with pytest.raises(BenchError, match=f"the {label} current is not near I_IN/2"):
-        cellbench.ratio("tt_27", np.array([share * IIN]), np.array([0.5 * IIN]), IIN)
+@pytest.mark.parametrize("share", [0.7501, 0.2499])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_selected_current_just_past_its_bounds_fails(share, sign):
+    with pytest.raises(BenchError, match="the selected output current is not near I_IN/2"):
+        cellbench.ratio("tt_27", np.array([sign * share * IIN]), np.array([sign * 0.5 * IIN]), IIN)
 
 
 @pytest.mark.parametrize("share", [0.7501, 0.2499])
-def test_always_on_current_just_past_its_bounds_fails(share):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_always_on_current_just_past_its_bounds_fails(share, sign):
     with pytest.raises(BenchError, match="the S4 current is not near I_IN/2"):
-        cellbench.ratio("tt_27", np.array([0.5 * IIN]), np.array([share * IIN]), IIN)
+        cellbench.ratio("tt_27", np.array([sign * 0.5 * IIN]), np.array([sign * share * IIN]), IIN)
 
 
 @pytest.mark.parametrize("share", [0.7499, 0.2501])
@@ -371,6 +373,10 @@ def test_runs_share_the_cores(fake_runs, monkeypatch, jobs, cores, count, most):
     assert fake_runs["most"] == most
 
 
+def test_no_runs_give_no_results(fake_runs):
+    assert cellbench.execute_all([], "ihp-sg13g2", 2) == {}
+
+
 def test_every_failed_run_is_named(fake_runs):
     with pytest.raises(BenchError, match=r"2 of 4 runs failed:\n  run bad1: failed\n  run bad2: failed"):
         cellbench.execute_all(runs_named("good1", "bad1", "good2", "bad2"), "ihp-sg13g2", 2)
@@ -518,6 +524,13 @@ CORNER = 'name = "tt_27"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
 def test_bad_corner_fails(tmp_path, text, message):
     with pytest.raises(BenchError, match=message):
         cellbench.load_corners(write(tmp_path / "limits.toml", text))
+
+
+def test_limits_for_another_kit_fail(pdk_root, tmp_path):
+    limits = write(tmp_path / "limits.toml", 'kit = "nokit"\n[[corner]]\n' + CORNER)
+    with pytest.raises(BenchError, match="is for kit 'nokit', the sizing file for 'ihp-sg13g2'"):
+        cellbench.cellbench(SIZING, SCHEMATIC, limits, tmp_path / "build")
+    assert not (tmp_path / "build").exists()
 
 
 def test_limits_with_unknown_process_fails(tmp_path):
