@@ -208,6 +208,8 @@ def upper_stack(sizing):
 
 def deck_text(sizing, corner, netlist_path, mode, command, a5=True,
               out=NOMINAL_V, dump=NOMINAL_V, share=None):
+    if mode not in ("sweep", "op", "code"):
+        raise BenchError(f"the cell bench has no mode {mode!r}")
     design, cell5 = sizing["design"], sizing["cell5"]
     ut = thermal_voltage(corner.temp)
     iin = design["iin_ua"] * 1e-6

@@ -592,6 +592,23 @@ def test_deck_follows_corner():
         pytest.approx(7.75 * ut, rel=1e-6)
 
 
+def test_deck_of_unknown_mode_fails():
+    sizing = tomllib.loads(SIZING.read_text())
+    with pytest.raises(BenchError, match="no mode 'tran'"):
+        cellbench.deck_text(sizing, TT_27, SCHEMATIC, "tran", "test")
+
+
+def test_code_decks_take_the_share_from_out():
+    sizing = tomllib.loads(SIZING.read_text())
+    below, above = cellbench.code_runs(sizing, TT_27, SCHEMATIC, Path("build"), "test")
+    assert (below.name, above.name) == ("tt_27_code31", "tt_27_code32")
+    for run, share, d5 in ((below, "-1.000000000e+00", "VD5 d5 0 0"), (above, "-3.125000000e-02", "VD5 d5 0 1.2")):
+        lines = run.deck.splitlines()
+        assert f"FSHARE out 0 VS4 {share}" in lines
+        assert d5 in lines
+        assert "wrdata code.dat i(VOUT)" in lines
+
+
 # ngspice runs on the schematic, at tt 27 C and at ff 85 C
 
 CORNERS = ["tt_27", "ff_85"]
