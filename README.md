@@ -46,7 +46,7 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make trim` | finds the finger width of MA6 and MA7 by bisection in ngspice at tt 27 C and prints it for the sizing file |
 | `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-The build never writes the committed views. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+`make` never writes the committed netlists in cells/. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
 
 ## Sign-off
 
