@@ -2,12 +2,8 @@
 
 import copy
 import math
-import os
 import re
-import shutil
-import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,6 +12,7 @@ import numpy as np
 from . import LadderError, kit, sizingfile
 from .netlist import cell_netlist, um
 from .render import render, write_atomic
+from .spice import MARKER, Run, execute, execute_all
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
 ZERO_CELSIUS = 273.15
@@ -30,10 +27,6 @@ GRID_TOLERANCE_V = 1e-6
 
 PORTS = ("IIN", "S4", "OUT", "DUMP", "VB5", "VB4", "VB3", "VBC", "D5", "VDD", "VSS")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-MARKER = "cellbench run complete"
-
-# A run takes well under a second; this only stops a hung ngspice.
-SAFETY_TIMEOUT_S = 900
 
 TRIM_STEP_UM = 0.01
 TRIM_MAX_RUNS = 40
@@ -41,8 +34,6 @@ TRIM_BRACKET_FACTOR = 1.25
 HAND_BAND = 0.25
 # agreement of the code decks' weight with the sweep's
 SECOND_BAND_LSB = 0.001
-
-ERROR_LINE = re.compile(r"^\s*(?:error\b|.*\baborted\b|doanalyses:).*$", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(LadderError):
@@ -158,6 +149,10 @@ def replica(finger_um, fingers, l_um):
     return {"w": um(finger_um * fingers), "l": um(l_um), "ng": fingers}
 
 
+def spice_device(device):
+    return replica(device["finger_um"], device["fingers"], device["l_um"])
+
+
 LEVELS = ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
 # bias line -> (cell whose pair device it copies, that device's share of I_IN)
 LINES = {"5": (5, 2), "4": (4, 4), "3": (3, 8), "2": (2, 16), "1": (1, 32), "0": (0, 64),
@@ -170,23 +165,28 @@ def level_sums(levels):
     return [sum(steps[:index + 1]) for index in range(len(steps))]
 
 
-def bias_lines(sizing, ut):
-    """Level, replica and current of VB5 to VB0 and VB_C; VB_C uses cell 0's device."""
+def line_devices(sizing):
+    """Level in units of U_T, replica and current of VB5 to VB0 and VB_C; VB_C uses cell 0's device."""
     iin = sizing["design"]["iin_ua"] * 1e-6
     result = []
     for level, (name, (cell_index, share)) in zip(level_sums(sizing["levels"]), LINES.items()):
         cell = sizing[f"cell{cell_index}"]
-        device = replica(cell["finger_um"], cell["fingers"], cell["l_um"])
-        result.append({"name": name, "level": level * ut, "device": device, "current": iin / share})
+        device = {"finger_um": cell["finger_um"], "fingers": cell["fingers"], "l_um": cell["l_um"]}
+        result.append({"name": name, "level_ut": level, "device": device, "current": iin / share})
     return result
+
+
+def bias_lines(sizing, ut):
+    return [{"name": line["name"], "level": line["level_ut"] * ut, "device": spice_device(line["device"]),
+             "current": line["current"]} for line in line_devices(sizing)]
 
 
 def side_device(width_um, l_um):
     fingers = max(1, math.ceil(width_um / 10.0 - 1e-9))
-    return {"w": um(width_um), "l": um(l_um), "ng": fingers}
+    return {"finger_um": width_um / fingers, "fingers": fingers, "l_um": l_um}
 
 
-def upper_stack(sizing):
+def stack_devices(sizing):
     """Cells 4 to 0 above MA3, with the cascode of each and MC merged at the top."""
     levels = sizing["levels"]
     result = []
@@ -201,9 +201,15 @@ def upper_stack(sizing):
             width = 2 * pair_um
             drain, side_gate = "nc", "c"
         result.append({"cell": str(cell_index), "drain": drain, "side_gate": side_gate,
-                       "pair": replica(cell["finger_um"], 2 * cell["fingers"], cell["l_um"]),
+                       "pair": {"finger_um": cell["finger_um"], "fingers": 2 * cell["fingers"],
+                                "l_um": cell["l_um"]},
                        "side": side_device(width, cell["l_um"])})
     return result
+
+
+def upper_stack(sizing):
+    return [dict(level, pair=spice_device(level["pair"]), side=spice_device(level["side"]))
+            for level in stack_devices(sizing)]
 
 
 def deck_text(sizing, corner, netlist_path, mode, command, a5=True,
@@ -243,96 +249,6 @@ def schematic_with_upper(sizing, finger_um, command):
     trial["cell5"]["upper_finger_um"] = finger_um
     body = cell_netlist(trial, "-").split("\n", 1)[1]
     return f"* {trial['cell5']['name']} with MA6 and MA7 fingers of {finger_um:.2f} um, for `{command}`\n{body}"
-
-
-# runs
-
-@dataclass
-class Run:
-    name: str
-    folder: Path
-    deck: str
-    outputs: tuple
-    dut: str = None
-
-
-def check_log(name, log):
-    match = ERROR_LINE.search(log)
-    if match:
-        raise BenchError(f"run {name}: ngspice reported {match.group(0).strip()!r}")
-    if MARKER not in log:
-        raise BenchError(f"run {name}: ngspice stopped before the end of its control block")
-
-
-def read_table(name, path, columns):
-    """Columns of a wrdata file as arrays, after checking that every value is there and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"run {name}: result {path.name} was not written")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise BenchError(f"run {name}: result {path.name} holds no data")
-    header = [word.lower() for word in lines[0]]
-    missing = [column for column in columns if column.lower() not in header]
-    if missing:
-        raise BenchError(f"run {name}: result {path.name} lacks {', '.join(missing)}")
-    rows = []
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(header):
-            raise BenchError(f"run {name}: result {path.name} line {number} has "
-                             f"{len(words)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError:
-            raise BenchError(f"run {name}: result {path.name} line {number} is not numeric") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"run {name}: result {path.name} holds a NaN or infinite value")
-    return {column: data[:, header.index(column.lower())] for column in columns}
-
-
-def execute(run, kit_name):
-    if run.folder.exists():
-        shutil.rmtree(run.folder)
-    run.folder.mkdir(parents=True)
-    shutil.copy(kit.spiceinit(kit_name), run.folder / ".spiceinit")
-    if run.dut is not None:
-        write_atomic(run.folder / "dut.spice", run.dut)
-    write_atomic(run.folder / "deck.spice", run.deck)
-
-    env = kit.simulation_env(kit_name)
-    env["OMP_NUM_THREADS"] = "1"
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run.folder, env=env,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                errors="replace", timeout=SAFETY_TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError(f"run {run.name}: ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"run {run.name}: ngspice did not finish in {SAFETY_TIMEOUT_S} s") from None
-    (run.folder / "ngspice.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"run {run.name}: ngspice exited with {result.returncode} "
-                         f"(see {run.folder / 'ngspice.log'})")
-    check_log(run.name, result.stdout)
-    return {output: read_table(run.name, run.folder / output, columns)
-            for output, columns in run.outputs}
-
-
-def execute_all(runs, kit_name, jobs):
-    """Run every deck, at most jobs at once, and fail naming each run that failed."""
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(runs)))
-    results, failures = {}, []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {run.name: pool.submit(execute, run, kit_name) for run in runs}
-        for name, future in futures.items():
-            try:
-                results[name] = future.result()
-            except LadderError as error:
-                failures.append(str(error))
-    if failures:
-        raise BenchError(f"{len(failures)} of {len(runs)} runs failed:\n  " + "\n  ".join(failures))
-    return results
 
 
 # split figures
@@ -485,8 +401,11 @@ def corner_split(corner, tables, iin, bits):
 
 SWEEP_COLUMNS = ("v(out)", "v(dump)", "i(vout)", "i(vdump)", "i(vs4)")
 SWEEP_OUTPUTS = (("a5_high.dat", SWEEP_COLUMNS), ("a5_low.dat", SWEEP_COLUMNS))
+# the bias lines and the stack's nodes are read too, for the table model of the trim
+STACK_NODES = ("v(vb5)", "v(vb4)", "v(vb3)", "v(vb2)", "v(vb1)", "v(vb0)", "v(vbc)",
+               "v(n3)", "v(n2)", "v(n1)", "v(n0)", "v(nc)", "v(xdut.da1c)", "v(xdut.da1d)")
 OP_COLUMNS = ("v(xdut.da1)", "v(xdut.da2)", "v(s4)", "i(vout)", "i(vdump)", "i(vs4)",
-              "gds_ma1", "ids_ma1", "gds_ma2", "ids_ma2", "gds_ma3", "ids_ma3")
+              "gds_ma1", "ids_ma1", "gds_ma2", "ids_ma2", "gds_ma3", "ids_ma3") + STACK_NODES
 OP_OUTPUTS = (("op.dat", OP_COLUMNS),)
 CODE_OUTPUTS = (("code.dat", ("i(vout)",)),)
 
@@ -670,11 +589,14 @@ def find_zero(offset, guess, low_limit, high_limit, max_runs=TRIM_MAX_RUNS):
     return best, values[best], len(values)
 
 
-def trim(sizing_path, build="build/cellbench"):
-    """MA6 finger width, on the 0.01 um grid, that puts V(DA1) on V(S4) at tt 27 C."""
+def bisect(sizing_path, build="build/cellbench", guess_um=None):
+    """MA6 finger width, on the 0.01 um grid, that puts V(DA1) on V(S4) at tt 27 C, bisected in ngspice.
+
+    Returns the width, V(DA1) - V(S4) there and the number of runs.
+    """
     sizing = sizingfile.load(sizing_path)
     kit_name = sizing["design"]["kit"]
-    command = f"python -m ladder_sizer trim {Path(sizing_path).as_posix()}"
+    command = f"python -m ladder_sizer trim --bisect {Path(sizing_path).as_posix()}"
     low_limit, high_limit = (round(bound / TRIM_STEP_UM) for bound in
                              sizingfile.SCHEMA["cell5"]["upper_finger_um"][1:])
     runs = []
@@ -686,7 +608,8 @@ def trim(sizing_path, build="build/cellbench"):
         table = execute(run, kit_name)["op.dat"]
         return float(table["v(xdut.da1)"][0] - table["v(s4)"][0])
 
-    best, value, count = find_zero(offset, round(first_guess(sizing) / TRIM_STEP_UM), low_limit, high_limit)
+    guess = first_guess(sizing) if guess_um is None else guess_um
+    best, value, count = find_zero(offset, round(guess / TRIM_STEP_UM), low_limit, high_limit)
     return round(best * TRIM_STEP_UM, 2), value, count
 
 
@@ -780,7 +703,7 @@ def report_text(sizing, result, netlist_path, command, build):
         "",
         f"The sizing file gives MA6 and MA7 {cell5['upper_fingers']} fingers of "
         f"{cell5['upper_finger_um']:.2f} um, the result of the trim at tt 27 C "
-        "(python -m ladder_sizer trim). The trim sets V(DA1) on V(S4), the on-device offset, at a "
+        "from the device tables (python -m ladder_sizer trim). The trim sets V(DA1) on V(S4), the on-device offset, at a "
         "temperature where the deselected devices leak about 1 nA, so it does not cancel the leakage of the "
         "hot corners with an offset of the split. The two are shown apart below.",
         "",

@@ -1,3 +1,4 @@
+import hashlib
 import os
 from pathlib import Path
 
@@ -50,3 +51,23 @@ def simulation_env(name):
     env["PDK_ROOT"] = str(kit_root(name).parent)
     env["PDK"] = name
     return env
+
+
+# model files that the device tables depend on
+MOS_MODEL_FILES = ("libs.tech/ngspice/models/cornerMOSlv.lib",
+                   "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
+                   "libs.tech/ngspice/models/sg13g2_moslv_parm.lib",
+                   "libs.tech/ngspice/models/sg13g2_moslv_stat.lib",
+                   "libs.tech/ngspice/osdi/psp103.osdi")
+
+
+def mos_version(name):
+    """The installed MOS models, named by a digest of their files, since the kit carries no version number."""
+    root = kit_root(name)
+    digest = hashlib.sha256()
+    for relative in MOS_MODEL_FILES:
+        path = root / relative
+        if not path.is_file():
+            raise KitError(f"the kit has no {relative}")
+        digest.update(relative.encode() + b"\0" + path.read_bytes())
+    return f"{name} MOS models sha256:{digest.hexdigest()[:16]}"

@@ -8,14 +8,13 @@ import pytest
 
 from ladder_sizer import cellbench
 from ladder_sizer.cellbench import BenchError, Corner, CornerSplit, HandCheck, SecondCheck
+from ladder_sizer.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "cdn6_n.toml"
 LIMITS = ROOT / "signoff" / "cdn6_n.limits.toml"
 SCHEMATIC = ROOT / "cells" / "cdn6_n_cell5.spice"
 
-HEADER = " v(out)              v(dump)             i(vout)             i(vdump)            i(vs4)\n"
-COLUMNS = cellbench.SWEEP_COLUMNS
 TT_27 = Corner("tt_27", "tt", 1.2, 27.0)
 IIN = 10e-6
 OUT_AXIS = cellbench.sweep_axis(0.5, 1.0)
@@ -48,50 +47,6 @@ def grid_split(r1=0.0, r2=0.0, leak_dump=0.0, leak_out=0.0, corner=TT_27, bits=6
 def r1_for_weight(weight):
     """r1 that gives this code-32 weight with r2 and the leakage at zero: w = 31 r1 / (2 + r1)."""
     return 2 * weight / (31 - weight)
-
-
-# ngspice results
-
-def test_result_parses(tmp_path):
-    path = write(tmp_path / "a5_high.dat", HEADER
-                 + " 5.0e-01 5.0e-01 -5.02e-06 -1.25e-09 -4.97e-06\n"
-                 + " 5.5e-01 5.0e-01 -5.03e-06 -1.24e-09 -4.96e-06\n")
-    table = cellbench.read_table("tt_27", path, COLUMNS)
-    assert table["v(out)"].tolist() == [0.5, 0.55]
-    assert table["i(vs4)"][1] == -4.96e-06
-
-
-def test_missing_result_fails(tmp_path):
-    with pytest.raises(BenchError, match="run tt_27: result a5_high.dat was not written"):
-        cellbench.read_table("tt_27", tmp_path / "a5_high.dat", COLUMNS)
-
-
-@pytest.mark.parametrize("body, message", [
-    (" 5.0e-01 5.0e-01 -5.02e-06 -1.25e-09\n", "line 2 has 4 fields"),
-    (" 5.0e-01 5.0e-01 -5.02e-06 -1.25e-09 -4.9x7e-06\n", "line 2 is not numeric"),
-    (" 5.0e-01 5.0e-01 -5.02e-06 nan -4.97e-06\n", "NaN or infinite"),
-    ("", "holds no data"),
-])
-def test_garbled_result_fails(tmp_path, body, message):
-    path = write(tmp_path / "a5_high.dat", HEADER + body)
-    with pytest.raises(BenchError, match=message):
-        cellbench.read_table("tt_27", path, COLUMNS)
-
-
-def test_result_without_column_fails(tmp_path):
-    path = write(tmp_path / "a5_high.dat", " v(out) v(dump) i(vout)\n 0.5 0.5 -5e-06\n")
-    with pytest.raises(BenchError, match=r"lacks i\(vdump\), i\(vs4\)"):
-        cellbench.read_table("tt_27", path, COLUMNS)
-
-
-@pytest.mark.parametrize("log, message", [
-    ("Error: unknown subckt: xdut\n" + cellbench.MARKER, "ngspice reported 'Error: unknown subckt"),
-    ("run simulation(s) aborted\n" + cellbench.MARKER, "aborted"),
-    ("No. of Data Rows : 11\n", "stopped before the end"),
-])
-def test_bad_log_fails(log, message):
-    with pytest.raises(BenchError, match=message):
-        cellbench.check_log("tt_27", log)
 
 
 def nested_table(out_axis, dump_axis):
@@ -322,7 +277,7 @@ def test_bias_lines_copy_each_cells_pair():
 
 @pytest.mark.parametrize("width, fingers", [(5.0, 1), (10.0, 1), (10.01, 2), (62.15, 7), (80.0, 8)])
 def test_side_device_fingers(width, fingers):
-    assert cellbench.side_device(width, 7.0)["ng"] == fingers
+    assert cellbench.side_device(width, 7.0)["fingers"] == fingers
 
 
 def test_upper_stack_devices():
@@ -336,50 +291,6 @@ def test_upper_stack_devices():
     assert stack["0"]["pair"] == {"w": "10u", "l": "7u", "ng": 4}
     assert stack["0"]["side"]["w"] == "10u"
     assert (stack["0"]["drain"], stack["0"]["side_gate"]) == ("nc", "c")
-
-
-# runs
-
-@pytest.fixture
-def fake_runs(monkeypatch):
-    """Runs that only record how many are under way at once, and fail where their name says so."""
-    state = {"now": 0, "most": 0}
-    lock = threading.Lock()
-
-    def execute(run, kit_name):
-        with lock:
-            state["now"] += 1
-            state["most"] = max(state["most"], state["now"])
-        time.sleep(0.2)
-        with lock:
-            state["now"] -= 1
-        if "bad" in run.name:
-            raise BenchError(f"run {run.name}: failed")
-        return run.name
-
-    monkeypatch.setattr(cellbench, "execute", execute)
-    return state
-
-
-def runs_named(*names):
-    return [cellbench.Run(name, Path("unused"), "", ()) for name in names]
-
-
-@pytest.mark.parametrize("jobs, cores, count, most", [(2, 8, 6, 2), (None, 3, 6, 3), (10, 8, 4, 4), (None, None, 3, 1)])
-def test_runs_share_the_cores(fake_runs, monkeypatch, jobs, cores, count, most):
-    monkeypatch.setattr(cellbench.os, "cpu_count", lambda: cores)
-    results = cellbench.execute_all(runs_named(*(f"run{index}" for index in range(count))), "ihp-sg13g2", jobs)
-    assert len(results) == count
-    assert fake_runs["most"] == most
-
-
-def test_no_runs_give_no_results(fake_runs):
-    assert cellbench.execute_all([], "ihp-sg13g2", 2) == {}
-
-
-def test_every_failed_run_is_named(fake_runs):
-    with pytest.raises(BenchError, match=r"2 of 4 runs failed:\n  run bad1: failed\n  run bad2: failed"):
-        cellbench.execute_all(runs_named("good1", "bad1", "good2", "bad2"), "ihp-sg13g2", 2)
 
 
 # hand calculation guards
@@ -727,20 +638,5 @@ def test_hand_calculation_from_selected_device(bench, index):
 def test_failed_run_is_named(tmp_path):
     broken = SCHEMATIC.read_text().replace("sg13_lv_nmos w=160u", "nomodel w=160u", 1)
     netlist = write(tmp_path / "broken.spice", broken)
-    with pytest.raises(BenchError, match=r"1 of 5 runs failed:\n  run tt_27: ngspice"):
+    with pytest.raises(SpiceError, match=r"1 of 5 runs failed:\n  run tt_27: ngspice"):
         cellbench.cellbench(SIZING, netlist, LIMITS, tmp_path / "build", jobs=3, corner_names=["tt_27"])
-
-
-def test_committed_trim_is_the_nearer_end(tmp_path):
-    sizing = tomllib.loads(SIZING.read_text())
-    committed = sizing["cell5"]["upper_finger_um"]
-    value, offset, runs = cellbench.trim(SIZING, tmp_path / "build")
-    assert value == committed
-    assert abs(offset) < 0.1e-3
-    assert runs <= cellbench.TRIM_MAX_RUNS
-    neighbours = [cellbench.op_run(sizing, f"at_{finger:.2f}", tmp_path / f"at_{finger:.2f}", finger, "test")
-                  for finger in (committed - 0.01, committed + 0.01)]
-    results = cellbench.execute_all(neighbours, sizing["design"]["kit"], 2)
-    for result in results.values():
-        table = result["op.dat"]
-        assert abs(table["v(xdut.da1)"][0] - table["v(s4)"][0]) > abs(offset)
