@@ -41,3 +41,13 @@ def sizing_copy(tmp_path):
         path.write_text(text)
         return path
     return make
+
+
+TABLES = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="session")
+def device_tables():
+    """The tables that `make tables` builds; a missing one fails the test that reads it."""
+    from ladder_sizer.tables import Tables
+    return Tables(TABLES, "ihp-sg13g2")

@@ -1,0 +1,244 @@
+"""Device tables against direct ngspice operating points, and a hand check of gm/ID."""
+
+import itertools
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import LadderError, kit
+from .render import render, write_atomic
+from .spice import MARKER, Run, execute_all
+from .tables import AXES, Tables, thermal_voltage
+
+CURRENT_BAND = 0.01
+VGS_BAND_V = 1e-3
+HAND_BAND = 0.05
+FINGERS_ON_AXIS = AXES.finger_um
+
+
+class CheckError(LadderError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    device: str
+    process: str
+    temp: float
+    finger_um: float
+    l_um: float
+    vgs: float
+    vds: float
+    vsb: float
+
+
+def points_at(device, process, temp, *biases):
+    return [Point(device, process, temp, *bias) for bias in biases]
+
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+# (finger um, L um, V_GS, V_DS, V_SB): on the width and length axes, and off the nodes of at least
+# one bias axis, so that each point is interpolated
+POINTS = (
+    # MSB pair at 1 and 2 U_T, the stack, cell 0, switches and narrow level devices
+    points_at(NMOS, "tt", 27.0,
+              (10.0, 7.0, 0.43, 0.051, 0.0), (10.0, 7.0, 0.47, 0.038, 0.22), (10.0, 4.0, 0.55, 0.33, 0.27),
+              (5.0, 7.0, 0.41, 0.026, 0.41), (0.15, 1.0, 0.37, 0.042, 0.08), (0.5, 0.13, 1.13, 0.047, 0.0),
+              (2.0, 0.35, 0.61, 0.72, 0.12), (10.0, 10.0, 0.29, 0.09, 0.0))
+    + points_at(PMOS, "tt", 27.0,
+                (2.0, 0.13, 1.18, 0.61, 0.0), (10.0, 7.0, 0.42, 0.05, 0.05), (0.15, 2.0, 0.52, 0.031, 0.18),
+                (5.0, 1.0, 0.63, 0.83, 0.33), (1.0, 4.0, 0.38, 0.06, 0.52))
+    + points_at(NMOS, "ss", 0.0,
+                (10.0, 7.0, 0.53, 0.047, 0.5), (0.15, 4.0, 0.61, 0.066, 0.5), (10.0, 0.5, 0.71, 0.35, 0.5),
+                (1.0, 7.0, 0.49, 0.028, 0.13))
+    + points_at(NMOS, "ff", 85.0,
+                (10.0, 7.0, 0.33, 0.06, 0.5), (0.5, 2.0, 0.27, 0.045, 0.5), (5.0, 0.2, 0.85, 0.55, 0.5),
+                (2.0, 10.0, 0.24, 0.083, 0.07))
+    + points_at(PMOS, "ss", 0.0,
+                (10.0, 7.0, 0.61, 0.05, 0.5), (0.5, 1.0, 0.72, 0.038, 0.5), (2.0, 0.13, 1.09, 0.45, 0.0))
+    + points_at(PMOS, "ff", 85.0,
+                (10.0, 7.0, 0.33, 0.07, 0.5), (0.15, 0.35, 0.55, 0.09, 0.5), (5.0, 4.0, 0.71, 0.9, 0.21))
+    + points_at(NMOS, "sf", 85.0, (10.0, 7.0, 0.41, 0.053, 0.33), (1.0, 0.13, 0.91, 0.065, 0.1))
+    + points_at(NMOS, "fs", 0.0, (10.0, 4.0, 0.51, 0.33, 0.2), (0.5, 7.0, 0.47, 0.035, 0.44))
+    + points_at(PMOS, "sf", 0.0, (10.0, 7.0, 0.5, 0.05, 0.25))
+    + points_at(PMOS, "fs", 85.0, (1.0, 2.0, 0.45, 0.07, 0.4))
+    + points_at(NMOS, "tt", 85.0, (10.0, 7.0, 0.39, 0.034, 0.3))
+    + points_at(NMOS, "tt", 0.0, (10.0, 7.0, 0.45, 0.055, 0.1))
+    # MA6 and MA7 of the MSB cell and the cell bench's cascode beside cell 4, whose fingers
+    # lie between two on the width axis
+    + points_at(NMOS, "tt", 27.0, (7.76, 7.0, 0.45, 0.12, 0.24), (7.76, 7.0, 0.194, 0.112, 0.192),
+                (8.88, 7.0, 0.194, 0.56, 0.192))
+    # more fingers between two widths of the axis, from 0.5 um up
+    + points_at(NMOS, "tt", 27.0, (0.7, 0.13, 0.61, 0.305, 0.0), (3.5, 2.0, 0.45, 0.055, 0.0),
+                (6.0, 0.5, 0.51, 0.055, 0.0))
+    # a short finger between the two narrowest widths of the axis, where the narrow-width effect
+    # bends the current faster than the interpolation follows (a listed miss in the tests)
+    + points_at(NMOS, "tt", 27.0, (0.3, 0.13, 0.61, 0.305, 0.0))
+)
+
+# Two points a decade apart in weak inversion, for the slope that gm/ID must equal there. Their
+# V_GS are chosen from the tables at tt 27 C; the current ratio is read from ngspice.
+HAND_DEVICE = (NMOS, "tt", 27.0, 10.0, 7.0, 0.5, 0.0)
+HAND_DENSITIES = (1e-9, 1e-8)
+
+
+@dataclass
+class Result:
+    point: Point
+    density_sim: float
+    density_table: float
+    vgs_table: float
+
+    @property
+    def current_error(self):
+        return self.density_table / self.density_sim - 1.0
+
+    @property
+    def vgs_error(self):
+        return self.vgs_table - self.point.vgs
+
+    @property
+    def passed(self):
+        return within(self.current_error, self.vgs_error)
+
+
+def within(current_error, vgs_error):
+    return abs(current_error) <= CURRENT_BAND and abs(vgs_error) <= VGS_BAND_V
+
+
+@dataclass
+class HandCheck:
+    vgs_low: float
+    vgs_high: float
+    current_low: float
+    current_high: float
+    gm_id_table: float
+
+    @property
+    def gm_id_hand(self):
+        """The weak-inversion slope: ln of the current ratio over the V_GS step."""
+        return math.log(self.current_high / self.current_low) / (self.vgs_high - self.vgs_low)
+
+    @property
+    def difference(self):
+        return self.gm_id_table / self.gm_id_hand - 1.0
+
+    @property
+    def passed(self):
+        return abs(self.difference) <= HAND_BAND
+
+
+def group_name(device, process, temp):
+    return f"{device}_{process}_{temp:g}C"
+
+
+def hand_points(tables):
+    device, process, temp, finger, length, vds, vsb = HAND_DEVICE
+    table = tables.get(device, process, temp)
+    return [Point(device, process, temp, finger, length, round(table.vgs_for(density, finger, length, vds, vsb), 6),
+                  vds, vsb) for density in HAND_DENSITIES]
+
+
+def deck(device, process, temp, points, kit_name, command):
+    context = [{"index": index, "finger_um": f"{point.finger_um:g}", "l_um": f"{point.l_um:g}",
+                "vgs": f"{point.vgs:g}", "vds": f"{point.vds:g}", "vsb": f"{point.vsb:g}"}
+               for index, point in enumerate(points)]
+    return render("table_check.spice.j2", model=device, process=process, temp=f"{temp:g}", command=command,
+                  library=kit.mos_library(kit_name), pmos=device.endswith("pmos"), points=context, marker=MARKER)
+
+
+def simulated(points, results):
+    """ngspice's current density and gm of each point of one run, in the points' order."""
+    table = results["op.dat"]
+    values = []
+    for index, point in enumerate(points):
+        ids, gm = float(table[f"ids{index}"][0]), float(table[f"gm{index}"][0])
+        if not ids > 0:
+            raise CheckError(f"point {point}: ngspice gives no positive drain current ({ids:g} A)")
+        values.append((ids / point.finger_um, gm))
+    return values
+
+
+def compare(point, table, density_sim):
+    density_table = table.density(point.finger_um, point.l_um, point.vgs, point.vds, point.vsb)
+    vgs_table = table.vgs_for(density_sim, point.finger_um, point.l_um, point.vds, point.vsb)
+    return Result(point, density_sim, density_table, vgs_table)
+
+
+def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m ladder_sizer tablecheck"):
+    """Every point against ngspice, and the hand check; returns (results, hand check)."""
+    tables = Tables(folder, kit_name)
+    hand = hand_points(tables)
+    groups = {}
+    for point in list(points) + hand:
+        groups.setdefault((point.device, point.process, point.temp), []).append(point)
+
+    runs = []
+    for (device, process, temp), members in groups.items():
+        name = group_name(device, process, temp)
+        runs.append(Run(name, Path(build) / name, deck(device, process, temp, members, kit_name, command),
+                        (("op.dat", tuple(itertools.chain.from_iterable(
+                            (f"ids{index}", f"gm{index}") for index in range(len(members))))),)))
+    outputs = execute_all(runs, kit_name, jobs)
+
+    simulation = {}
+    for (device, process, temp), members in groups.items():
+        for point, value in zip(members, simulated(members, outputs[group_name(device, process, temp)])):
+            simulation[point] = value
+
+    results = [compare(point, tables.get(point.device, point.process, point.temp), simulation[point][0])
+               for point in points]
+    low, high = hand
+    device, process, temp, finger, length, vds, vsb = HAND_DEVICE
+    middle = 0.5 * (low.vgs + high.vgs)
+    gm_id = tables.get(device, process, temp).gm_id(finger, length, middle, vds, vsb)
+    hand_check = HandCheck(low.vgs, high.vgs, simulation[low][0], simulation[high][0], gm_id)
+    return results, hand_check
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def report(results, hand, command):
+    header = ("Device", "Corner", "Finger", "L", "V_GS", "V_DS", "V_SB", "I_D/W", "Current", "V_GS error", "Result")
+    rows = []
+    for result in results:
+        point = result.point
+        rows.append((point.device, f"{point.process} {point.temp:g} C", f"{point.finger_um:g} um",
+                     f"{point.l_um:g} um", f"{point.vgs:.3f} V", f"{point.vds:.3f} V", f"{point.vsb:.2f} V",
+                     f"{result.density_sim:.3e} A/um", f"{result.current_error * 100:+.3f} %",
+                     f"{result.vgs_error * 1000:+.3f} mV", "met" if result.passed else "miss"))
+    device, process, temp, finger, length, vds, vsb = HAND_DEVICE
+    hand_device = Point(device, process, temp, finger, length, 0.0, vds, vsb)
+    return render("tables_check.rst.j2", command=command, results=results,
+                  between=[result for result in results if result.point.finger_um not in FINGERS_ON_AXIS],
+                  misses=[result for result in results if not result.passed],
+                  worst_current=max(results, key=lambda result: abs(result.current_error)),
+                  worst_vgs=max(results, key=lambda result: abs(result.vgs_error)),
+                  current_band=CURRENT_BAND, vgs_band=VGS_BAND_V, table=rst_table(header, rows),
+                  hand=hand, hand_device=hand_device, densities=HAND_DENSITIES, hand_band=HAND_BAND,
+                  slope_factor=1.0 / (thermal_voltage(temp) * hand.gm_id_hand))
+
+
+def write_report(path, results, hand, command):
+    return write_atomic(path, report(results, hand, command))
+
+
+def summary(results, hand):
+    misses = [result for result in results if not result.passed]
+    worst_current = max(results, key=lambda result: abs(result.current_error))
+    worst_vgs = max(results, key=lambda result: abs(result.vgs_error))
+    lines = [f"{len(results) - len(misses)} of {len(results)} points within {CURRENT_BAND * 100:g} % and "
+             f"{VGS_BAND_V * 1000:g} mV; largest errors {worst_current.current_error * 100:+.3f} % and "
+             f"{worst_vgs.vgs_error * 1000:+.3f} mV"]
+    lines += [f"miss: {result.point}: {result.current_error * 100:+.3f} %, {result.vgs_error * 1000:+.3f} mV"
+              for result in misses]
+    lines.append(f"weak-inversion slope {hand.gm_id_hand:.2f} /V by hand, gm/ID {hand.gm_id_table:.2f} /V "
+                 f"from the table ({hand.difference * 100:+.2f} %{'' if hand.passed else ', MISSED'})")
+    return "\n".join(lines)

@@ -1,0 +1,152 @@
+import math
+
+import numpy as np
+import pytest
+
+from ladder_sizer import tablecheck, tables
+from ladder_sizer.tablecheck import CheckError, HandCheck, Point, Result
+
+from conftest import TABLES
+
+POINT = Point("sg13_lv_nmos", "tt", 27.0, 10.0, 7.0, 0.43, 0.051, 0.0)
+
+# points of the list that miss a band, by their place in tablecheck.POINTS
+LISTED_MISSES = {
+    23: "a 2/0.13 um sg13_lv_pmos in strong inversion at ss 0 C reads 0.50 % low in current but 1.9 mV "
+        "off in V_GS, because gm/ID is about 2.7 /V there and the V_DS axis steps by 0.1 V",
+    41: "a 0.3 um finger at L = 0.13 um, between the 0.15 and 0.5 um widths of the axis, reads about "
+        "36 % high, so the sizing takes fingers under 0.5 um from the axis",
+}
+
+
+def result_with(current_error=0.0, vgs_error=0.0, point=POINT):
+    return Result(point, 1e-7, 1e-7 * (1 + current_error), point.vgs + vgs_error)
+
+
+# bands
+
+@pytest.mark.parametrize("current_error, vgs_error, passed", [
+    (0.0, 0.0, True), (0.00999, 0.0, True), (-0.00999, 0.0, True), (0.01001, 0.0, False), (-0.01001, 0.0, False),
+    (0.0, 0.000999, True), (0.0, -0.000999, True), (0.0, 0.001001, False), (0.0, -0.001001, False)])
+def test_bands(current_error, vgs_error, passed):
+    assert result_with(current_error, vgs_error).passed is passed
+
+
+def test_errors_have_the_table_high_when_positive():
+    result = Result(POINT, density_sim=2e-7, density_table=2.04e-7, vgs_table=POINT.vgs - 0.0005)
+    assert result.current_error == pytest.approx(0.02)
+    assert result.vgs_error == pytest.approx(-0.0005)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_summary_names_the_largest_errors_in_either_order(order):
+    results = [result_with(0.002, -0.0009), result_with(-0.005, 0.0004)]
+    text = tablecheck.summary([results[index] for index in order], HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0))
+    assert "largest errors -0.500 % and -0.900 mV" in text
+
+
+def test_summary_lists_a_miss():
+    text = tablecheck.summary([result_with(0.0101)], HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0))
+    assert text.startswith("0 of 1 points")
+    assert "miss: " in text and "+1.010 %" in text
+
+
+# weak-inversion slope
+
+def test_hand_slope_from_two_currents():
+    hand = HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0)
+    assert hand.gm_id_hand == pytest.approx(math.log(10) / 0.1)
+
+
+@pytest.mark.parametrize("scale, passed", [(1.0, True), (1.0499, True), (0.9501, True), (1.0501, False),
+                                           (0.9499, False), (2.0, False), (0.5, False)])
+def test_hand_band(scale, passed):
+    slope = math.log(10) / 0.1
+    assert HandCheck(0.1, 0.2, 1e-9, 1e-8, slope * scale).passed is passed
+
+
+def test_hand_slope_with_currents_swapped_fails():
+    slope = math.log(10) / 0.1
+    assert not HandCheck(0.1, 0.2, 1e-8, 1e-9, slope).passed
+
+
+# ngspice results
+
+def test_point_without_current_fails():
+    points = [POINT, POINT]
+    results = {"op.dat": {"ids0": np.array([5e-7]), "gm0": np.array([1e-5]),
+                          "ids1": np.array([0.0]), "gm1": np.array([0.0])}}
+    with pytest.raises(CheckError, match="no positive drain current"):
+        tablecheck.simulated(points, results)
+
+
+def test_check_without_tables_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="is missing; run `make tables`"):
+        tablecheck.check(tmp_path, "ihp-sg13g2", tmp_path / "build", 1)
+
+
+# the list
+
+def test_list_covers_what_the_sizing_reads():
+    points = tablecheck.POINTS
+    assert len(points) >= 30
+    assert {point.device for point in points} == set(tables.DEVICES)
+    assert any(point.finger_um == 0.15 for point in points)
+    assert sum(point.vds < 3 * tables.thermal_voltage(point.temp) for point in points) >= 10
+    for process, temp in (("ss", 0.0), ("ff", 85.0)):
+        assert any(point.process == process and point.temp == temp and point.vsb == 0.5 for point in points)
+    assert all(tables.AXES.finger_um[0] <= point.finger_um <= tables.AXES.finger_um[-1] for point in points)
+
+
+def test_listed_misses_name_their_points():
+    assert tablecheck.POINTS[23] == Point("sg13_lv_pmos", "ss", 0.0, 2.0, 0.13, 1.09, 0.45, 0.0)
+    assert tablecheck.POINTS[41].finger_um == 0.3 and tablecheck.POINTS[41].l_um == 0.13
+
+
+def test_every_point_is_interpolated():
+    def on_node(value, axis):
+        return bool(np.any(np.isclose(axis, value, rtol=0, atol=1e-9)))
+
+    axes = tables.AXES.values()
+    for point in tablecheck.POINTS:
+        biases = (("vgs", point.vgs), ("vds", point.vds), ("vsb", point.vsb))
+        assert not all(on_node(value, axes[axis]) for axis, value in biases), point
+
+
+def test_report_lists_a_miss():
+    results = [result_with(0.002), result_with(-0.0101, point=Point("sg13_lv_pmos", "ss", 0.0, 0.5, 1.0,
+                                                                        0.72, 0.038, 0.5))]
+    text = tablecheck.report(results, HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0), "test")
+    assert text.startswith(".. Generated by `test`; do not edit.")
+    assert "1 of 2 points miss a band" in text
+    assert "sg13_lv_pmos at mos_ss and 0 C, finger 0.5 um, L 1 um: current -1.010 %" in text
+    assert text.count(" miss\n") == 1
+    assert "within the band of 5 %." in text
+
+
+def test_report_names_a_missed_hand_check():
+    text = tablecheck.report([result_with(0.002)], HandCheck(0.1, 0.2, 1e-9, 1e-8, 46.0), "test")
+    assert "outside the band of 5 %, a miss." in text
+
+
+@pytest.fixture(scope="module")
+def checked(tmp_path_factory):
+    return tablecheck.check(TABLES, "ihp-sg13g2", tmp_path_factory.mktemp("tablecheck"), jobs=None)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("index", range(len(tablecheck.POINTS)))
+def test_tables_agree_with_ngspice(checked, index):
+    results, _ = checked
+    result = results[index]
+    if index in LISTED_MISSES:
+        pytest.xfail(f"listed miss: {LISTED_MISSES[index]}")
+    assert result.passed, (f"{result.point}: current {result.current_error * 100:+.3f} %, "
+                           f"V_GS {result.vgs_error * 1000:+.3f} mV")
+
+
+@pytest.mark.ngspice
+def test_gm_id_matches_the_weak_inversion_slope(checked):
+    _, hand = checked
+    assert hand.current_high / hand.current_low == pytest.approx(10, rel=0.05)
+    assert hand.passed, hand
