@@ -18,9 +18,10 @@ start=$$(date +%s); $(2); status=$$?; \
 echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all netlist layout extract views test signoff check cellbench trim clean
+.PHONY: all tables netlist layout extract views test signoff check cellbench trim bisect \
+	table-benchmark tablecheck charts clean
 
-all: netlist layout extract
+all: tables netlist layout extract
 
 # A virtual environment keeps the project's packages off the system's Python,
 # which Debian marks as externally managed.
@@ -29,6 +30,18 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m pip install --no-input --quiet --upgrade pip
 	$(PYTHON) -m pip install --no-input --quiet -e '.[test]'
 	touch $@
+
+# gm/ID and current-density tables of sg13_lv_nmos and sg13_lv_pmos at every
+# corner and temperature. Only a table that is missing, unreadable, or built
+# from other models or on other axes is rebuilt, so this is quick once
+# build/tables is full.
+tables: $(VENV)/ready
+	$(PYTHON) -m ladder_sizer tables -o build/tables
+
+# Builds the whole set afresh in a folder of its own on two ngspice runs at
+# once, then prints the time and the size on disk (the README's figures).
+table-benchmark: $(VENV)/ready
+	$(PYTHON) -m ladder_sizer tables --benchmark -o build/table-benchmark -j 2
 
 # Views are written under build/ and compared with the committed ones by
 # signoff's rebuilt check; `make views` copies them over after a change.
@@ -63,9 +76,22 @@ check:
 cellbench: extract
 	$(PYTHON) -m ladder_sizer cellbench $(SIZING) --report doc/cell5_split.rst
 
-# prints the MA6 and MA7 finger width for the sizing file
-trim: $(VENV)/ready
+# prints the MA6 and MA7 finger width for the sizing file, solved on the tables
+trim: tables
 	$(PYTHON) -m ladder_sizer trim $(SIZING)
+
+# the same width found by bisection in ngspice on the cell bench, which the
+# tests use to check the tables' answer
+bisect: $(VENV)/ready
+	$(PYTHON) -m ladder_sizer trim --bisect $(SIZING)
+
+# the tables against direct ngspice operating points, written to doc/
+tablecheck: tables
+	$(PYTHON) -m ladder_sizer tablecheck --report doc/tables_check.rst
+
+# gm/ID and current density against V_GS and L, drawn into doc/
+charts: tables
+	$(PYTHON) -m ladder_sizer charts -o doc
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ Cell 5 (``cdn6_n_cell5``) is the bottom cell of the 6-bit NMOS divider and takes
 On this kit a single long cascode cannot do that. An sg13_lv_nmos of 7 um length in weak inversion still has gds/ID near 0.4 /V, so the source of a plain cascode moves by several millivolts as OUT swings, and MA1 at only 2 U_T across it turns that into 0.8 LSB at code 32. Each side therefore reaches its output through a chain of three devices:
 
 * MA4 (MA5) is an exact replica of cell 4's pair at twice its width, on VB4. When its drain sits where cell 4's pair drains sit, its source lands on S4 at every corner.
-* MA6 (MA7) on VB3 holds that drain. It starts as four times cell 3's pair width times 1 - exp(-d3) and is trimmed in ngspice at tt 27 C (``make trim``) with cells 4 to 0 standing above MA3 in the bench.
+* MA6 (MA7) on VB3 holds that drain. It starts as four times cell 3's pair width times 1 - exp(-d3) and is trimmed at tt 27 C with cells 4 to 0 standing above MA3 in the bench. The trim is solved on the device tables (``make trim``, doc/tables.rst), and a bisection in ngspice on the cell bench (``make bisect``) gives the same 7.76 um.
 * MA8 (MA9) on VB_C keeps OUT (DUMP) off the node above MA6.
 
 The chain uses bias lines that the divider has anyway, and adds no bias current. The local inverter and four transmission gates tie the gate of MA1 to VB5 when D5 is high and to VSS when it is low, and the gate of MA2 the other way round.

@@ -48,9 +48,10 @@ the MA1-wider fault) have no row.
        the cascodes have a long channel. In cell 5 a single cascode did not
        hold (rows A and B below), so each side now reaches its output through
        a replica chain: MA4 and MA5 at exactly twice cell 4's pair, MA6 and
-       MA7 on VB3 trimmed by an ngspice bisection at tt 27 C until MA4's
-       source sits on MA3's drain with OUT = DUMP = 0.75 V, and MA8 and MA9 on
-       VB_C.
+       MA7 on VB3 trimmed at tt 27 C until MA4's source sits on MA3's drain
+       with OUT = DUMP = 0.75 V, and MA8 and MA9 on VB_C. The trim is solved
+       on the device tables, and an ngspice bisection on the cell bench
+       checks it.
      - At the cell level, the cell bench
        (``python -m ladder_sizer cellbench``, ``tests/test_cellbench.py``)
        measures the MSB split errors r1 (MA1 against MA3) and r2 (MA2 against
@@ -124,9 +125,16 @@ the MA1-wider fault) have no row.
      - Medium
      - Finger width is a table axis, and the sizing uses only characterised
        finger widths.
-     - The table tests against direct ngspice runs at narrow widths are built
-       in step 2. bias_prediction (the specification's 15 mV) is built with
-       the bias bench in step 5 and held on the extracted netlist in step 6.
+     - The tables (doc/tables.rst) have seven finger widths from 0.15 to
+       10 um. ``make tablecheck`` and ``tests/test_tablecheck.py`` compare
+       them with direct ngspice operating points at 42 points
+       (doc/tables_check.rst), eight of them on fingers of 0.15 and 0.5 um and
+       seven between two widths. 40 are within 1 % and 1 mV. A 0.3 um finger
+       at L = 0.13 um reads 36 % high and is a listed miss, so a finger under
+       0.5 um must be a width of the axis. The other miss is a short PMOS
+       in strong inversion, 1.9 mV off in V_GS. bias_prediction (the
+       specification's 15 mV) is built with the bias bench in step 5 and held
+       on the extracted netlist in step 6.
    * - 8
      - The CI time budget did not close
      - An operating point per code needed 335 runs for cdn6_n and as many for
@@ -139,8 +147,10 @@ the MA1-wider fault) have no row.
        bench at the 11 corners only. The plan carries a time table of about
        25 minutes.
      - Partly by the stage durations that ``.ci/run`` prints for the cell 5
-       run of step 1. The whole run is timed once step 6 runs signoff on the
-       extracted divider, and the plan is revisited if it passes 40 minutes.
+       run of step 1. The device tables build in 124 s on two cores
+       (``make table-benchmark``, README) and are part of the build stage.
+       The whole run is timed once step 6 runs signoff on the extracted
+       divider, and the plan is revisited if it passes 40 minutes.
    * - 9
      - The compliance prediction compared two different things
      - The plan predicted the stack top plus 1.5 U_T while the bench measured
@@ -264,8 +274,9 @@ and are marked as the reviews'.
      - High
      - The bench now stands cells 4 to 0 and MC above MA3, and MA6 is trimmed
        there (7.76 um fingers against 9.25 um on R3).
-     - Cell bench and ``tests/test_cellbench.py`` (the committed trim equals a
-       fresh bisection). The trim is held on the whole divider in step 5.
+     - Cell bench and ``tests/test_cascode.py`` (the committed trim equals
+       the tables' trim, and a fresh bisection in ngspice lands within 0.5 %
+       of it). The trim is held on the whole divider in step 5.
    * - D
      - Compliance still fails through cells 4 to 0
      - With cell 5 fixed, codes 16 to 20 move by 0.53 to 0.66 LSB over OUT 0.5

@@ -1,6 +1,6 @@
 # EstLadderSizer
 
-EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer reads a sizing file (sizing/cdn6_n.toml) and writes the views of the MSB cell (cdn6_n_cell5) from it: the netlist in cells/, and the layout, which it draws in Magic and writes to build/gds/. The sizing file is read by every writer, so a change in it reaches schematic and layout alike.
+EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer reads a sizing file (sizing/cdn6_n.toml) and writes the views of the MSB cell (cdn6_n_cell5) from it: the netlist in cells/, and the layout, which it draws in Magic and writes to build/gds/. The sizing file is read by every writer, so a change in it reaches schematic and layout alike. The sizing reads sg13_lv_nmos and sg13_lv_pmos from gm/ID and current-density tables that ngspice builds from the kit's models at every corner and temperature (doc/tables.rst).
 
 ## Getting started
 
@@ -37,16 +37,32 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 
 | Target | What it does |
 |---|---|
-| `make` or `make all` | writes build/cells/cdn6_n_cell5.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make` or `make all` | builds the device tables that are missing in build/tables/, writes build/cells/cdn6_n_cell5.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make tables` | builds the device tables that are missing or stale, with a progress line for each |
+| `make table-benchmark` | builds the whole table set afresh in build/table-benchmark/ with two ngspice runs at once and prints the time and the size on disk |
+| `make tablecheck` | compares the tables with direct ngspice operating points and writes doc/tables_check.rst |
+| `make charts` | draws gm/ID and current density against V_GS and L from the tables into doc/ |
 | `make views` | copies the netlists just written in build/cells/ over the committed ones in cells/, after a change to the sizing file or a template |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
 | `make check` | the test command above |
 | `make cellbench` | builds, then simulates the code-32 weight and split error of the MSB cell on its extracted netlist at every corner and writes doc/cell5_split.rst |
-| `make trim` | finds the finger width of MA6 and MA7 by bisection in ngspice at tt 27 C and prints it for the sizing file |
+| `make trim` | solves the finger width of MA6 and MA7 on the device tables at tt 27 C and prints it for the sizing file |
+| `make bisect` | finds the same width by bisection in ngspice on the cell bench, the check that the tests also run |
 | `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-`make` never writes the committed netlists in cells/. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+`make` never writes the committed netlists in cells/, and only `make cellbench`, `make tablecheck` and `make charts` write into doc/. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+
+## Device tables
+
+`make` builds 30 tables into build/tables/ on its first run (sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss, mos_ff, mos_sf and mos_fs and at 0, 27 and 85 C), and later runs build only what is missing or stale. A table is refused, and rebuilt by `make tables`, when it was built from other model files of the kit, since the kit carries no version number and the tables record a SHA-256 of its MOS models instead. doc/tables.rst describes the axes, the lookup and the checks.
+
+| Figure | Value | Run |
+|---|---|---|
+| build time of the whole set, two ngspice runs at once | 124 s | `taskset -c 0,1 make table-benchmark` on an 8-core AMD EPYC machine, 2026-12-24 |
+| size on disk | 338 MB (30 files of about 11 MB) | the same run |
+
+The tables are not committed, because they are rebuilt from the kit in about two minutes.
 
 ## Sign-off
 
@@ -62,8 +78,8 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 | sizing/ | the sizing file of each block (cdn6_n.toml so far) |
 | cells/ | committed netlists, each equal to what the build writes |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst) and the review table (design_review.rst) |
+| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
-| build/ | everything generated (netlists, GDS, Magic work files, extraction, signoff reports), never committed |
+| build/ | everything generated (device tables, netlists, GDS, Magic work files, extraction, signoff reports), never committed |
 | .venv/ | the virtual environment that the Makefile creates, never committed |
