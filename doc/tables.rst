@@ -62,6 +62,8 @@ Accuracy
 
 The same report compares one gm/ID with a hand calculation. Two operating points of a 10/7 um sg13_lv_nmos at tt 27 C, placed a decade apart in weak inversion, give the slope of ln I_D against V_GS as 31.18 /V, and the table gives 31.33 /V between them (0.49 % apart, n = 1.24).
 
+The other quantities are compared once each, on the same device at V_GS = V_DS = 0.6 V, a point on the nodes of every axis. gds/ID agrees with the drain currents 10 mV either side of V_DS within 0.01 %, and the gate capacitance with the gate current of an ac run at 1 MHz to the digits printed, which shows that both overlaps are counted. The saturation voltage reads 354.7 mV against 343.8 mV from the square-law form 2 / (n gm/ID), 3.2 % apart in a band of 10 %.
+
 Build time and size
 -------------------
 

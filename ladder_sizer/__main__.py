@@ -90,10 +90,11 @@ def main(argv=None):
         elif arguments.command == "tablecheck":
             from .tablecheck import check, summary, write_report
             line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
-            results, hand = check(arguments.tables, arguments.kit, arguments.build, arguments.jobs, command=line)
+            results, hand, quantities = check(arguments.tables, arguments.kit, arguments.build, arguments.jobs,
+                                              command=line)
             if arguments.report:
-                write_report(arguments.report, results, hand, line)
-            print(summary(results, hand))
+                write_report(arguments.report, results, hand, quantities, line)
+            print(summary(results, hand, quantities))
         elif arguments.command == "charts":
             from .charts import draw
             line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)

@@ -82,6 +82,15 @@ POINTS = (
 HAND_DEVICE = (NMOS, "tt", 27.0, 10.0, 7.0, 0.5, 0.0)
 HAND_DENSITIES = (1e-9, 1e-8)
 
+# The other quantities at one point on the nodes of every axis, so that the table holds its own
+# figure there: gm/ID against ngspice's op, gds/ID against a step of V_DS, the gate capacitance
+# against the gate current at 1 MHz, and the saturation voltage against 2 / (n gm/ID), which
+# holds in strong inversion with n from the weak-inversion slope.
+QUANTITY_POINT = Point(NMOS, "tt", 27.0, 10.0, 7.0, 0.6, 0.6, 0.0)
+QUANTITY_STEP_V = 0.01
+QUANTITY_FREQUENCY_HZ = 1e6
+QUANTITY_BANDS = {"gm_id": 0.01, "gds_id": 0.02, "cgg_w": 0.02, "vdsat": 0.10}
+
 
 @dataclass
 class Result:
@@ -129,6 +138,61 @@ class HandCheck:
         return abs(self.difference) <= HAND_BAND
 
 
+@dataclass
+class QuantityCheck:
+    quantity: str
+    table: float
+    reference: float
+    how: str
+
+    @property
+    def difference(self):
+        return self.table / self.reference - 1.0
+
+    @property
+    def passed(self):
+        return abs(self.difference) <= QUANTITY_BANDS[self.quantity]
+
+
+def quantity_references(values, point, slope_factor):
+    """gm/ID, gds/ID, gate capacitance per um and saturation voltage from the reference run."""
+    ids, gm, low, high = values["ids"], values["gm"], values["ids_low"], values["ids_high"]
+    if not (ids > 0 and low > 0 and high > 0):
+        raise CheckError(f"point {point}: ngspice gives no positive drain current")
+    if not high > low:
+        raise CheckError(f"point {point}: the current does not rise with V_DS ({low:g} A to {high:g} A)")
+    capacitance = -values["ig_imag"] / (2 * math.pi * QUANTITY_FREQUENCY_HZ)
+    if not capacitance > 0:
+        raise CheckError(f"point {point}: the gate current at {QUANTITY_FREQUENCY_HZ:g} Hz does not lead "
+                         f"the gate voltage ({values['ig_imag']:g} A imaginary)")
+    gm_id = gm / ids
+    return {"gm_id": gm_id,
+            "gds_id": (high - low) / (2 * QUANTITY_STEP_V) / ids,
+            "cgg_w": capacitance / point.finger_um,
+            "vdsat": 2.0 / (slope_factor * gm_id)}
+
+
+QUANTITY_HOW = {
+    "gm_id": "gm / I_D from the operating point",
+    "gds_id": f"drain currents {QUANTITY_STEP_V * 1000:g} mV either side of V_DS",
+    "cgg_w": f"gate current of an ac run at {QUANTITY_FREQUENCY_HZ / 1e6:g} MHz",
+    "vdsat": "2 / (n gm/ID), n from the weak-inversion slope",
+}
+
+
+def quantity_deck(point, kit_name, command):
+    copies = [{"index": index, "vds": f"{point.vds + step:g}", "ac": 1 if index == 0 else 0}
+              for index, step in enumerate((0.0, -QUANTITY_STEP_V, QUANTITY_STEP_V))]
+    return render("table_quantities.spice.j2", model=point.device, process=point.process,
+                  temp=f"{point.temp:g}", command=command, library=kit.mos_library(kit_name),
+                  pmos=point.device.endswith("pmos"), copies=copies, vgs=f"{point.vgs:g}",
+                  vsb=f"{point.vsb:g}", finger_um=f"{point.finger_um:g}", l_um=f"{point.l_um:g}",
+                  frequency=f"{QUANTITY_FREQUENCY_HZ:g}", marker=MARKER)
+
+
+QUANTITY_COLUMNS = ("ids", "gm", "ids_low", "ids_high", "ig_real", "ig_imag")
+
+
 def group_name(device, process, temp):
     return f"{device}_{process}_{temp:g}C"
 
@@ -167,7 +231,7 @@ def compare(point, table, density_sim):
 
 
 def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m ladder_sizer tablecheck"):
-    """Every point against ngspice, and the hand check; returns (results, hand check)."""
+    """Every point against ngspice, the hand check and the other quantities at one point."""
     tables = Tables(folder, kit_name)
     hand = hand_points(tables)
     groups = {}
@@ -180,6 +244,8 @@ def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m 
         runs.append(Run(name, Path(build) / name, deck(device, process, temp, members, kit_name, command),
                         (("op.dat", tuple(itertools.chain.from_iterable(
                             (f"ids{index}", f"gm{index}") for index in range(len(members))))),)))
+    runs.append(Run("quantities", Path(build) / "quantities", quantity_deck(QUANTITY_POINT, kit_name, command),
+                    (("quantities.dat", QUANTITY_COLUMNS),)))
     outputs = execute_all(runs, kit_name, jobs)
 
     simulation = {}
@@ -194,7 +260,18 @@ def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m 
     middle = 0.5 * (low.vgs + high.vgs)
     gm_id = tables.get(device, process, temp).gm_id(finger, length, middle, vds, vsb)
     hand_check = HandCheck(low.vgs, high.vgs, simulation[low][0], simulation[high][0], gm_id)
-    return results, hand_check
+
+    columns = outputs["quantities"]["quantities.dat"]
+    values = {column: float(columns[column][0]) for column in QUANTITY_COLUMNS}
+    slope_factor = 1.0 / (thermal_voltage(temp) * hand_check.gm_id_hand)
+    point = QUANTITY_POINT
+    references = quantity_references(values, point, slope_factor)
+    table = tables.get(point.device, point.process, point.temp)
+    quantities = [QuantityCheck(quantity, table.lookup(quantity, point.finger_um, point.l_um, point.vgs,
+                                                       point.vds, point.vsb),
+                                references[quantity], QUANTITY_HOW[quantity])
+                  for quantity in QUANTITY_BANDS]
+    return results, hand_check, quantities
 
 
 def rst_table(header, rows):
@@ -205,7 +282,16 @@ def rst_table(header, rows):
     return "\n".join(lines + [rule])
 
 
-def report(results, hand, command):
+QUANTITY_FORMATS = {"gm_id": ("{:.3f} /V", 1.0), "gds_id": ("{:.4f} /V", 1.0),
+                    "cgg_w": ("{:.3f} fF/um", 1e15), "vdsat": ("{:.1f} mV", 1e3)}
+
+
+def quantity_cell(quantity, value):
+    text, scale = QUANTITY_FORMATS[quantity]
+    return text.format(value * scale)
+
+
+def report(results, hand, quantities, command):
     header = ("Device", "Corner", "Finger", "L", "V_GS", "V_DS", "V_SB", "I_D/W", "Current", "V_GS error", "Result")
     rows = []
     for result in results:
@@ -216,6 +302,11 @@ def report(results, hand, command):
                      f"{result.vgs_error * 1000:+.3f} mV", "met" if result.passed else "miss"))
     device, process, temp, finger, length, vds, vsb = HAND_DEVICE
     hand_device = Point(device, process, temp, finger, length, 0.0, vds, vsb)
+    quantity_rows = [(check.quantity, quantity_cell(check.quantity, check.table),
+                      quantity_cell(check.quantity, check.reference), check.how,
+                      f"{check.difference * 100:+.2f} %", f"{QUANTITY_BANDS[check.quantity] * 100:g} %",
+                      "met" if check.passed else "miss") for check in quantities]
+    quantity_header = ("Quantity", "Table", "Reference", "Reference from", "Difference", "Band", "Result")
     return render("tables_check.rst.j2", command=command, results=results,
                   between=[result for result in results if result.point.finger_um not in FINGERS_ON_AXIS],
                   misses=[result for result in results if not result.passed],
@@ -223,14 +314,17 @@ def report(results, hand, command):
                   worst_vgs=max(results, key=lambda result: abs(result.vgs_error)),
                   current_band=CURRENT_BAND, vgs_band=VGS_BAND_V, table=rst_table(header, rows),
                   hand=hand, hand_device=hand_device, densities=HAND_DENSITIES, hand_band=HAND_BAND,
-                  slope_factor=1.0 / (thermal_voltage(temp) * hand.gm_id_hand))
+                  slope_factor=1.0 / (thermal_voltage(temp) * hand.gm_id_hand),
+                  quantity_point=QUANTITY_POINT, quantities=quantities,
+                  quantity_misses=[check for check in quantities if not check.passed],
+                  quantity_table=rst_table(quantity_header, quantity_rows))
 
 
-def write_report(path, results, hand, command):
-    return write_atomic(path, report(results, hand, command))
+def write_report(path, results, hand, quantities, command):
+    return write_atomic(path, report(results, hand, quantities, command))
 
 
-def summary(results, hand):
+def summary(results, hand, quantities):
     misses = [result for result in results if not result.passed]
     worst_current = max(results, key=lambda result: abs(result.current_error))
     worst_vgs = max(results, key=lambda result: abs(result.vgs_error))
@@ -241,4 +335,7 @@ def summary(results, hand):
               for result in misses]
     lines.append(f"weak-inversion slope {hand.gm_id_hand:.2f} /V by hand, gm/ID {hand.gm_id_table:.2f} /V "
                  f"from the table ({hand.difference * 100:+.2f} %{'' if hand.passed else ', MISSED'})")
+    lines += [f"{check.quantity} {quantity_cell(check.quantity, check.table)} from the table, "
+              f"{quantity_cell(check.quantity, check.reference)} from {check.how} "
+              f"({check.difference * 100:+.2f} %{'' if check.passed else ', MISSED'})" for check in quantities]
     return "\n".join(lines)

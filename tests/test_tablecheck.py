@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ladder_sizer import tablecheck, tables
-from ladder_sizer.tablecheck import CheckError, HandCheck, Point, Result
+from ladder_sizer.tablecheck import CheckError, HandCheck, Point, QuantityCheck, Result
 
 from conftest import TABLES
 
@@ -19,11 +19,22 @@ LISTED_MISSES = {
 }
 
 
+HAND = HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0)
+QUANTITIES = [QuantityCheck("gds_id", 0.1, 0.1, "test"), QuantityCheck("vdsat", 0.3, 0.3, "test")]
+
+
 def result_with(current_error=0.0, vgs_error=0.0, point=POINT):
     return Result(point, 1e-7, 1e-7 * (1 + current_error), point.vgs + vgs_error)
 
 
 # bands
+
+def test_bands_hold_their_ends():
+    assert tablecheck.within(tablecheck.CURRENT_BAND, 0.0)
+    assert tablecheck.within(-tablecheck.CURRENT_BAND, 0.0)
+    assert tablecheck.within(0.0, tablecheck.VGS_BAND_V)
+    assert tablecheck.within(0.0, -tablecheck.VGS_BAND_V)
+
 
 @pytest.mark.parametrize("current_error, vgs_error, passed", [
     (0.0, 0.0, True), (0.00999, 0.0, True), (-0.00999, 0.0, True), (0.01001, 0.0, False), (-0.01001, 0.0, False),
@@ -41,12 +52,12 @@ def test_errors_have_the_table_high_when_positive():
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_summary_names_the_largest_errors_in_either_order(order):
     results = [result_with(0.002, -0.0009), result_with(-0.005, 0.0004)]
-    text = tablecheck.summary([results[index] for index in order], HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0))
+    text = tablecheck.summary([results[index] for index in order], HAND, QUANTITIES)
     assert "largest errors -0.500 % and -0.900 mV" in text
 
 
 def test_summary_lists_a_miss():
-    text = tablecheck.summary([result_with(0.0101)], HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0))
+    text = tablecheck.summary([result_with(0.0101)], HAND, QUANTITIES)
     assert text.startswith("0 of 1 points")
     assert "miss: " in text and "+1.010 %" in text
 
@@ -71,6 +82,67 @@ def test_hand_slope_with_currents_swapped_fails():
 
 
 # ngspice results
+
+# the other quantities
+
+@pytest.mark.parametrize("quantity, band", [("gm_id", 0.01), ("gds_id", 0.02), ("cgg_w", 0.02), ("vdsat", 0.10)])
+@pytest.mark.parametrize("scale, passed", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_quantity_bands(quantity, band, scale, passed, sign):
+    check = QuantityCheck(quantity, 2.0 * (1 + sign * band * scale), 2.0, "test")
+    assert check.passed is passed
+
+
+def test_quantity_difference_has_the_table_high_when_positive():
+    assert QuantityCheck("gds_id", 0.11, 0.10, "test").difference == pytest.approx(0.1)
+    assert QuantityCheck("gds_id", 0.10, 0.11, "test").difference == pytest.approx(-1 / 11)
+
+
+REFERENCE_RUN = {"ids": 1e-6, "gm": 5e-6, "ids_low": 0.999e-6, "ids_high": 1.001e-6, "ig_real": 0.0,
+                 "ig_imag": -2 * math.pi * 1e6 * 5e-13}
+
+
+def test_quantity_references_by_hand():
+    references = tablecheck.quantity_references(REFERENCE_RUN, POINT, 1.25)
+    assert references["gm_id"] == pytest.approx(5.0)
+    # 2 nA over 20 mV at 1 uA
+    assert references["gds_id"] == pytest.approx(0.1)
+    # 0.5 pF over a 10 um finger
+    assert references["cgg_w"] == pytest.approx(5e-14)
+    assert references["vdsat"] == pytest.approx(2 / (1.25 * 5.0))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ids": 0.0}, "no positive drain current"),
+    ({"ids_low": -1e-9}, "no positive drain current"),
+    ({"ids_low": 1.001e-6, "ids_high": 0.999e-6}, "does not rise with V_DS"),
+    ({"ig_imag": 2 * math.pi * 1e6 * 5e-13}, "does not lead the gate voltage"),
+    ({"ig_imag": 0.0}, "does not lead the gate voltage"),
+    ({"ids": math.nan}, "no positive drain current"),
+])
+def test_reference_run_that_makes_no_sense_fails(change, message):
+    with pytest.raises(CheckError, match=message):
+        tablecheck.quantity_references(dict(REFERENCE_RUN, **change), POINT, 1.25)
+
+
+def test_report_names_a_missed_quantity():
+    quantities = [QuantityCheck("gds_id", 0.1, 0.1, "test"), QuantityCheck("vdsat", 0.4, 0.3, "test")]
+    text = tablecheck.report([result_with(0.002)], HAND, quantities, "test")
+    assert "1 of 2 quantities miss their band" in text
+    assert "+33.33 %" in text and "miss" in text.split("Other quantities")[1]
+    text = tablecheck.report([result_with(0.002)], HAND, QUANTITIES, "test")
+    assert "Every quantity is within its band." in text
+
+
+def test_quantity_point_shares_the_hand_device():
+    point = tablecheck.QUANTITY_POINT
+    device, process, temp, finger, length, _, vsb = tablecheck.HAND_DEVICE
+    assert (point.device, point.process, point.temp, point.finger_um, point.l_um) == (device, process, temp,
+                                                                                       finger, length)
+    axes = tables.AXES.values()
+    for axis, value in (("vgs", point.vgs), ("vds", point.vds), ("vsb", point.vsb)):
+        assert np.any(np.isclose(axes[axis], value, rtol=0, atol=1e-9)), axis
+
 
 def test_point_without_current_fails():
     points = [POINT, POINT]
@@ -116,7 +188,7 @@ def test_every_point_is_interpolated():
 def test_report_lists_a_miss():
     results = [result_with(0.002), result_with(-0.0101, point=Point("sg13_lv_pmos", "ss", 0.0, 0.5, 1.0,
                                                                         0.72, 0.038, 0.5))]
-    text = tablecheck.report(results, HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0), "test")
+    text = tablecheck.report(results, HAND, QUANTITIES, "test")
     assert text.startswith(".. Generated by `test`; do not edit.")
     assert "1 of 2 points miss a band" in text
     assert "sg13_lv_pmos at mos_ss and 0 C, finger 0.5 um, L 1 um: current -1.010 %" in text
@@ -125,7 +197,7 @@ def test_report_lists_a_miss():
 
 
 def test_report_names_a_missed_hand_check():
-    text = tablecheck.report([result_with(0.002)], HandCheck(0.1, 0.2, 1e-9, 1e-8, 46.0), "test")
+    text = tablecheck.report([result_with(0.002)], HandCheck(0.1, 0.2, 1e-9, 1e-8, 46.0), QUANTITIES, "test")
     assert "outside the band of 5 %, a miss." in text
 
 
@@ -137,7 +209,7 @@ def checked(tmp_path_factory):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("index", range(len(tablecheck.POINTS)))
 def test_tables_agree_with_ngspice(checked, index):
-    results, _ = checked
+    results, _, _ = checked
     result = results[index]
     if index in LISTED_MISSES:
         pytest.xfail(f"listed miss: {LISTED_MISSES[index]}")
@@ -146,7 +218,24 @@ def test_tables_agree_with_ngspice(checked, index):
 
 
 @pytest.mark.ngspice
+@pytest.mark.parametrize("quantity", list(tablecheck.QUANTITY_BANDS))
+def test_other_quantities_agree_with_their_references(checked, quantity):
+    _, _, quantities = checked
+    check = {check.quantity: check for check in quantities}[quantity]
+    assert check.passed, check
+
+
+@pytest.mark.ngspice
+def test_gm_id_is_read_midway_between_the_hand_points(checked, device_tables):
+    _, hand, _ = checked
+    device, process, temp, finger, length, vds, vsb = tablecheck.HAND_DEVICE
+    middle = 0.5 * (hand.vgs_low + hand.vgs_high)
+    table = device_tables.get(device, process, temp)
+    assert hand.gm_id_table == pytest.approx(table.gm_id(finger, length, middle, vds, vsb), rel=1e-12)
+
+
+@pytest.mark.ngspice
 def test_gm_id_matches_the_weak_inversion_slope(checked):
-    _, hand = checked
+    _, hand, _ = checked
     assert hand.current_high / hand.current_low == pytest.approx(10, rel=0.05)
     assert hand.passed, hand

@@ -261,7 +261,8 @@ def test_run_fills_every_point_in_order():
         assert quantities["id_w"][index] * finger[i] == pytest.approx(encoded(i, j, gate, drain, bulk))
     assert np.allclose(quantities["gm_id"], 20)
     assert np.allclose(quantities["gds_id"], 3)
-    assert np.allclose(quantities["cgg_w"] * finger[:, None, None, None, None], 1.5e-15)
+    # femtofarads, so the tolerance must be relative alone
+    assert np.allclose(quantities["cgg_w"] * finger[:, None, None, None, None], 1.5e-15, rtol=1e-9, atol=0)
     assert np.allclose(quantities["vdsat"], 0.1)
 
 
@@ -301,7 +302,7 @@ def test_small_build_matches_ngspice_and_is_kept(tmp_path):
 
     # on the grid the table holds ngspice's own figures
     points = [tablecheck.Point(device, "tt", 27.0, 10.0, 7.0, 0.4, 0.3, 0.3) for device in tables.DEVICES]
-    results, _ = tablecheck.check(tmp_path, KIT, tmp_path / "check", 2, points=points)
+    results, _, _ = tablecheck.check(tmp_path, KIT, tmp_path / "check", 2, points=points)
     for result in results:
         assert abs(result.current_error) < 1e-6 and abs(result.vgs_error) < 1e-6, result
 
