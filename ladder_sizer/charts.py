@@ -23,6 +23,27 @@ def curves(table, quantity):
     return vgs, {length: table.lookup(quantity, FINGER_UM, length, vgs, VDS_V) for length in LENGTHS_UM}
 
 
+def against_vgs(tables, quantity, label, title, path, metadata, logarithmic=False):
+    """One panel for each device, one curve for each length."""
+    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
+    for axis, device in zip(axes, DEVICES):
+        vgs, values = curves(tables.get(device, *CORNER), quantity)
+        for length, value in values.items():
+            axis.plot(vgs, value, label=f"L = {length:g} um")
+        if logarithmic:
+            axis.set_yscale("log")
+        axis.set_title(f"{device}, {FINGER_UM:g} um finger, |V_DS| = {VDS_V:g} V")
+        axis.set_xlabel("|V_GS| (V)")
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel(label)
+    axes[0].legend(fontsize="small")
+    figure.suptitle(f"{title} at mos_{CORNER[0]} and {CORNER[1]:g} C")
+    figure.tight_layout()
+    figure.savefig(path, dpi=100, metadata=metadata)
+    plt.close(figure)
+    return path
+
+
 def draw(folder, kit_name, out, command):
     tables = Tables(folder, kit_name)
     out = Path(out)
@@ -31,39 +52,9 @@ def draw(folder, kit_name, out, command):
                                f"and {CORNER[1]:g} C"}
     written = []
 
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
-    for axis, device in zip(axes, DEVICES):
-        vgs, values = curves(tables.get(device, *CORNER), "gm_id")
-        for length, gm_id in values.items():
-            axis.plot(vgs, gm_id, label=f"L = {length:g} um")
-        axis.set_title(f"{device}, {FINGER_UM:g} um finger, |V_DS| = {VDS_V:g} V")
-        axis.set_xlabel("|V_GS| (V)")
-        axis.grid(True, alpha=0.3)
-    axes[0].set_ylabel("gm/ID (1/V)")
-    axes[0].legend(fontsize="small")
-    figure.suptitle(f"gm/ID at mos_{CORNER[0]} and {CORNER[1]:g} C")
-    figure.tight_layout()
-    path = out / "tables_gm_id.png"
-    figure.savefig(path, dpi=100, metadata=metadata)
-    plt.close(figure)
-    written.append(path)
-
-    figure, axes = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
-    for axis, device in zip(axes, DEVICES):
-        vgs, values = curves(tables.get(device, *CORNER), "id_w")
-        for length, density in values.items():
-            axis.semilogy(vgs, density, label=f"L = {length:g} um")
-        axis.set_title(f"{device}, {FINGER_UM:g} um finger, |V_DS| = {VDS_V:g} V")
-        axis.set_xlabel("|V_GS| (V)")
-        axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("I_D / W (A/um)")
-    axes[0].legend(fontsize="small")
-    figure.suptitle(f"Current density at mos_{CORNER[0]} and {CORNER[1]:g} C")
-    figure.tight_layout()
-    path = out / "tables_density.png"
-    figure.savefig(path, dpi=100, metadata=metadata)
-    plt.close(figure)
-    written.append(path)
+    written.append(against_vgs(tables, "gm_id", "gm/ID (1/V)", "gm/ID", out / "tables_gm_id.png", metadata))
+    written.append(against_vgs(tables, "id_w", "I_D / W (A/um)", "Current density", out / "tables_density.png",
+                               metadata, logarithmic=True))
 
     figure, axis = plt.subplots(figsize=(6, 4))
     for device in DEVICES:
