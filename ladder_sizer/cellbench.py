@@ -11,11 +11,10 @@ import numpy as np
 
 from . import LadderError, kit, sizingfile
 from .netlist import cell_netlist, um
-from .render import render, write_atomic
+from .render import render, rst_table, write_atomic
 from .spice import MARKER, Run, execute, execute_all
+from .tables import thermal_voltage
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
-ZERO_CELSIUS = 273.15
 
 AIM_LSB = 0.1
 NOMINAL_V = 0.75
@@ -46,10 +45,6 @@ class Corner:
     process: str
     vdd: float
     temp: float
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + ZERO_CELSIUS)
 
 
 def split_lsb(r1, r2, bits):
@@ -623,15 +618,6 @@ def lsb(value):
     return f"{value:+.3f}"
 
 
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    lines.append(rule)
-    return "\n".join(lines)
-
-
 def misses(splits):
     return [split for split in splits if not split.met]
 
@@ -703,7 +689,8 @@ def report_text(sizing, result, netlist_path, command, build):
         "",
         f"The sizing file gives MA6 and MA7 {cell5['upper_fingers']} fingers of "
         f"{cell5['upper_finger_um']:.2f} um, the result of the trim at tt 27 C "
-        "from the device tables (python -m ladder_sizer trim). The trim sets V(DA1) on V(S4), the on-device offset, at a "
+        "from the device tables (python -m ladder_sizer trim). The trim sets V(DA1) on V(S4), "
+        "the on-device offset, at a "
         "temperature where the deselected devices leak about 1 nA, so it does not cancel the leakage of the "
         "hot corners with an offset of the split. The two are shown apart below.",
         "",
@@ -713,8 +700,8 @@ def report_text(sizing, result, netlist_path, command, build):
     rows = [(split.corner.name, percent(split.r1_at(NOMINAL_V)), percent(split.r2_at(NOMINAL_V)),
              lsb(split.split), f"{split.leak_dump * 1e9:.2f}", f"{split.leak_out * 1e9:.2f}",
              lsb(split.weight), "met" if split.met else "missed") for split in splits]
-    out += [table(("Corner", "r1 (%)", "r2 (%)", "Split (LSB)", "MA2 off (nA)", "MA1 off (nA)",
-                   "Weight (LSB)", "Aim"), rows), ""]
+    out += [rst_table(("Corner", "r1 (%)", "r2 (%)", "Split (LSB)", "MA2 off (nA)", "MA1 off (nA)",
+                       "Weight (LSB)", "Aim"), rows), ""]
     if missed:
         listed = ", ".join(f"{split.corner.name} ({lsb(split.weight)} LSB)" for split in missed)
         out += [f"{len(missed)} of {len(splits)} corners miss the aim: {listed}.", ""]
@@ -743,7 +730,7 @@ def report_text(sizing, result, netlist_path, command, build):
     rows = [[split.corner.name] + [percent(split.r1_at(volts)) for volts in OUT_POINTS_V]
             + [percent(split.r2_at(volts)) for volts in DUMP_POINTS_V]
             + [percent(split.r2_at(split.corner.vdd))] for split in splits]
-    out += [table(header, rows), ""]
+    out += [rst_table(header, rows), ""]
     out += [
         "The weight is then taken at every point of the grid, first with OUT and DUMP "
         f"both from {WINDOW_V[0]} to {WINDOW_V[1]} V and then with DUMP at VDD and OUT from "
@@ -759,8 +746,8 @@ def report_text(sizing, result, netlist_path, command, build):
         at_vdd, out_vdd, _ = split.worst_dump_at_vdd
         rows.append((split.corner.name, lsb(window), f"{out_v:.2f} / {dump_v:.2f}",
                      lsb(at_vdd), f"{out_vdd:.2f}", f"{split.out_change_lsb:.3f}"))
-    out += [table(("Corner", "Worst weight (LSB)", "At OUT / DUMP (V)", "DUMP at VDD (LSB)", "At OUT (V)",
-                   "I(OUT) spread (LSB)"), rows), ""]
+    out += [rst_table(("Corner", "Worst weight (LSB)", "At OUT / DUMP (V)", "DUMP at VDD (LSB)",
+                       "At OUT (V)", "I(OUT) spread (LSB)"), rows), ""]
 
     for label, pick in ((f"With both outputs from {WINDOW_V[0]} to {WINDOW_V[1]} V",
                          lambda split: split.worst_window[0]),
@@ -797,7 +784,7 @@ def report_text(sizing, result, netlist_path, command, build):
         ("Weight less split", f"{lsb(checked.weight - checked.split)} LSB"),
         ("Leakage share, hand form", f"{lsb(hand_share)} LSB"),
     ]
-    out += [table(("Quantity", second.corner), rows), ""]
+    out += [rst_table(("Quantity", second.corner), rows), ""]
     out += [("The two simulations agree within the band." if second.agrees else
              "The two simulations disagree by more than the band, which is listed as a miss."), ""]
 
@@ -834,7 +821,7 @@ def report_text(sizing, result, netlist_path, command, build):
         ("Difference", *(f"{100 * hand.difference(hand.r_mean, hand.r_sim):+.1f} %"
                          for hand in hands)),
     ]
-    out += [table(("Quantity", *columns), rows), ""]
+    out += [rst_table(("Quantity", *columns), rows), ""]
     sentences = []
     for form, label in (("r_drain_end", "the selected device alone"), ("r_mean", "the mean gds")):
         outside = [column for column, hand in zip(columns, hands)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import LadderError, kit
-from .render import render, write_atomic
+from .render import render, rst_table, write_atomic
 from .spice import MARKER, Run, execute_all
 from .tables import AXES, Tables, thermal_voltage
 
@@ -272,14 +272,6 @@ def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m 
                                 references[quantity], QUANTITY_HOW[quantity])
                   for quantity in QUANTITY_BANDS]
     return results, hand_check, quantities
-
-
-def rst_table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 QUANTITY_FORMATS = {"gm_id": ("{:.3f} /V", 1.0), "gds_id": ("{:.4f} /V", 1.0),

@@ -6,9 +6,7 @@ V_SG, vds is V_SD and vsb is V_BS for sg13_lv_pmos.
 
 import itertools
 import math
-import os
 import sys
-import tempfile
 import time
 import zipfile
 from dataclasses import dataclass
@@ -19,7 +17,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import LadderError, kit
-from .render import render
+from .render import atomic_file, render
 from .spice import MARKER, Run, SpiceError, execute_all
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -182,16 +180,8 @@ def save(path, device, process, temp, kit_name, axes, quantities):
                 "kit_version": np.array(kit.mos_version(kit_name))}
     contents.update(axes.values())
     contents.update({quantity: quantities[quantity].astype(np.float32) for quantity in QUANTITIES})
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            np.savez_compressed(stream, **contents)
-        # mkstemp makes the file private
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
+    with atomic_file(path, "wb") as stream:
+        np.savez_compressed(stream, **contents)
     return path
 
 
