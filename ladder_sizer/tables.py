@@ -4,6 +4,7 @@ Every voltage is a magnitude measured from the source, so a PMOS reads like an N
 V_SG, vds is V_SD and vsb is V_BS for sg13_lv_pmos.
 """
 
+import bisect
 import itertools
 import math
 import sys
@@ -324,6 +325,7 @@ class Table:
         self.quantities = quantities
         self.ut = thermal_voltage(temp)
         self.interpolators = {}
+        self.grids = {}
         shape = tuple(axes[axis].size for axis in AXIS_NAMES)
         for axis in AXIS_NAMES:
             values = axes[axis]
@@ -370,17 +372,65 @@ class Table:
                 raise TableError(f"{self.name}: {axis} = {value:g} {unit} is outside the table's axis "
                                  f"({low:g} to {high:g} {unit})")
 
+    def grid_values(self, quantity):
+        """The interpolator's grid, as plain lists, and its values."""
+        if quantity not in self.grids:
+            interpolator = self.interpolator(quantity)
+            self.grids[quantity] = ([list(map(float, axis)) for axis in interpolator.grid], interpolator.values)
+        return self.grids[quantity]
+
+    def point_value(self, quantity, point):
+        """Multilinear interpolation at one point, the same as the interpolator's but without its overhead.
+
+        The sizing solves nested roots on single points, where scipy's per-call cost is
+        most of the time.
+        """
+        grid, values = self.grid_values(quantity)
+        block = values
+        fractions = []
+        for axis, value in zip(grid, point):
+            index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+            fractions.append((value - axis[index]) / (axis[index + 1] - axis[index]))
+            block = block[(slice(None),) * len(fractions[:-1]) + (slice(index, index + 2),)]
+        for fraction in fractions:
+            block = block[0] * (1.0 - fraction) + block[1] * fraction
+        return float(block)
+
     def lookup(self, quantity, finger_um, l_um, vgs, vds, vsb=0.0):
         """One quantity at a bias point, or at arrays of them."""
         bias = {"finger_um": finger_um, "l_um": l_um, "vgs": vgs, "vds": vds, "vsb": vsb}
+        if all(isinstance(value, (float, int)) and not isinstance(value, bool) for value in bias.values()):
+            return self.scalar_lookup(quantity, bias)
         self.check_point(bias)
         arrays = np.broadcast_arrays(*(np.asarray(bias[axis], dtype=float) for axis in AXIS_NAMES))
-        finger, length, gate, drain, bulk = arrays
+        # a point that check_point let through by rounding is put back on the axis
+        finger, length, gate, drain, bulk = (np.clip(values, self.axes[axis][0], self.axes[axis][-1])
+                                             for values, axis in zip(arrays, AXIS_NAMES))
         points = np.stack([np.log(finger), np.log(length), gate, drain, bulk], axis=-1)
         values = self.interpolator(quantity)(points.reshape(-1, 5)).reshape(finger.shape)
         if quantity == "id_w":
             values = np.exp(values) * self.vds_shape(drain)
         return float(values) if values.ndim == 0 else values
+
+    def scalar_lookup(self, quantity, bias):
+        if quantity not in QUANTITIES:
+            raise TableError(f"the tables hold no quantity {quantity!r}; they hold {', '.join(QUANTITIES)}")
+        point = []
+        for axis in AXIS_NAMES:
+            value = float(bias[axis])
+            low, high = float(self.axes[axis][0]), float(self.axes[axis][-1])
+            if not math.isfinite(value):
+                raise TableError(f"{self.name}: {axis} is not a number")
+            if value < low - 1e-12 or value > high + 1e-12:
+                unit = AXIS_UNITS[axis]
+                raise TableError(f"{self.name}: {axis} = {value:g} {unit} is outside the table's axis "
+                                 f"({low:g} to {high:g} {unit})")
+            point.append(min(max(value, low), high))
+        point[0], point[1] = math.log(point[0]), math.log(point[1])
+        value = self.point_value(quantity, point)
+        if quantity == "id_w":
+            value = math.exp(value) * (1.0 - math.exp(-point[3] / self.ut))
+        return value
 
     def density(self, finger_um, l_um, vgs, vds, vsb=0.0):
         """Drain current per um of width, A/um."""

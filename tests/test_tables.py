@@ -332,3 +332,65 @@ def test_built_tables_cover_every_corner(device_tables):
             for temp in tables.TEMPERATURES:
                 table = device_tables.get(device, process, temp)
                 assert table.quantities["id_w"].shape == tables.AXES.shape
+
+
+# scalar lookup on the built tables
+
+def random_points(table, count, seed):
+    """Points spread over the table's axes, then each axis at each of its ends."""
+    rng = np.random.default_rng(seed)
+    ends = [(float(table.axes[axis][0]), float(table.axes[axis][-1])) for axis in tables.AXIS_NAMES]
+    points = [[float(rng.uniform(low, high)) for low, high in ends] for _ in range(count)]
+    for index, (low, high) in enumerate(ends):
+        for value in (low, high):
+            point = list(points[index])
+            point[index] = value
+            points.append(point)
+    points += [[low for low, _ in ends], [high for _, high in ends]]
+    return points
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("device, process, temp", [(NMOS, "ss", 85.0), ("sg13_lv_pmos", "ff", 0.0)])
+@pytest.mark.parametrize("quantity", tables.QUANTITIES)
+def test_scalar_lookup_matches_the_interpolator(device_tables, device, process, temp, quantity):
+    # a table of its own, so that its grid cache starts empty
+    table = tables.load(device_tables.folder, device, process, temp, KIT)
+    points = random_points(table, 200, seed=1)
+    scalar = [table.lookup(quantity, *point) for point in points]
+    # only the scalar path fills the grid cache
+    assert quantity in table.grids
+    array = table.lookup(quantity, *np.array(points).T)
+    assert scalar == pytest.approx(array.tolist(), rel=1e-12, abs=0)
+
+
+@pytest.mark.ngspice
+def test_scalar_lookup_takes_integers(device_tables):
+    table = device_tables.get(NMOS, "tt", 27.0)
+    assert table.density(10, 7, 0.4, 1, 0) == table.density(10.0, 7.0, 0.4, 1.0, 0.0)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("axis, value", [
+    ("finger_um", 0.1499), ("finger_um", 10.001), ("l_um", 0.1299), ("l_um", 11), ("vgs", -0.001), ("vgs", 2),
+    ("vds", 0.0099), ("vds", 1.201), ("vsb", -0.001), ("vsb", 0.601)])
+def test_scalar_point_outside_the_axes_fails(device_tables, axis, value):
+    table = device_tables.get(NMOS, "tt", 27.0)
+    bias = {"finger_um": 5.0, "l_um": 2.0, "vgs": 0.3, "vds": 0.3, "vsb": 0.1, axis: value}
+    with pytest.raises(TableError, match=rf"mos_tt and 27 C: {axis} = {value:g} \S+ is outside the table's axis"):
+        table.lookup("id_w", **bias)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_scalar_point_that_is_not_a_number_fails(device_tables, value):
+    table = device_tables.get(NMOS, "tt", 27.0)
+    with pytest.raises(TableError, match="vds is not a number"):
+        table.density(5.0, 2.0, 0.3, value)
+
+
+@pytest.mark.ngspice
+def test_scalar_lookup_of_an_unknown_quantity_fails(device_tables):
+    table = device_tables.get(NMOS, "tt", 27.0)
+    with pytest.raises(TableError, match="no quantity 'ids'; they hold id_w, gm_id"):
+        table.lookup("ids", 5.0, 2.0, 0.3, 0.3)
