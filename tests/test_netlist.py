@@ -169,8 +169,10 @@ def run_cli(sizing, out, pdk_root):
 def test_cli_writes_netlist(pdk_root, tmp_path):
     result = run_cli("sizing/cdn6_n.toml", tmp_path / "cells", pdk_root)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == str(tmp_path / "cells" / "cdn6_n_cell5.spice")
+    assert result.stdout.split() == [str(tmp_path / "cells" / name)
+                                     for name in ("cdn6_n_cell5.spice", "cdn6_n_bias.spice")]
     assert (tmp_path / "cells" / "cdn6_n_cell5.spice").read_text() == fresh_netlist()
+    assert (tmp_path / "cells" / "cdn6_n_bias.spice").read_text() == (ROOT / "cells" / "cdn6_n_bias.spice").read_text()
 
 
 @pytest.mark.parametrize("case, says", [
