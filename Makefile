@@ -19,7 +19,7 @@ echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
 .PHONY: all tables netlist layout extract views test signoff check cellbench trim bisect \
-	table-benchmark tablecheck charts clean
+	table-benchmark tablecheck charts equations bias biasbench clean
 
 all: tables netlist layout extract
 
@@ -84,6 +84,21 @@ trim: tables
 # tests use to check the tables' answer
 bisect: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer trim --bisect $(SIZING)
+
+# equations (8), (10) and (11) derived in sympy and checked against the paper's
+# forms; the sizing runs the same checks and refuses to go on if one fails
+equations: $(VENV)/ready
+	$(PYTHON) -m ladder_sizer equations
+
+# sizes the bias generator on the tables at every corner and rewrites the part
+# of the sizing file below its marker; `make views` then updates cells/
+bias: tables
+	$(PYTHON) -m ladder_sizer bias $(SIZING)
+
+# the bias generator alone in ngspice at every corner, against the predictions
+# in the sizing file, written to doc/
+biasbench: tables
+	$(PYTHON) -m ladder_sizer biasbench $(SIZING) --report doc/bias_check.rst
 
 # the tables against direct ngspice operating points, written to doc/
 tablecheck: tables

@@ -55,17 +55,56 @@ def main(argv=None):
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("-o", "--out", default="doc")
 
+    command = commands.add_parser("equations", help="derive equations (8), (10) and (11) in sympy and check them")
+
+    command = commands.add_parser("bias", help="size the bias generator on the device tables and write it into "
+                                               "the sizing file")
+    command.add_argument("sizing")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--limits", help="limits file with the corners (default signoff/<design>.limits.toml)")
+
+    command = commands.add_parser("biasbench", help="simulate the bias generator alone at every corner")
+    command.add_argument("sizing")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--limits", help="limits file with the corners (default signoff/<design>.limits.toml)")
+    command.add_argument("--build", default="build/biasbench")
+    command.add_argument("--report", help="write the reStructuredText report here")
+    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+
     arguments = parser.parse_args(argv)
+    line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
     try:
         if arguments.command == "netlist":
-            from .netlist import write_cell
-            print(write_cell(arguments.sizing, arguments.out))
+            from .netlist import write_all
+            for path in write_all(arguments.sizing, arguments.out):
+                print(path)
+        elif arguments.command == "equations":
+            from .equations import summary, verify
+            results = verify()
+            print(summary(results))
+            if not all(result.passed for result in results):
+                return 2
+        elif arguments.command == "bias":
+            from .bias import summary, write
+            from .cellbench import load_corners
+            from .sizingfile import load
+            from .tables import Tables
+            design = load(arguments.sizing)["design"]
+            _, corners = load_corners(arguments.limits or f"signoff/{design['name']}.limits.toml")
+            gen, solutions = write(arguments.sizing, Tables(arguments.tables, design["kit"]), corners)
+            print(summary(gen, solutions))
+        elif arguments.command == "biasbench":
+            from .biasbench import report, simulate
+            from .tables import Tables
+            sizing, rows, starts = simulate(arguments.sizing, arguments.limits, arguments.build, arguments.jobs,
+                                            line)
+            tables = Tables(arguments.tables, sizing["design"]["kit"])
+            print(report(sizing, rows, starts, tables, arguments.report, line))
         elif arguments.command == "layout":
             from .layout import write_cell
             print(write_cell(arguments.sizing, arguments.out, arguments.work))
         elif arguments.command == "cellbench":
             from .cellbench import cellbench, summary
-            line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
             result = cellbench(arguments.sizing, arguments.netlist, arguments.limits, arguments.build,
                                arguments.jobs, arguments.report, line, arguments.corner)
             print(summary(result))
@@ -89,7 +128,6 @@ def main(argv=None):
                   f"VB3 at {result.lines['3'] * 1000:.2f} mV", file=sys.stderr)
         elif arguments.command == "tablecheck":
             from .tablecheck import check, summary, write_report
-            line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
             results, hand, quantities = check(arguments.tables, arguments.kit, arguments.build, arguments.jobs,
                                               command=line)
             if arguments.report:
@@ -97,7 +135,6 @@ def main(argv=None):
             print(summary(results, hand, quantities))
         elif arguments.command == "charts":
             from .charts import draw
-            line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
             for path in draw(arguments.tables, arguments.kit, arguments.out, line):
                 print(path)
     except LadderError as error:
