@@ -33,8 +33,17 @@ the MA1-wider fault) have no row.
        not depend on the threshold. The steps were cut from 14 to 8.5 U_T, and
        S5 plus the steps plus 3 U_T must stay at or below 0.5 V at 85 C with
        the levels' process spread.
-     - The headroom study on the schematic at ss and tt 85 C and ss 0 C is run
-       in step 3. The compliance and compliance_mc rows (the specification's
+     - Partly by the bias generator (``doc/bias.rst``). Its levels are
+       self-cascodes whose lower device shares the replica's gate, sized on
+       the device tables so that every step meets its target at all 11
+       corners (``python -m ladder_sizer bias``). R5 moves by 4.8 mV between
+       ss and ff at 85 C, and S5 plus the steps plus 3 U_T is 499.1 mV at
+       worst (ss 85 C) on the tables. ``make biasbench`` shows every
+       simulated step meeting its target (doc/bias_check.rst), and
+       ``tests/test_bias.py`` holds a step just under its target and a stack
+       just over 0.5 V as misses. The headroom study on the schematic at ss
+       and tt 85 C and ss 0 C is run with the sizing of the whole divider in
+       step 3. The compliance and compliance_mc rows (the specification's
        0.5 LSB over OUT 0.5 to 1.0 V) are built in step 5 and held on the
        extracted netlist in step 6.
    * - 2
@@ -102,7 +111,10 @@ the MA1-wider fault) have no row.
        ``signoff sim`` shows the clean design passing and the faulted copy
        failing at all corners.
      - The [[fault]] entry on spec:compliance is planted in step 6. Row E
-       below moves it to a cell that keeps a single cascode.
+       below moves it to a cell that keeps a single cascode. Equation (10)
+       is derived in sympy and checked against the paper's form
+       (``doc/equations.rst``), and ``make biasbench`` computes its ladder
+       of grounded diodes for cdn6_n for the comparison.
    * - 6
      - The full-scale gain error can hardly move
      - At code 63 I_OUT equals I_IN less the off-device leakage, which runs
@@ -132,9 +144,12 @@ the MA1-wider fault) have no row.
        seven between two widths. 40 are within 1 % and 1 mV. A 0.3 um finger
        at L = 0.13 um reads 36 % high and is a listed miss, so a finger under
        0.5 um must be a width of the axis. The other miss is a short PMOS
-       in strong inversion, 1.9 mV off in V_GS. bias_prediction (the
-       specification's 15 mV) is built with the bias bench in step 5 and held
-       on the extracted netlist in step 6.
+       in strong inversion, 1.9 mV off in V_GS. The bias generator's
+       replicas keep their cells' finger widths, and its lines, predicted on
+       the tables, lie within 1.22 mV of ngspice at all 11 corners on the
+       schematic (``make biasbench``, doc/bias_check.rst). bias_prediction
+       (the specification's 15 mV) is built with the bias bench in step 5
+       and held on the extracted netlist in step 6.
    * - 8
      - The CI time budget did not close
      - An operating point per code needed 335 runs for cdn6_n and as many for
@@ -160,9 +175,11 @@ the MA1-wider fault) have no row.
      - Both are now the lowest OUT at which no code has moved by more than
        0.5 LSB from its value at OUT = 1.0 V. The recast equation (11) gives
        the saturation voltage for the datasheet only.
-     - The prediction comes with the sizing in step 3. compliance_prediction
-       (the specification's 15 %) is built with the headroom bench in step 5
-       and held on the extracted netlist in step 6.
+     - Equation (11) is derived in sympy as the sum of the pair overdrives
+       and checked against the paper's form (``doc/equations.rst``). The
+       prediction comes with the sizing of the whole divider in step 3.
+       compliance_prediction (the specification's 15 %) is built with the
+       headroom bench in step 5 and held on the extracted netlist in step 6.
    * - 10
      - The settling numbers were off, though the budget closes
      - The plan used 20 kOhm for a bias line that is about 80 kOhm, and the

@@ -1,6 +1,6 @@
 # EstLadderSizer
 
-EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer reads a sizing file (sizing/cdn6_n.toml) and writes the views of the MSB cell (cdn6_n_cell5) from it: the netlist in cells/, and the layout, which it draws in Magic and writes to build/gds/. The sizing file is read by every writer, so a change in it reaches schematic and layout alike. The sizing reads sg13_lv_nmos and sg13_lv_pmos from gm/ID and current-density tables that ngspice builds from the kit's models at every corner and temperature (doc/tables.rst).
+EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer reads a sizing file (sizing/cdn6_n.toml) and writes the views of the MSB cell (cdn6_n_cell5) from it: the netlist in cells/, and the layout, which it draws in Magic and writes to build/gds/. It also sizes the bias generator (cdn6_n_bias) on the device tables, writes the result into the sizing file and its netlist into cells/ (doc/bias.rst). The sizing file is read by every writer, so a change in it reaches schematic and layout alike. The sizing reads sg13_lv_nmos and sg13_lv_pmos from gm/ID and current-density tables that ngspice builds from the kit's models at every corner and temperature (doc/tables.rst).
 
 ## Getting started
 
@@ -37,11 +37,14 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 
 | Target | What it does |
 |---|---|
-| `make` or `make all` | builds the device tables that are missing in build/tables/, writes build/cells/cdn6_n_cell5.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make` or `make all` | builds the device tables that are missing in build/tables/, writes build/cells/cdn6_n_cell5.spice, build/cells/cdn6_n_bias.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
 | `make tables` | builds the device tables that are missing or stale, with a progress line for each |
 | `make table-benchmark` | builds the whole table set afresh in build/table-benchmark/ with two ngspice runs at once and prints the time and the size on disk |
 | `make tablecheck` | compares the tables with direct ngspice operating points and writes doc/tables_check.rst |
 | `make charts` | draws gm/ID and current density against V_GS and L from the tables into doc/ |
+| `make equations` | derives equations (8), (10) and (11) in sympy and prints their checks (doc/equations.rst) |
+| `make bias` | sizes the bias generator on the tables at every corner and rewrites the part of sizing/cdn6_n.toml below its marker |
+| `make biasbench` | simulates the bias generator alone at every corner, with start-up runs at ss 0 C and ff 85 C, and writes doc/bias_check.rst |
 | `make views` | copies the netlists just written in build/cells/ over the committed ones in cells/, after a change to the sizing file or a template |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
@@ -51,7 +54,7 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make bisect` | finds the same width by bisection in ngspice on the cell bench, the check that the tests also run |
 | `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-`make` never writes the committed netlists in cells/, and only `make cellbench`, `make tablecheck` and `make charts` write into doc/. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+`make` never writes the committed netlists in cells/, only `make bias` writes the sizing file, and only `make cellbench`, `make biasbench`, `make tablecheck` and `make charts` write into doc/. A test regenerates the bias generator's part of the sizing file from the tables and compares it with the committed one, so a stale part fails `make check`. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
 
 ## Device tables
 
@@ -63,6 +66,16 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | size on disk | 338 MB (30 files of about 11 MB) | the same run |
 
 The tables are not committed, because they are rebuilt from the kit in about two minutes.
+
+## Bias generator
+
+`make bias` sizes the generator from the device tables, after the equation checks of doc/equations.rst pass, and `make biasbench` holds its predictions against ngspice. The figures below come from `make biasbench` on 2026-12-24 (doc/bias_check.rst).
+
+| Figure | Value |
+|---|---|
+| largest line voltage error, simulated against predicted, over the 11 corners | 1.22 mV (VB1 at ff 85 C) |
+| current from VDD, IREF included | 7.616 to 7.660 uA |
+| start-up from 0 V at ss 0 C and ff 85 C | every line within 1 mV after 8.5 us |
 
 ## Sign-off
 
@@ -78,7 +91,7 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 | sizing/ | the sizing file of each block (cdn6_n.toml so far) |
 | cells/ | committed netlists, each equal to what the build writes |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), and the review table (design_review.rst) |
+| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
 | build/ | everything generated (device tables, netlists, GDS, Magic work files, extraction, signoff reports), never committed |
