@@ -15,12 +15,12 @@ Axis       Values                                                      Count
 =========  ==========================================================  =====
 finger     0.15, 0.5, 1, 2, 5, 7.5 and 10 um                           7
 L          0.13, 0.2, 0.35, 0.5, 1, 2, 4, 7 and 10 um                  9
-V_GS       0 to 1.2 V in steps of 20 mV                                61
+V_GS       -0.4 to 1.2 V in steps of 20 mV                             81
 V_DS       10 to 150 mV in steps of 10 mV, then 0.2 to 1.2 V by 0.1 V  26
 V_SB       0 to 0.6 V in steps of 0.1 V                                7
 =========  ==========================================================  =====
 
-V_DS is fine below 150 mV because the pairs sit 1 to 2 U_T (26 to 52 mV at 27 C) from saturation and the cascode correction is read there. The finger width is an axis of its own because V_GS at a given density depends on it. The design review found a narrow level device reading 28 to 36 mV high in tables without one (row 7 of doc/design_review.rst).
+V_GS goes down to -0.4 V because the deselected device of each pair has its gate on the rail while its source sits on its level, up to about 0.36 V in cell 0 at 85 C, and its leakage reaches the terminals (doc/sizing.rst). V_DS is fine below 150 mV because the pairs sit 1 to 2 U_T (26 to 52 mV at 27 C) from saturation and the cascode correction is read there. The finger width is an axis of its own because V_GS at a given density depends on it. The design review found a narrow level device reading 28 to 36 mV high in tables without one (row 7 of doc/design_review.rst).
 
 ========  ======  =================================================================
 Quantity  Unit    Definition
@@ -69,12 +69,10 @@ Build time and size
 
 ``make table-benchmark`` empties build/table-benchmark/, builds the whole set there with two ngspice runs at once and prints the time and the size on disk. The figures are in the README.
 
-Cascode trim of the MSB cell
-----------------------------
+Trim of the chains
+------------------
 
-MA6 and MA7 of cell 5 (doc/cell5.rst) are sized on the tables. ``ladder_sizer.cascode`` models the cell bench at tt 27 C: each bias line is the V_GS of its diode replica above its level, the stack of cells 4 to 0 above MA3 is solved for its node voltages by Kirchhoff's current law, and the finger width of MA6 is then solved so that it carries half the input current with its source on the drain of MA3 and its drain on the source of MA8. ``make trim`` prints 7.76 um (7.7599 um before rounding to the 0.01 um grid), the width in sizing/cdn6_n.toml.
-
-The ngspice bisection on the cell bench stays as the check of that answer (``make bisect``, ``python -m ladder_sizer trim --bisect``). Started from the square-law width, it also gives 7.76 um, after 10 runs, with V(DA1) - V(S4) = -0.005 mV. tests/test_cascode.py runs it and asks that it land within 0.5 % of the table's width and that its width be the nearer end of its 0.01 um step. The same tests hold every bias line and stack node of the model within 1 mV of the bench's operating point.
+MA6 and MA7 of cells 5 to 2 are trimmed on the tables, in the model of the whole divider that the sizing solves (``ladder_sizer.stack``, doc/sizing.rst). ``make trim`` (``python -m ladder_sizer trim``) recomputes that trim from the committed sizing files, and ``make bisect`` finds the same widths by bisection in ngspice on the whole divider's netlist, with its own bias generator, at tt 0 C, 27 C and 85 C. The ngspice widths land 0 to 0.02 um above the tables' in every cell of both dividers, which is at most 0.01 LSB in the centred step. ``tests/test_trim.py`` runs the bisection for cell 5 of cdn6_n and asks that it land within 0.1 um of the tables' width. The same tests hold the model's node voltages S5 to S_C at code 63 and tt 27 C within 2 mV of ngspice's operating point, and the largest difference is 0.79 mV.
 
 Charts
 ------

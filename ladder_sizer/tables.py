@@ -79,7 +79,7 @@ class Axes:
 # V_DS is fine below 0.15 V, where the pairs run at 1 to 2 U_T
 AXES = Axes(finger_um=(0.15, 0.5, 1.0, 2.0, 5.0, 7.5, 10.0),
             l_um=(0.13, 0.2, 0.35, 0.5, 1.0, 2.0, 4.0, 7.0, 10.0),
-            vgs=Sweep(0.0, 1.2, 0.02),
+            vgs=Sweep(-0.4, 1.2, 0.02),
             vds=(Sweep(0.01, 0.15, 0.01), Sweep(0.2, 1.2, 0.1)),
             vsb=(0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6))
 
@@ -122,10 +122,12 @@ def raw_names(axes):
     return [f"vsb{outer}_vds{inner}.raw" for outer in range(len(axes.vsb)) for inner in range(len(axes.vds))]
 
 
-def check_sweep(name, output, vectors, node, expected):
+def check_sweep(name, output, vectors, node, expected, sign=None):
+    """Compare a swept node with its axis, as a magnitude, or with its sign where the axis crosses zero."""
     if node not in vectors:
         raise TableError(f"run {name}: {output} lacks {node}")
-    if np.max(np.abs(np.abs(vectors[node]) - expected)) > AXIS_TOLERANCE_V:
+    swept = np.abs(vectors[node]) if sign is None else sign * vectors[node]
+    if np.max(np.abs(swept - expected)) > AXIS_TOLERANCE_V:
         raise TableError(f"run {name}: {output} does not sweep {node} over the table's axis")
 
 
@@ -146,7 +148,8 @@ def arrays_from_run(name, device, axes, results):
                 raise TableError(f"run {name}: {output} holds {vectors['v(g)'].size} points, "
                                  f"the axes need {points}")
             # ngspice steps V_GS fastest
-            check_sweep(name, output, vectors, "v(g)", np.tile(vgs, vds.size))
+            check_sweep(name, output, vectors, "v(g)", np.tile(vgs, vds.size),
+                        sign=-1.0 if device == "sg13_lv_pmos" else 1.0)
             check_sweep(name, output, vectors, "v(d)", np.repeat(vds, vgs.size))
             check_sweep(name, output, vectors, "v(b)", np.full(points, vsb))
             for i, j in itertools.product(range(len(axes.finger_um)), range(len(axes.l_um))):

@@ -43,8 +43,9 @@ def model_table(tmp_path):
 
 def test_sweep_values_land_on_the_step():
     assert Sweep(0.01, 0.15, 0.01).values.tolist() == pytest.approx([0.01 * n for n in range(1, 16)])
-    assert tables.AXES.shape == (7, 9, 61, 26, 7)
+    assert tables.AXES.shape == (7, 9, 81, 26, 7)
     assert tables.AXES.values()["vds"][[0, 14, 15, -1]].tolist() == [0.01, 0.15, 0.2, 1.2]
+    assert tables.AXES.values()["vgs"][[0, 20, -1]].tolist() == [-0.4, 0.0, 1.2]
 
 
 # lookup
@@ -372,7 +373,7 @@ def test_scalar_lookup_takes_integers(device_tables):
 
 @pytest.mark.ngspice
 @pytest.mark.parametrize("axis, value", [
-    ("finger_um", 0.1499), ("finger_um", 10.001), ("l_um", 0.1299), ("l_um", 11), ("vgs", -0.001), ("vgs", 2),
+    ("finger_um", 0.1499), ("finger_um", 10.001), ("l_um", 0.1299), ("l_um", 11), ("vgs", -0.401), ("vgs", 2),
     ("vds", 0.0099), ("vds", 1.201), ("vsb", -0.001), ("vsb", 0.601)])
 def test_scalar_point_outside_the_axes_fails(device_tables, axis, value):
     table = device_tables.get(NMOS, "tt", 27.0)
