@@ -3,7 +3,7 @@ Bias generator
 
 The bias generator of cdn6_n makes the seven lines VB5 to VB0 and VB_C that hold the gates of the division cells. Each line is the gate of a diode-connected replica of its cell's pair device, standing on a level that is the cell's intended source voltage. The levels rise from VSS in steps that are fixed in units of U_T (the plan's voltage budget), so that each pair keeps the same few U_T across it at every corner and temperature.
 
-The generator is ``cdn6_n_bias`` in ``cells/cdn6_n_bias.spice``, written by ``python -m ladder_sizer netlist sizing/cdn6_n.toml`` from the sizing file. It has no ideal element.
+The generator is ``cdn6_n_bias`` in ``cells/cdn6_n_bias.spice``, written by ``python -m ladder_sizer netlist sizing/cdn6_n.toml`` from the sizing file, and the same subcircuit stands in the whole divider's netlist ``cells/cdn6_n.spice``. It has no ideal element. The PMOS twin cdn6_p has the mirror image: IREF is pushed into an NMOS diode, an NMOS mirror feeds the branches, and PMOS replicas stand on levels that step down from VDD (its figures are in sizing/cdn6_p.toml).
 
 ========  =========  ===========================================================
 Port      Direction  Function
@@ -25,7 +25,7 @@ Below each replica sits its lower device ML_k, with its gate on the same line, f
 Sizing
 ------
 
-``python -m ladder_sizer bias sizing/cdn6_n.toml`` (``make bias``) sizes the generator and rewrites the part of the sizing file below its marker line. It first runs the equation checks (doc/equations.rst) and stops if one fails. It then goes up the stack from VSS. For each line it finds the width of ML_k whose smallest step over the 11 corners of the specification is the step's target plus 0.02 U_T. The margin covers the tables, which read the levels up to about 1 mV high against ngspice. ML_k takes the replica's length and as many fingers as keep them no wider than the replica's, and its finger width is rounded down to 0.01 um, which can only raise the step. The branch currents come from the PMOS tables at each line's own V_SD, and the sizing is repeated with them until no width changes.
+The generator is sized as part of the whole divider's sizing (``make sizing``, doc/sizing.rst), after the pairs are chosen. The sizing first runs the equation checks (doc/equations.rst) and stops if one fails. It then goes up the stack from VSS. For each line it finds the width of ML_k whose smallest step over the 11 corners of the specification is the step's target plus 0.02 U_T. The margin covers the tables, which read the levels up to about 1 mV high against ngspice. ML_k takes the replica's length and as many fingers as keep them no wider than the replica's, and its finger width is rounded down to 0.01 um, which can only raise the step. The branch currents come from the PMOS tables at each line's own V_SD, and the sizing is repeated with them until no width changes.
 
 The sizing file then holds the devices of each line ([[bias_line]]) and, for each corner, the predicted levels, lines, steps and current from VDD ([[bias_corner]]). The netlist writer and the bench read them from there.
 

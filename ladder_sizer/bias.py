@@ -1,11 +1,12 @@
 """Bias generator of the divider, sized and predicted on the device tables.
 
 A PMOS mirror copies IREF into one branch for each bias line. Each branch ends in MB_k, a diode
-replica of cell k's pair device at the cells' current density, standing on its level R_k. Under
-MB_k sits ML_k, with its gate on the same line, from R_k down to the level below (R5's goes to
-VSS). MB_k and ML_k form a self-cascode, so R_k sits near U_T ln(1 + r) above the level below,
-with r = (S_MB / S_ML)(I_ML / I_MB), and ML_k carries the branch currents of its own line and
-of every line above it.
+replica of cell k's pair device at its current density (VB_C copies MC), standing on its level
+R_k. Under MB_k sits ML_k, with its gate on the same line, from R_k down to the level below (R5's
+goes to VSS). MB_k and ML_k form a self-cascode, so R_k sits near U_T ln(1 + r) above the level
+below, with r = (S_MB / S_ML)(I_ML / I_MB), and ML_k carries the branch currents of its own line
+and of every line above it. A PMOS divider is the mirror image, with an NMOS mirror and every
+voltage measured down from VDD, which the tables' magnitudes make the same problem.
 """
 
 import math
@@ -49,8 +50,6 @@ CURRENT_TOLERANCE = 1e-9
 # highest level over the one below that the search tries
 LEVEL_SPAN_V = 0.5
 
-MARKER = "# Bias generator, written by `python -m ladder_sizer bias"
-
 
 class BiasError(LadderError):
     pass
@@ -88,6 +87,8 @@ class Generator:
     reference: Device
     mirror: Device
     lines: list
+    cell_device: str = NMOS
+    mirror_device: str = PMOS
 
 
 @dataclass
@@ -119,21 +120,28 @@ BIAS_KEYS = {"iref_ua": (0.01, 100.0), "mirror_finger_um": (0.15, 10.0), "mirror
              "reference_fingers": (1, 256)}
 
 
-def cell_density(sizing):
-    """Current per um of the cells' pair devices, after checking that every cell has the same."""
+def line_density(sizing, cell_index, line_name):
+    """Current per um of the device that a line's replica copies: the pair of its cell, or MC for VB_C."""
     iin = sizing["design"]["iin_ua"] * 1e-6
     bits = sizing["design"]["bits"]
-    densities = {}
-    for index in range(bits):
-        cell = sizing[f"cell{index}"]
-        width = Device(cell["finger_um"], cell["fingers"], cell["l_um"]).width_um
-        densities[index] = iin / 2 ** (bits - index) / width
-    low, high = min(densities.values()), max(densities.values())
-    if high > low * (1 + 1e-6):
-        listing = ", ".join(f"cell {index} {value * 1e9:.3f} nA/um" for index, value in densities.items())
-        raise BiasError(f"the cells' pair devices run at different current densities ({listing}); "
-                        "the replicas need one density")
-    return low
+    if line_name == "c":
+        terminal = sizing.get("terminal")
+        if not isinstance(terminal, dict):
+            raise BiasError("the sizing file has no [terminal] section, whose MC sets VB_C's density")
+        device = Device(terminal["finger_um"], terminal["fingers"], terminal["l_um"])
+        return iin / 2 ** bits / device.width_um
+    cell = sizing[f"cell{cell_index}"]
+    width = Device(cell["finger_um"], cell["fingers"], cell["l_um"]).width_um
+    return iin / 2 ** (bits - cell_index) / width
+
+
+def devices(polarity):
+    """The cells' device and the mirror's device of a divider of this polarity."""
+    if polarity == "n":
+        return NMOS, PMOS
+    if polarity == "p":
+        return PMOS, NMOS
+    raise BiasError(f"a divider's polarity is \"n\" or \"p\", not {polarity!r}")
 
 
 def generator(sizing):
@@ -152,26 +160,31 @@ def generator(sizing):
         raise BiasError(f"the bias generator has lines for 6 bits, the design has {sizing['design']['bits']}")
 
     iref = bias["iref_ua"] * 1e-6
-    density = cell_density(sizing)
+    cell_device, mirror_device = devices(sizing["design"]["polarity"])
     mirror = Device(bias["mirror_finger_um"], 1, bias["mirror_l_um"])
     reference = Device(bias["mirror_finger_um"], bias["reference_fingers"], bias["mirror_l_um"])
     lines = []
     for name, cell_index, level in LINES:
         cell = sizing[f"cell{cell_index}"]
-        # as many of the pair's fingers as IREF can feed at the pair's density
+        density = line_density(sizing, cell_index, name)
+        # the most of the pair's fingers that IREF can feed at the pair's density and that draw a
+        # whole number of mirror fingers
         per_finger = density * cell["finger_um"]
-        fingers = math.floor(iref / per_finger + 1e-9)
-        if fingers < 1:
+        most = math.floor(iref / per_finger + 1e-9)
+        if most < 1:
             raise BiasError(f"line {name}: one {cell['finger_um']} um finger of cell {cell_index}'s pair "
                             f"needs {per_finger * 1e6:.3f} uA, more than IREF")
-        replica = Device(cell["finger_um"], fingers, cell["l_um"])
-        current = density * replica.width_um
-        units = current / iref * bias["reference_fingers"]
-        if abs(units - round(units)) > 1e-6:
-            raise BiasError(f"line {name}: the replica's {current * 1e6:.4f} uA is no whole number of "
-                            f"mirror fingers ({units:.4f} of {bias['reference_fingers']})")
+        for fingers in range(most, 0, -1):
+            replica = Device(cell["finger_um"], fingers, cell["l_um"])
+            current = density * replica.width_um
+            units = current / iref * bias["reference_fingers"]
+            if abs(units - round(units)) <= 1e-6:
+                break
+        else:
+            raise BiasError(f"line {name}: no replica of 1 to {most} of cell {cell_index}'s fingers draws a whole "
+                            f"number of mirror fingers ({bias['reference_fingers']} for IREF)")
         lines.append(Line(name, cell_index, level, float(sizing["levels"][level]), replica, round(units)))
-    return Generator(iref, reference, mirror, lines)
+    return Generator(iref, reference, mirror, lines, cell_device, mirror_device)
 
 
 def with_lower(gen, sized):
@@ -181,7 +194,7 @@ def with_lower(gen, sized):
         entry = entries.get(line.name)
         if entry is None:
             raise BiasError(f"the sizing file has no [[bias_line]] for line {line.name}; "
-                            "run `python -m ladder_sizer bias` on it")
+                            "size the design with `python -m ladder_sizer size`")
         values = [entry.get(key) for key in ("lower_finger_um", "lower_fingers", "lower_l_um")]
         kinds = ((int, float), int, (int, float))
         if any(isinstance(value, bool) or not isinstance(value, kind) for value, kind in zip(values, kinds)):
@@ -228,32 +241,32 @@ def composite(table, below, replica, lower, replica_current, lower_current):
     return level, line(level)
 
 
-def stack(gen, nmos, currents):
+def stack(gen, cell_table, currents):
     """Levels and lines from VSS up, for given branch currents."""
     levels, lines = {}, {}
     below = 0.0
     for index, line in enumerate(gen.lines):
         lower_current = sum(currents[upper.name] for upper in gen.lines[index:])
-        levels[line.name], lines[line.name] = composite(nmos, below, line.replica, line.lower,
+        levels[line.name], lines[line.name] = composite(cell_table, below, line.replica, line.lower,
                                                         currents[line.name], lower_current)
         below = levels[line.name]
     return levels, lines
 
 
-def branch_currents(gen, pmos, vdd, gate, lines):
+def branch_currents(gen, mirror_table, vdd, gate, lines):
     return {line.name: line.mirror_fingers * gen.mirror.width_um
-            * pmos.density(gen.mirror.finger_um, gen.mirror.l_um, gate, vdd - lines[line.name])
+            * mirror_table.density(gen.mirror.finger_um, gen.mirror.l_um, gate, vdd - lines[line.name])
             for line in gen.lines}
 
 
-def solve(gen, nmos, pmos, corner):
+def solve(gen, cell_table, mirror_table, corner):
     """The generator's operating point at one corner: mirror, levels and lines."""
     vdd = corner.vdd
-    gate = pmos.vgs_for(gen.iref / gen.reference.width_um, gen.mirror.finger_um, gen.mirror.l_um, "gate")
+    gate = mirror_table.vgs_for(gen.iref / gen.reference.width_um, gen.mirror.finger_um, gen.mirror.l_um, "gate")
     currents = {line.name: gen.iref * line.mirror_fingers / gen.reference.fingers for line in gen.lines}
     for _ in range(MAX_MIRROR_PASSES):
-        levels, lines = stack(gen, nmos, currents)
-        updated = branch_currents(gen, pmos, vdd, gate, lines)
+        levels, lines = stack(gen, cell_table, currents)
+        updated = branch_currents(gen, mirror_table, vdd, gate, lines)
         change = max(abs(updated[name] / currents[name] - 1) for name in currents)
         currents = updated
         if change < CURRENT_TOLERANCE:
@@ -261,17 +274,19 @@ def solve(gen, nmos, pmos, corner):
     else:
         raise BiasError(f"{corner.name}: the mirror's branch currents did not settle in "
                         f"{MAX_MIRROR_PASSES} passes")
-    levels, lines = stack(gen, nmos, currents)
-    return Solution(corner, nmos.ut, vdd - gate, currents, levels, lines,
+    levels, lines = stack(gen, cell_table, currents)
+    return Solution(corner, cell_table.ut, vdd - gate, currents, levels, lines,
                     gen.iref + sum(currents.values()))
 
 
-def corner_tables(tables, corner):
-    return tables.get(NMOS, corner.process, corner.temp), tables.get(PMOS, corner.process, corner.temp)
+def corner_tables(tables, corner, gen):
+    """The cells' table and the mirror's table at one corner."""
+    return (tables.get(gen.cell_device, corner.process, corner.temp),
+            tables.get(gen.mirror_device, corner.process, corner.temp))
 
 
 def solve_all(gen, tables, corners):
-    return {corner.name: solve(gen, *corner_tables(tables, corner), corner) for corner in corners}
+    return {corner.name: solve(gen, *corner_tables(tables, corner, gen), corner) for corner in corners}
 
 
 # sizing
@@ -325,12 +340,12 @@ def size_line(gen, index, corner_data, belows, currents):
 
     def smallest_step(width):
         steps = []
-        for name, (nmos, _, corner) in corner_data.items():
+        for name, (cell_table, _, corner) in corner_data.items():
             lower_current = sum(currents[name][upper.name] for upper in gen.lines[index:])
             fingers = max(1, math.ceil(width / replica.finger_um - 1e-9))
-            trial = Device(width / fingers, fingers, replica.l_um)
-            level, _ = composite(nmos, belows[name], replica, trial, currents[name][line.name], lower_current)
-            steps.append((level - belows[name]) / nmos.ut)
+            trial = Device(min(width / fingers, replica.finger_um), fingers, replica.l_um)
+            level, _ = composite(cell_table, belows[name], replica, trial, currents[name][line.name], lower_current)
+            steps.append((level - belows[name]) / cell_table.ut)
         return min(steps)
 
     # the weak-inversion form is the first guess; the lower device's own inversion moves it
@@ -370,7 +385,7 @@ def size(sizing, tables, corners):
     """Size every lower device, then return the generator and its solution at every corner."""
     equations.require()
     gen = generator(sizing)
-    corner_data = {corner.name: (*corner_tables(tables, corner), corner) for corner in corners}
+    corner_data = {corner.name: (*corner_tables(tables, corner, gen), corner) for corner in corners}
     currents = {name: {line.name: gen.iref * line.mirror_fingers / gen.reference.fingers for line in gen.lines}
                 for name in corner_data}
     previous = None
@@ -378,11 +393,11 @@ def size(sizing, tables, corners):
         belows = {name: 0.0 for name in corner_data}
         for index, line in enumerate(gen.lines):
             line.lower = size_line(gen, index, corner_data, belows, currents)
-            for name, (nmos, _, corner) in corner_data.items():
+            for name, (cell_table, _, corner) in corner_data.items():
                 lower_current = sum(currents[name][upper.name] for upper in gen.lines[index:])
-                belows[name], _ = composite(nmos, belows[name], line.replica, line.lower,
+                belows[name], _ = composite(cell_table, belows[name], line.replica, line.lower,
                                             currents[name][line.name], lower_current)
-        solutions = {name: solve(gen, nmos, pmos, corner) for name, (nmos, pmos, corner) in corner_data.items()}
+        solutions = {name: solve(gen, cell_table, mirror_table, corner) for name, (cell_table, mirror_table, corner) in corner_data.items()}
         currents = {name: solution.currents for name, solution in solutions.items()}
         lowers = [line.lower for line in gen.lines]
         if lowers == previous:
@@ -413,8 +428,9 @@ def check_budget(solutions):
 
 # sizing file
 
-def generated_text(gen, solutions, sizing_path):
-    out = [f"{MARKER} {sizing_path}`; everything below this line is rewritten by it.", ""]
+def entries_text(gen, solutions):
+    """[[bias_line]] and [[bias_corner]] entries of the sizing file."""
+    out = []
     for line in gen.lines:
         out += [
             "[[bias_line]]",
@@ -444,36 +460,6 @@ def generated_text(gen, solutions, sizing_path):
     return "\n".join(out).rstrip("\n") + "\n"
 
 
-def hand_part(text):
-    """The sizing file above the generated part."""
-    index = text.find(MARKER)
-    if index < 0:
-        return text.rstrip("\n") + "\n\n"
-    if text.count(MARKER) > 1:
-        raise BiasError("the sizing file holds the bias generator's part twice")
-    return text[:index]
-
-
-def read_sizing(path):
-    path = Path(path)
-    sizing = sizingfile.load(path)
-    return sizing, path.read_text()
-
-
-def write(sizing_path, tables, corners, command_path=None):
-    """Size the generator and rewrite the sizing file's generated part; nothing is written on an error."""
-    sizing, text = read_sizing(sizing_path)
-    gen, solutions = size(sizing, tables, corners)
-    shown = command_path or Path(sizing_path).as_posix()
-    updated = hand_part(text) + generated_text(gen, solutions, shown)
-    try:
-        sizingfile.check(tomllib.loads(updated), str(sizing_path))
-    except tomllib.TOMLDecodeError as error:
-        raise BiasError(f"the rewritten sizing file would not be valid TOML: {error}") from None
-    write_atomic(sizing_path, updated)
-    return gen, solutions
-
-
 def predictions(sizing):
     """The [[bias_corner]] predictions of a sizing file, by corner name."""
     result = {}
@@ -490,7 +476,7 @@ def predictions(sizing):
                                 f"not {len(LINE_NAMES)}")
     if not result:
         raise BiasError("the sizing file holds no [[bias_corner]] predictions; "
-                        "run `python -m ladder_sizer bias` on it")
+                        "size the design with `python -m ladder_sizer size`")
     return result
 
 

@@ -24,6 +24,26 @@ def _device(prefix=""):
     }
 
 
+SWITCH = {
+    "l_um": (_NUMBER, 0.13, 10.0),
+    "nmos_w_um": (_NUMBER, 0.15, 10.0),
+    "pmos_w_um": (_NUMBER, 0.15, 10.0),
+    "inverter_nmos_w_um": (_NUMBER, 0.15, 10.0),
+    "inverter_pmos_w_um": (_NUMBER, 0.15, 10.0),
+}
+
+
+def chain(index):
+    """Devices of cell index: the pair, MA4 and MA5 (cascode_), MA6 and MA7 (upper_) in cells 2
+    and up, and MA8 and MA9 on VB_C (stack_) in cells 1 and up."""
+    keys = {"name": (str, None, None), **_device(), **_device("cascode_")}
+    if index >= 2:
+        keys.update(_device("upper_"))
+    if index >= 1:
+        keys.update(_device("stack_"))
+    return keys
+
+
 SCHEMA = {
     "design": {
         "name": (str, None, None),
@@ -33,21 +53,9 @@ SCHEMA = {
         "iin_ua": (_NUMBER, 0.01, 1000.0),
         "vdd": (_NUMBER, 0.5, 1.5),
     },
-    **{f"cell{index}": _device() for index in range(5)},
-    "cell5": {
-        "name": (str, None, None),
-        **_device(),
-        **_device("cascode_"),
-        **_device("upper_"),
-        **_device("stack_"),
-    },
-    "cell5.switch": {
-        "l_um": (_NUMBER, 0.13, 10.0),
-        "nmos_w_um": (_NUMBER, 0.15, 10.0),
-        "pmos_w_um": (_NUMBER, 0.15, 10.0),
-        "inverter_nmos_w_um": (_NUMBER, 0.15, 10.0),
-        "inverter_pmos_w_um": (_NUMBER, 0.15, 10.0),
-    },
+    **{f"cell{index}": chain(index) for index in range(6)},
+    **{f"cell{index}.switch": SWITCH for index in range(6)},
+    "terminal": _device(),
     "levels": {
         name: (_NUMBER, 0.0, 40.0) for name in ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
     },

@@ -51,3 +51,76 @@ def device_tables():
     """The tables that `make tables` builds; a missing one fails the test that reads it."""
     from ladder_sizer.tables import Tables
     return Tables(TABLES, "ihp-sg13g2")
+
+
+@pytest.fixture(scope="session")
+def fresh_sizing(tmp_path_factory):
+    """Both dividers sized afresh by the command line, side by side, as {name: (run, sizing path)}.
+
+    The two runs take about two and three minutes on one core each, so they are started
+    together. BLAS is held to one thread so that the pair stays on two cores.
+    """
+    import os
+    import subprocess
+    import sys
+
+    folder = tmp_path_factory.mktemp("fresh_sizing")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    started = {}
+    for name in ("cdn6_n", "cdn6_p"):
+        path = folder / f"{name}.toml"
+        command = [sys.executable, "-m", "ladder_sizer", "size", f"designs/{name}.toml", "-o", str(path)]
+        started[name] = (subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE,
+                                          stderr=subprocess.PIPE, text=True), command, path)
+    runs = {}
+    for name, (process, command, path) in started.items():
+        stdout, stderr = process.communicate()
+        runs[name] = (subprocess.CompletedProcess(command, process.returncode, stdout, stderr), path)
+    return runs
+
+
+@pytest.fixture(scope="session")
+def divider_model(device_tables):
+    """The committed sizing of cdn6_n or cdn6_p (a copy for each caller) and its table model at one
+    corner, each built once.
+
+    The lines come from the bias generator solved at the corner on the tables, as the sizing
+    solves them.
+    """
+    import copy
+    import tomllib
+
+    from ladder_sizer import bias, sizing
+    from ladder_sizer.cellbench import load_corners
+
+    built = {}
+
+    def make(name, corner_name):
+        if (name, corner_name) not in built:
+            data = tomllib.loads((ROOT / "sizing" / f"{name}.toml").read_text())
+            _, corners = load_corners(ROOT / "signoff" / f"{name}.limits.toml")
+            corner = next(corner for corner in corners if corner.name == corner_name)
+            gen = bias.sized_generator(data)
+            cell_table, mirror_table = bias.corner_tables(device_tables, corner, gen)
+            solution = bias.solve(gen, cell_table, mirror_table, corner)
+            built[name, corner_name] = data, sizing.CornerModel(corner, cell_table, solution)
+        data, model = built[name, corner_name]
+        return copy.deepcopy(data), model
+    return make
+
+
+@pytest.fixture(scope="session")
+def divider_prediction(divider_model):
+    """sizing.predict of the committed sizing at one corner over OUT from 0.5 to 1 V (as magnitudes),
+    with the model's stack, each run once."""
+    from ladder_sizer import sizing
+
+    done = {}
+
+    def make(name, corner_name):
+        if (name, corner_name) not in done:
+            data, model = divider_model(name, corner_name)
+            done[name, corner_name] = sizing.predict(model, data, (0.5, 1.0)), model.stack(data)
+        return done[name, corner_name]
+    return make

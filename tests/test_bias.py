@@ -12,11 +12,9 @@ import pytest
 from ladder_sizer import bias, biasbench, cellbench, tables
 from ladder_sizer.bias import LINE_NAMES, BiasError, Device, Solution
 from ladder_sizer.cellbench import Corner
-from ladder_sizer.kit import KitError
-from ladder_sizer.sizingfile import SizingError
 from ladder_sizer.tables import Tables, TableError, thermal_voltage
 
-from conftest import ROOT, SIZING, TABLES, edit_sizing
+from conftest import ROOT, SIZING, TABLES
 
 KIT = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "cdn6_n.limits.toml"
@@ -32,11 +30,6 @@ PREDICTION_BAND_A = 1e-10
 
 def committed():
     return tomllib.loads(SIZING.read_text())
-
-
-def generated_part():
-    text = SIZING.read_text()
-    return text[text.index(bias.MARKER):]
 
 
 def solution(corner, levels):
@@ -203,18 +196,21 @@ def edited(section, key, value):
     ("bias", "mirror_l_um", 10.01, r"mirror_l_um = 10.01 is outside"),
     ("bias", "reference_fingers", 0, r"reference_fingers = 0 is outside 1 to 256"),
     ("bias", "reference_fingers", 257, r"reference_fingers = 257 is outside"),
-    ("bias", "iref_ua", 1.1, r"line 5: the replica's 0.9375 uA is no whole number of mirror fingers"),
+    ("bias", "iref_ua", 1.1, r"line 5: no replica of 1 to 3 of cell 5's fingers draws a whole number of mirror"),
     ("bias", "iref_ua", 0.3, r"line 5: one 10.0 um finger of cell 5's pair needs 0.312 uA, more than IREF"),
     ("design", "bits", 5, r"lines for 6 bits, the design has 5"),
-    ("cell0", "fingers", 2, r"different current densities \(.*cell 0 15.625 nA/um"),
-    ("cell1", "finger_um", 9.0, r"different current densities \(.*cell 1 34.722 nA/um"),
-    # one 5 nm grid step off, the least difference that a drawn width can have
-    ("cell1", "finger_um", 9.995, r"different current densities \(.*cell 1 31.266 nA/um"),
-    ("cell1", "finger_um", 10.005, r"different current densities \(.*cell 1 31.234 nA/um"),
 ])
 def test_unusable_sizing_fails(section, key, value, message):
     with pytest.raises(BiasError, match=message):
         bias.generator(edited(section, key, value))
+
+
+@pytest.mark.parametrize("fingers, replica_fingers, mirror_fingers", [(2, 12, 15), (3, 18, 15), (4, 24, 15)])
+def test_each_line_copies_its_own_cell(fingers, replica_fingers, mirror_fingers):
+    # a wider cell 0 runs at a lower density, so its replica takes more fingers for a whole
+    # number of mirror fingers
+    line = bias.generator(edited("cell0", "fingers", fingers)).lines[5]
+    assert (line.name, line.replica.fingers, line.mirror_fingers) == ("0", replica_fingers, mirror_fingers)
 
 
 def test_sized_generator_reads_the_lower_devices():
@@ -241,7 +237,7 @@ def spoilt_lines(line, key, value):
 
 
 @pytest.mark.parametrize("line, key, value, message", [
-    ("c", None, None, r"no \[\[bias_line\]\] for line c; run `python -m ladder_sizer bias`"),
+    ("c", None, None, r"no \[\[bias_line\]\] for line c; size the design with `python -m ladder_sizer size`"),
     ("4", "lower_l_um", None, r"\[\[bias_line\]\] 4 lacks a usable lower device"),
     ("4", "lower_fingers", "seven", r"\[\[bias_line\]\] 4 lacks a usable lower device"),
     ("5", "lower_finger_um", 0.49, r"\[\[bias_line\]\] 5: the lower device is below 0.5 um a finger"),
@@ -348,7 +344,7 @@ def test_composite_on_the_end_of_the_finger_axis_passes(device_tables):
 def test_solution_at_tt_27_matches_the_committed_prediction(device_tables):
     sizing = committed()
     gen = bias.sized_generator(sizing)
-    solution = bias.solve(gen, *bias.corner_tables(device_tables, TT_27), TT_27)
+    solution = bias.solve(gen, *bias.corner_tables(device_tables, TT_27, gen), TT_27)
     predicted = bias.predictions(sizing)["tt_27"]
     assert [solution.levels[name] for name in LINE_NAMES] == pytest.approx(predicted["level"],
                                                                             abs=PREDICTION_BAND_V)
@@ -356,80 +352,6 @@ def test_solution_at_tt_27_matches_the_committed_prediction(device_tables):
                                                                            abs=PREDICTION_BAND_V)
     assert solution.vdd_current == pytest.approx(predicted["vdd_current"], abs=PREDICTION_BAND_A)
     assert solution.vdd_current == pytest.approx(gen.iref + sum(solution.currents.values()))
-
-
-@pytest.fixture(scope="module")
-def sized(device_tables):
-    """The committed sizing sized afresh at every corner; this takes about 40 s."""
-    return bias.size(committed(), device_tables, CORNERS)
-
-
-@pytest.mark.ngspice
-def test_committed_generator_is_up_to_date(sized):
-    gen, solutions = sized
-    text = SIZING.read_text()
-    assert bias.hand_part(text) + bias.generated_text(gen, solutions, "sizing/cdn6_n.toml") == text
-
-
-# sizing file
-
-def test_hand_part_without_the_generated_part():
-    text = SIZING.read_text()
-    hand = text[:text.index(bias.MARKER)]
-    assert bias.hand_part(text) == hand
-    assert bias.hand_part(hand.rstrip("\n") + "\n") == hand
-
-
-def test_hand_part_with_the_generated_part_twice_fails():
-    text = SIZING.read_text() + "\n" + generated_part()
-    with pytest.raises(BiasError, match="holds the bias generator's part twice"):
-        bias.hand_part(text)
-
-
-@pytest.mark.ngspice
-def test_write_appends_the_generated_part(sized, device_tables, tmp_path, monkeypatch):
-    text = SIZING.read_text()
-    path = tmp_path / "sizing.toml"
-    path.write_text(text[:text.index(bias.MARKER)].rstrip("\n") + "\n")
-    monkeypatch.setattr(bias, "size", lambda *arguments: sized)
-    bias.write(path, device_tables, CORNERS, "sizing/cdn6_n.toml")
-    assert path.read_text() == text
-
-    # a second run replaces the part rather than adding one
-    bias.write(path, device_tables, CORNERS, "sizing/cdn6_n.toml")
-    assert path.read_text() == text
-
-
-@pytest.mark.parametrize("case, error, message", [
-    ("no tables", TableError, r"sg13_lv_nmos_tt_27C.npz is missing; run `make tables`"),
-    ("garbled", SizingError, "is not valid TOML"),
-    ("no iref", BiasError, r"\[bias\] iref_ua is missing"),
-    ("nokit", KitError, "kit 'nokit' is not supported"),
-    ("part twice", BiasError, "holds the bias generator's part twice"),
-])
-def test_failed_write_leaves_the_sizing_file_alone(tmp_path, monkeypatch, case, error, message):
-    text = SIZING.read_text()
-    folder = TABLES
-    if case == "no tables":
-        folder = tmp_path / "tables"
-        folder.mkdir()
-    elif case == "garbled":
-        text += "\n[bias\n"
-    elif case == "no iref":
-        text = edit_sizing(text, "bias", "iref_ua", None)
-    elif case == "nokit":
-        text = edit_sizing(text, "design", "kit", '"nokit"')
-    elif case == "part twice":
-        text += "\n" + generated_part()
-        # the sizing itself is not under test here
-        monkeypatch.setattr(bias, "size", lambda *arguments: (None, None))
-    path = tmp_path / "sizing" / "cdn6_n.toml"
-    path.parent.mkdir()
-    path.write_text(text)
-    with pytest.raises(error, match=message):
-        bias.write(path, Tables(folder, KIT), [TT_27])
-    assert path.read_bytes() == text.encode()
-    assert [entry.name for entry in path.parent.iterdir()] == ["cdn6_n.toml"]
 
 
 @pytest.mark.ngspice
@@ -445,44 +367,15 @@ def test_table_for_nokit_fails(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_stack_over_the_budget_fails(sizing_copy, device_tables):
+def test_stack_over_the_budget_fails(device_tables):
     # a 3 U_T step on VB4 lifts the stack top to about 514 mV at ss_85
-    path = sizing_copy("levels", "d5", "3.0")
-    before = path.read_bytes()
     with pytest.raises(BiasError, match="ss_85"):
-        bias.write(path, device_tables, [corner for corner in CORNERS if corner.name == "ss_85"])
-    assert path.read_bytes() == before
+        bias.size(edited("levels", "d5", 3.0), device_tables, [corner for corner in CORNERS if corner.name == "ss_85"])
 
 
 # command line
-
-def test_cli_on_a_garbled_copy_fails_and_writes_nothing(tmp_path):
-    path = tmp_path / "sizing.toml"
-    text = SIZING.read_text() + "\n[bias\n"
-    path.write_text(text)
-    result = run_cli("bias", path)
-    assert result.returncode == 2
-    lines = result.stderr.splitlines()
-    assert len(lines) == 1, result.stderr
-    assert lines[0].startswith("ladder_sizer: error: ")
-    assert "is not valid TOML" in lines[0]
-    assert path.read_text() == text
-
 
 def test_cli_equations_hold():
     result = run_cli("equations")
     assert result.returncode == 0, result.stderr
     assert re.fullmatch(r"(\d+) of \1 equation checks hold", result.stdout.splitlines()[-1])
-
-
-@pytest.mark.ngspice
-def test_cli_with_no_corner_at_85_c_writes_only_on_success(sizing_copy, tmp_path):
-    path = sizing_copy()
-    before = path.read_bytes()
-    limits = tmp_path / "limits.toml"
-    limits.write_text('[[corner]]\nname = "tt_0"\nprocess = "tt"\nvdd = 1.2\ntemp = 0\n')
-    result = run_cli("bias", path, "--limits", limits, "--tables", TABLES)
-    if result.returncode == 0:
-        assert [entry["corner"] for entry in tomllib.loads(path.read_text())["bias_corner"]] == ["tt_0"]
-    else:
-        assert path.read_bytes() == before, result.stderr
