@@ -6,7 +6,7 @@ Cell 5 (``cdn6_n_cell5``) is the bottom cell of the 6-bit NMOS divider and takes
 On this kit a single long cascode cannot do that. An sg13_lv_nmos of 7 um length in weak inversion still has gds/ID near 0.4 /V, so the source of a plain cascode moves by several millivolts as OUT swings, and MA1 at only 2 U_T across it turns that into 0.8 LSB at code 32. Each side therefore reaches its output through a chain of three devices:
 
 * MA4 (MA5) is an exact replica of cell 4's pair at twice its width, on VB4. When its drain sits where cell 4's pair drains sit, its source lands on S4 at every corner.
-* MA6 (MA7) on VB3 holds that drain. It starts as four times cell 3's pair width times 1 - exp(-d3) and is trimmed at tt 27 C with cells 4 to 0 standing above MA3 in the bench. The trim is solved on the device tables (``make trim``, doc/tables.rst), and a bisection in ngspice on the cell bench (``make bisect``) gives the same 7.76 um.
+* MA6 (MA7) on VB3 holds that drain. It starts as four times cell 3's pair width times 1 - exp(-d3) and is trimmed on the table model of the whole divider so that the step at code 32 is centred over tt 0 C, 27 C and 85 C (doc/sizing.rst). The sizing gives 20 fingers of 6.76 um, and a bisection in ngspice on the whole divider (``make bisect``) gives 6.78 um.
 * MA8 (MA9) on VB_C keeps OUT (DUMP) off the node above MA6.
 
 The chain uses bias lines that the divider has anyway, and adds no bias current. The local inverter and four transmission gates tie the gate of MA1 to VB5 when D5 is high and to VSS when it is low, and the gate of MA2 the other way round.
@@ -42,9 +42,9 @@ Device         W/L (um)          Finger  Fingers  Role
 =============  ================  ======  =======  ====================================
 MA1, MA2, MA3  160/7             10      16       pair and always-on device, 1,120 um2
 MA4, MA5       160/7             10      16       replicas of cell 4's pair
-MA6, MA7       155.2/7           7.76    20       trimmed, on VB3
-MA8, MA9       40/4              10      4        on VB_C
-Dummies        10/7 and 7.76/7   \-      \-       one at each end of every matched island
+MA6, MA7       135.2/7           6.76    20       trimmed, on VB3
+MA8, MA9       80/4              10      8        on VB_C
+Dummies        10/7 and 6.76/7   \-      \-       one at each end of every matched island
 Switches       1/0.13, 2/0.13    \-      1        transmission gates, NMOS and PMOS
 Inverter       0.5/0.13, 1/0.13  \-      1        NMOS and PMOS
 =============  ================  ======  =======  ====================================
@@ -64,4 +64,4 @@ Metal 2 tracks run along the rows over the devices, and vertical Metal 3 spines 
 Figures
 -------
 
-The last ``signoff run signoff/cdn6_n.toml`` on this layout passed drc, lvs and pex and gave an area of 25,501 um2 with 2,233 fF of wiring. The code-32 weight and split error of the cell at all 11 corners, on the extracted netlist, are in ``doc/cell5_split.rst`` (``make cellbench``). The weight is the step of I_OUT from code 31 to code 32 taken from the terminal currents, with cells 4 to 0 ideal, so the leakage of the deselected device counts. At OUT = DUMP = 0.75 V it runs from -0.075 LSB (ss 0 C) to +0.035 LSB (ss 85 C), within the cell's aim of 0.1 LSB at every corner. The split of the selected devices alone, 16 (r1 + r2), reaches +0.102 LSB at ff 85 C, where the leakage takes 0.136 LSB off it and leaves -0.034 LSB.
+The last ``signoff run signoff/cdn6_n.toml`` on this layout passed drc, lvs and pex and gave an area of 26,143 um2. The code-32 weight and split error of the cell at all 11 corners, on the extracted netlist, are in ``doc/cell5_split.rst`` (``make cellbench``). The weight is the step of I_OUT from code 31 to code 32 taken from the terminal currents, with cells 4 to 0 ideal, so the leakage of the deselected device counts. Since the trim moved to the whole divider, the cell bench no longer stands for the divider around the cell: its lines come from replicas on ideal levels, 13 mV under the bias generator's VB3 at tt 27 C, and its stack is untrimmed. Its weight therefore runs from -0.574 LSB (ss 0 C) to -0.367 LSB (sf 85 C), a miss of the cell's aim of 0.1 LSB at every corner, while the whole divider on the schematic, which is what the trim centres, gives the figures of doc/headroom.rst. The bench stays for the cell's split and leakage on the extracted netlist.

@@ -1,4 +1,4 @@
-"""Code-32 weight and split error of the MSB cell over the corners, and the cascode trim."""
+"""Code-32 weight and split error of the MSB cell over the corners."""
 
 import copy
 import math
@@ -12,7 +12,7 @@ import numpy as np
 from . import LadderError, kit, sizingfile
 from .netlist import cell_netlist, um
 from .render import render, rst_table, write_atomic
-from .spice import MARKER, Run, execute, execute_all
+from .spice import MARKER, Run, execute_all
 from .tables import thermal_voltage
 
 
@@ -27,9 +27,6 @@ GRID_TOLERANCE_V = 1e-6
 PORTS = ("IIN", "S4", "OUT", "DUMP", "VB5", "VB4", "VB3", "VBC", "D5", "VDD", "VSS")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
-TRIM_STEP_UM = 0.01
-TRIM_MAX_RUNS = 40
-TRIM_BRACKET_FACTOR = 1.25
 HAND_BAND = 0.25
 # agreement of the code decks' weight with the sweep's
 SECOND_BAND_LSB = 0.001
@@ -396,11 +393,8 @@ def corner_split(corner, tables, iin, bits):
 
 SWEEP_COLUMNS = ("v(out)", "v(dump)", "i(vout)", "i(vdump)", "i(vs4)")
 SWEEP_OUTPUTS = (("a5_high.dat", SWEEP_COLUMNS), ("a5_low.dat", SWEEP_COLUMNS))
-# the bias lines and the stack's nodes are read too, for the table model of the trim
-STACK_NODES = ("v(vb5)", "v(vb4)", "v(vb3)", "v(vb2)", "v(vb1)", "v(vb0)", "v(vbc)",
-               "v(n3)", "v(n2)", "v(n1)", "v(n0)", "v(nc)", "v(xdut.da1c)", "v(xdut.da1d)")
 OP_COLUMNS = ("v(xdut.da1)", "v(xdut.da2)", "v(s4)", "i(vout)", "i(vdump)", "i(vs4)",
-              "gds_ma1", "ids_ma1", "gds_ma2", "ids_ma2", "gds_ma3", "ids_ma3") + STACK_NODES
+              "gds_ma1", "ids_ma1", "gds_ma2", "ids_ma2", "gds_ma3", "ids_ma3")
 OP_OUTPUTS = (("op.dat", OP_COLUMNS),)
 CODE_OUTPUTS = (("code.dat", ("i(vout)",)),)
 
@@ -466,6 +460,7 @@ def untrimmed_finger(sizing):
 
 
 def first_guess(sizing):
+    """The untrimmed width by 1 - exp(-d3), the weak-inversion correction for the V_DS of cell 3's pair."""
     d3 = sizing["levels"]["d3"]
     return untrimmed_finger(sizing) * (1 - math.exp(-d3))
 
@@ -538,74 +533,6 @@ def hand_checks_from(sizing, results):
     iin = sizing["design"]["iin_ua"] * 1e-6
     return [hand_check_from(name, side, finger, results[name]["op.dat"], iin)
             for name, side, finger in hand_points(sizing)]
-
-
-# trim
-
-def find_zero(offset, guess, low_limit, high_limit, max_runs=TRIM_MAX_RUNS):
-    """Grid step nearest to the sign change of offset(step), bracketed outward from guess and bisected.
-
-    Returns the step, its offset and the number of evaluations. offset must rise with the step.
-    """
-    values = {}
-
-    def at(steps):
-        if steps not in values:
-            if len(values) >= max_runs:
-                raise BenchError(f"trim did not converge in {max_runs} runs")
-            values[steps] = offset(steps)
-        return values[steps]
-
-    # bracket
-    guess = min(max(guess, low_limit), high_limit)
-    if at(guess) == 0:
-        return guess, 0.0, len(values)
-    rising = at(guess) < 0
-    near, far = guess, guess
-    while (at(far) < 0) == rising:
-        near = far
-        if rising:
-            far = min(high_limit, math.ceil(far * TRIM_BRACKET_FACTOR))
-        else:
-            far = max(low_limit, math.floor(far / TRIM_BRACKET_FACTOR))
-        if far == near:
-            raise BenchError(f"trim found no sign change of V(DA1) - V(S4) between the guess "
-                             f"{guess * TRIM_STEP_UM:.2f} um and the limit {far * TRIM_STEP_UM:.2f} um")
-    low, high = sorted((near, far))
-
-    # bisect
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (at(middle) < 0) == (at(low) < 0):
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda steps: abs(values[steps]))
-    return best, values[best], len(values)
-
-
-def bisect(sizing_path, build="build/cellbench", guess_um=None):
-    """MA6 finger width, on the 0.01 um grid, that puts V(DA1) on V(S4) at tt 27 C, bisected in ngspice.
-
-    Returns the width, V(DA1) - V(S4) there and the number of runs.
-    """
-    sizing = sizingfile.load(sizing_path)
-    kit_name = sizing["design"]["kit"]
-    command = f"python -m ladder_sizer trim --bisect {Path(sizing_path).as_posix()}"
-    low_limit, high_limit = (round(bound / TRIM_STEP_UM) for bound in
-                             sizingfile.SCHEMA["cell5"]["upper_finger_um"][1:])
-    runs = []
-
-    def offset(steps):
-        runs.append(steps)
-        name = f"trim_{len(runs):02d}"
-        run = op_run(sizing, name, Path(build) / name, steps * TRIM_STEP_UM, command)
-        table = execute(run, kit_name)["op.dat"]
-        return float(table["v(xdut.da1)"][0] - table["v(s4)"][0])
-
-    guess = first_guess(sizing) if guess_um is None else guess_um
-    best, value, count = find_zero(offset, round(guess / TRIM_STEP_UM), low_limit, high_limit)
-    return round(best * TRIM_STEP_UM, 2), value, count
 
 
 # report
@@ -688,11 +615,13 @@ def report_text(sizing, result, netlist_path, command, build):
         "with D5 low, carried by MA1.",
         "",
         f"The sizing file gives MA6 and MA7 {cell5['upper_fingers']} fingers of "
-        f"{cell5['upper_finger_um']:.2f} um, the result of the trim at tt 27 C "
-        "from the device tables (python -m ladder_sizer trim). The trim sets V(DA1) on V(S4), "
-        "the on-device offset, at a "
-        "temperature where the deselected devices leak about 1 nA, so it does not cancel the leakage of the "
-        "hot corners with an offset of the split. The two are shown apart below.",
+        f"{cell5['upper_finger_um']:.2f} um. That width is trimmed on the table model of the whole divider, "
+        "with the lines of its own bias generator and the leakage counted, so that DNL(32) is centred over "
+        "tt 0 C, 27 C and 85 C (python -m ladder_sizer trim), and a bisection in ngspice on the whole "
+        "divider checks it (python -m ladder_sizer trim --bisect). This bench does not reproduce the "
+        "divider around the cell. Its lines come from replicas on the plan's levels rather than from the "
+        "bias generator, and its stack from untrimmed cascodes, so a width that centres DNL(32) in the "
+        "divider need not centre the weight here. The split and the leakage are shown apart below.",
         "",
     ]
 
@@ -794,7 +723,8 @@ def report_text(sizing, result, netlist_path, command, build):
         "over the offset between their drains, and r1 is about (gds/ID) (V(DA1) - V(S4)), r2 likewise "
         "with V(DA2). This is checked at tt 27 C on the schematic with MA6 and MA7 off the trim, "
         f"first untrimmed at {hands[0].finger_um:.2f} um fingers (four times the width of cell 3's pair) "
-        f"and then at the trim's first guess of {hands[1].finger_um:.2f} um, once with D5 high for r1 "
+        f"and then at the weak-inversion first guess of {hands[1].finger_um:.2f} um, that width times "
+        f"1 - exp(-d3), once with D5 high for r1 "
         "and once with D5 low for r2. "
         "The gds and ID of each device are read from its operating point. "
         "Two hand forms are used. The first takes gds/ID of the selected device alone, which sits at the "
