@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -148,17 +149,19 @@ def execute(run, kit_name):
             for output, columns in run.outputs}
 
 
-def execute_all(runs, kit_name, jobs, finish=None):
+def execute_all(runs, kit_name, jobs, finish=None, timed=False):
     """Run every deck, at most jobs at once, and fail naming each run that failed.
 
     finish(run, result) is called in the worker as each run ends, and its return value
-    replaces the run's result.
+    replaces the run's result. With timed, each result comes as (result, wall time in s).
     """
     jobs = max(1, min(jobs or os.cpu_count() or 1, len(runs)))
 
     def work(run):
+        start = time.monotonic()
         result = execute(run, kit_name)
-        return finish(run, result) if finish else result
+        result = finish(run, result) if finish else result
+        return (result, time.monotonic() - start) if timed else result
 
     results, failures = {}, {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
