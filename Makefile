@@ -19,7 +19,7 @@ echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
 .PHONY: all tables netlist layout extract views test signoff check cellbench trim bisect \
-	table-benchmark tablecheck charts equations bias biasbench clean
+	table-benchmark tablecheck charts equations sizing biasbench headroom clean
 
 all: tables netlist layout extract
 
@@ -47,6 +47,7 @@ table-benchmark: $(VENV)/ready
 # signoff's rebuilt check; `make views` copies them over after a change.
 netlist: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer netlist $(SIZING) -o build/cells
+	$(PYTHON) -m ladder_sizer netlist sizing/cdn6_p.toml -o build/cells
 
 layout: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer layout $(SIZING) -o build/gds --work build/magic
@@ -76,29 +77,39 @@ check:
 cellbench: extract
 	$(PYTHON) -m ladder_sizer cellbench $(SIZING) --report doc/cell5_split.rst
 
-# prints the MA6 and MA7 finger width for the sizing file, solved on the tables
+# prints the MA6 and MA7 finger width of cells 5 to 2, trimmed again on the
+# table model of the whole divider, beside the sizing files' own
 trim: tables
 	$(PYTHON) -m ladder_sizer trim $(SIZING)
+	$(PYTHON) -m ladder_sizer trim sizing/cdn6_p.toml
 
-# the same width found by bisection in ngspice on the cell bench, which the
-# tests use to check the tables' answer
+# the same widths found by bisection in ngspice on the whole divider, three
+# runs at once, which is how the tests check the tables' answer
 bisect: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer trim --bisect $(SIZING)
+	$(PYTHON) -m ladder_sizer trim --bisect sizing/cdn6_p.toml
 
 # equations (8), (10) and (11) derived in sympy and checked against the paper's
 # forms; the sizing runs the same checks and refuses to go on if one fails
 equations: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer equations
 
-# sizes the bias generator on the tables at every corner and rewrites the part
-# of the sizing file below its marker; `make views` then updates cells/
-bias: tables
-	$(PYTHON) -m ladder_sizer bias $(SIZING)
+# sizes both dividers from their design files on the tables and rewrites the
+# committed sizing files; `make views` then updates cells/
+sizing: tables
+	$(PYTHON) -m ladder_sizer size designs/cdn6_n.toml -o sizing/cdn6_n.toml
+	$(PYTHON) -m ladder_sizer size designs/cdn6_p.toml -o sizing/cdn6_p.toml
 
 # the bias generator alone in ngspice at every corner, against the predictions
 # in the sizing file, written to doc/
 biasbench: tables
 	$(PYTHON) -m ladder_sizer biasbench $(SIZING) --report doc/bias_check.rst
+
+# the whole divider's compliance, linearity at the ends and settling on the
+# schematic netlist in cells/, at four corners on two ngspice runs at once
+headroom: $(VENV)/ready
+	$(PYTHON) -m ladder_sizer headroom $(SIZING) --report doc/headroom.rst
+	$(PYTHON) -m ladder_sizer headroom sizing/cdn6_p.toml --report doc/headroom_p.rst
 
 # the tables against direct ngspice operating points, written to doc/
 tablecheck: tables

@@ -36,14 +36,17 @@ the MA1-wider fault) have no row.
      - Partly by the bias generator (``doc/bias.rst``). Its levels are
        self-cascodes whose lower device shares the replica's gate, sized on
        the device tables so that every step meets its target at all 11
-       corners (``python -m ladder_sizer bias``). R5 moves by 4.8 mV between
+       corners (``make sizing``). R5 moves by 4.8 mV between
        ss and ff at 85 C, and S5 plus the steps plus 3 U_T is 499.1 mV at
        worst (ss 85 C) on the tables. ``make biasbench`` shows every
        simulated step meeting its target (doc/bias_check.rst), and
        ``tests/test_bias.py`` holds a step just under its target and a stack
-       just over 0.5 V as misses. The headroom study on the schematic at ss
-       and tt 85 C and ss 0 C is run with the sizing of the whole divider in
-       step 3. The compliance and compliance_mc rows (the specification's
+       just over 0.5 V as misses. The headroom study of the whole divider on
+       the schematic (``make headroom``, doc/headroom.rst) gives a compliance
+       voltage of 0.320 to 0.400 V and change_lsb of 0.081 to 0.109 LSB over
+       OUT 0.5 to 1.0 V at ss 85 C, tt 85 C, ss 0 C and ff 85 C, within the
+       plan's 0.25 LSB, and cdn6_p 0.009 to 0.041 LSB (doc/headroom_p.rst).
+       The compliance and compliance_mc rows (the specification's
        0.5 LSB over OUT 0.5 to 1.0 V) are built in step 5 and held on the
        extracted netlist in step 6.
    * - 2
@@ -162,8 +165,10 @@ the MA1-wider fault) have no row.
        bench at the 11 corners only. The plan carries a time table of about
        25 minutes.
      - Partly by the stage durations that ``.ci/run`` prints for the cell 5
-       run of step 1. The device tables build in 124 s on two cores
+       run of step 1. The device tables build in 220 s on two cores
        (``make table-benchmark``, README) and are part of the build stage.
+       Sizing both designs afresh, which the staleness test of the sizing
+       files does, takes about 2 and 3 minutes of one core.
        The whole run is timed once step 6 runs signoff on the extracted
        divider, and the plan is revisited if it passes 40 minutes.
    * - 9
@@ -177,8 +182,11 @@ the MA1-wider fault) have no row.
        the saturation voltage for the datasheet only.
      - Equation (11) is derived in sympy as the sum of the pair overdrives
        and checked against the paper's form (``doc/equations.rst``). The
-       prediction comes with the sizing of the whole divider in step 3.
-       compliance_prediction (the specification's 15 %) is built with the
+       sizing predicts the compliance voltage on its table model of the
+       whole stack (doc/sizing.rst), and the headroom study finds it within
+       0.5 to 1.2 % of the simulated one for cdn6_n and 0.2 to 1.4 % for
+       cdn6_p at four corners. ``tests/test_stack.py`` holds it within 2 % of
+       a weak-inversion hand form. compliance_prediction (the specification's 15 %) is built with the
        headroom bench in step 5 and held on the extracted netlist in step 6.
    * - 10
      - The settling numbers were off, though the budget closes
@@ -235,7 +243,9 @@ of row A.
        file and the datasheet state the range.
      - The cell bench runs DUMP up to VDD at all 11 corners. With the chain
        the worst weight with DUMP at VDD, leakage counted, is -0.074 LSB
-       (ss 0 C). The rows wait for step 5, the design file for step 3 and the
+       (ss 0 C). The design files give DUMP from 0.5 V to VDD (cdn6_p from
+       0 to 0.7 V), and the headroom study of the whole divider runs DUMP at
+       both ends, with DNL within 0.16 LSB. The rows wait for step 5 and the
        datasheet for step 8.
      - Fixed in cell 5. Open for the divider.
 
@@ -289,11 +299,18 @@ and are marked as the reviews'.
        a chain trimmed on R3 gave a code-32 weight of +0.73 to +0.83 LSB in
        the review's model of the whole divider.
      - High
-     - The bench now stands cells 4 to 0 and MC above MA3, and MA6 is trimmed
-       there (7.76 um fingers against 9.25 um on R3).
-     - Cell bench and ``tests/test_cascode.py`` (the committed trim equals
-       the tables' trim, and a fresh bisection in ngspice lands within 0.5 %
-       of it). The trim is held on the whole divider in step 5.
+     - The bench first stood cells 4 to 0 and MC above MA3, and MA6 was
+       trimmed there (7.76 um fingers against 9.25 um on R3). The sizing of
+       the whole divider now trims MA6 and MA7 of cells 5 to 2 on its table
+       model of the whole stack, with the bias generator's own lines and the
+       leakage counted, centring DNL(2^k) over tt 0 C to 85 C (6.76 um in
+       cell 5). The cell bench, which keeps ideal levels, now reads -0.37 to
+       -0.57 LSB with that width and is listed as a miss of its own aim
+       (doc/cell5_split.rst).
+     - ``tests/test_trim.py``: the committed widths equal the tables' trim,
+       and a bisection in ngspice on the whole divider lands within 0.1 um
+       of it (6.78 against 6.76 um in cell 5; every cell of both dividers
+       within 0.02 um by ``make bisect``).
    * - D
      - Compliance still fails through cells 4 to 0
      - With cell 5 fixed, codes 16 to 20 move by 0.53 to 0.66 LSB over OUT 0.5
@@ -303,7 +320,11 @@ and are marked as the reviews'.
      - Cell 4 gets the same chain, and cells 3 to 0 are budgeted from MA1's
        gds/ID at their own d_k, which goes as 1/(U_T (exp(d/U_T) - 1)), with
        longer cascodes or a larger d3 where needed.
-     - Sizing of the whole divider in step 3. compliance and compliance_mc
+     - The sizing gives cells 5 to 2 the full chain, cell 1 MA4 and a copy
+       of MC on VB_C, and cell 0 MA4 on VB_C (doc/sizing.rst). Its model
+       predicts change_lsb of at most 0.107 LSB, and the headroom study on
+       the schematic finds 0.109 LSB at worst (ss 85 C, code 42).
+       compliance and compliance_mc
        are built in step 5. Open.
    * - E
      - The planted compliance fault has no path into cell 5
@@ -347,7 +368,10 @@ and are marked as the reviews'.
        because the leakage pulls the hot corners down by 0.03 to 0.14 LSB.
        The trim that centres the terminal step over 0 to 85 C moves to the
        sizing of the whole divider.
-     - Cell bench, ``doc/cell5_split.rst``. Step 3 for the centred trim.
+     - The sizing centres DNL(2^k) of cells 5 to 2 over tt 0 C to 85 C on
+       its model of the whole divider. On the schematic the largest DNL is
+       -0.159 LSB (ss 0 C, code 32, OUT 0.5 V, DUMP at VDD) over four
+       corners and both ends of OUT and DUMP (doc/headroom.rst).
    * - I
      - Area
      - The two chains hold about 4,600 um2 of gate, and the drawn cell is
@@ -358,7 +382,9 @@ and are marked as the reviews'.
      - The area row is a stretch row. A smaller MA6 is to be weighed against
        row H. The matching check must tell MA8 and MA9 from matched rows, or
        they get dummies.
-     - Sizing in step 3, the matching check in step 7, the area row in
+     - The sizing's search weighs area against matching and headroom and
+       keeps 160/7 um for cdn6_n, with 15,716 um2 of gate in the whole
+       divider (doc/sizing.rst). The matching check in step 7, the area row in
        step 10.
    * - J
      - Settling with the chain
@@ -368,7 +394,8 @@ and are marked as the reviews'.
      - Low
      - None needed so far. The tail is to be checked on the extracted
        divider at ff 85 C.
-     - settling and settling_mc, step 5.
+     - The headroom study's transients (doc/headroom.rst). settling and
+       settling_mc, step 5.
    * - K
      - The pairs sit below their levels
      - The bias replicas are diodes while the pairs run at 1 to 2 U_T, so each
@@ -377,7 +404,10 @@ and are marked as the reviews'.
      - Medium
      - The sizing predicts node voltages from the tables at the pairs' own
        V_DS, and trims in the whole stack.
-     - Step 3. bias_prediction compares the lines, which the replicas set
+     - The sizing's model predicts S5 to S_C at every corner
+       (``[[prediction]]`` in the sizing files), within 0.79 mV of ngspice
+       at tt 27 C (``tests/test_trim.py``). bias_prediction compares the
+       lines, which the replicas set
        exactly.
 
 Review of the replica chain
@@ -455,9 +485,14 @@ review's come from that model. The others come from this project's cell bench
        worst corner, against the specification's 2 us. The levers are
        charge sharing between the outgoing and incoming gate, more branch
        current for VB5 and VB4 within the 10 uA row, and a smaller MSB gate.
-     - The settling bench, run at ff, ss and tt 85 C before the layout, and
-       the settling and settling_mc rows, step 5. Row J covers the chain's
-       share.
+     - The headroom study ran the code steps on the schematic at ff and
+       ss 85 C (doc/headroom.rst). Fed by the bench's mirror the 0-to-63 step
+       settles in 0.78 to 0.83 us, but fed by an ideal source it takes
+       1.42 us (ff 85 C) and 1.61 us (ss 85 C), past the 1.4 us aim though
+       within 2 us. VB5 falls from 292 to 165 mV and recovers at its 0.94 uA
+       branch current. So one of the levers is needed before the layout,
+       and this stays open. cdn6_p settles in 0.40 to 0.74 us. The settling
+       and settling_mc rows, step 5. Row J covers the chain's share.
    * - 14
      - MA6 is not saturated below cell 5, so its starting width was short
      - V_DS6 = S_C - S_(k-2) is 4.75, 3.25, 2.0 and 1.0 U_T in cells 5 to 2,
@@ -469,7 +504,9 @@ review's come from that model. The others come from this project's cell bench
        1/(1 - exp(-V_DS6/U_T)), taken from the tables' V_DS axis, and the
        trim covers that range. In cell 5 the factor is 1.01, and MA6 is
        trimmed on the cell bench.
-     - The sizing of the whole divider, step 3, and the dnl rows, step 5.
+     - The sizing starts MA6 at that form and trims it on the whole
+       divider. Cell 2 ends at 4 x 4.70 um against 20 um at the start in
+       cdn6_n. The dnl rows, step 5.
    * - 15
      - The matching numbers disagreed with the kit
      - The plan took gm/ID as 28.6 at tt 0 C. The pair runs at 2 U_T, where

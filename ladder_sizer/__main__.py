@@ -10,7 +10,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ladder_sizer")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("netlist", help="write the cell netlist from a sizing file")
+    command = commands.add_parser("netlist", help="write the divider's netlists from a sizing file")
     command.add_argument("sizing")
     command.add_argument("-o", "--out", default="cells")
 
@@ -37,11 +37,16 @@ def main(argv=None):
     command.add_argument("--benchmark", action="store_true",
                          help="empty the folder first, then print the build time and the size on disk")
 
-    command = commands.add_parser("trim", help="size the MSB cell's MA6 and MA7 finger width from the device tables")
+    command = commands.add_parser("trim", help="print the MA6 and MA7 finger width of each cell, trimmed on the "
+                                               "table model of the whole divider")
     command.add_argument("sizing")
+    command.add_argument("--cell", type=int, action="append", help="only this cell (repeatable)")
     command.add_argument("--tables", default="build/tables")
-    command.add_argument("--bisect", action="store_true", help="bisect it in ngspice on the cell bench instead")
-    command.add_argument("--build", default="build/cellbench")
+    command.add_argument("--bisect", action="store_true",
+                         help="find the width by bisection in ngspice on the whole divider instead, from the "
+                              "sizing file's width")
+    command.add_argument("--build", default="build/trim")
+    command.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once, at most 3 (default 3)")
 
     command = commands.add_parser("tablecheck", help="compare the device tables with direct ngspice runs")
     command.add_argument("--tables", default="build/tables")
@@ -57,9 +62,10 @@ def main(argv=None):
 
     command = commands.add_parser("equations", help="derive equations (8), (10) and (11) in sympy and check them")
 
-    command = commands.add_parser("bias", help="size the bias generator on the device tables and write it into "
-                                               "the sizing file")
-    command.add_argument("sizing")
+    command = commands.add_parser("size", help="size the whole divider from its design file and write the sizing "
+                                               "file")
+    command.add_argument("design")
+    command.add_argument("-o", "--out", required=True, help="sizing file to write")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--limits", help="limits file with the corners (default signoff/<design>.limits.toml)")
 
@@ -70,6 +76,18 @@ def main(argv=None):
     command.add_argument("--build", default="build/biasbench")
     command.add_argument("--report", help="write the reStructuredText report here")
     command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+
+    command = commands.add_parser("headroom", help="simulate the whole divider's compliance, its linearity at the "
+                                                   "ends of OUT and DUMP, and its settling")
+    command.add_argument("sizing")
+    command.add_argument("--netlist", help="whole-divider netlist (default cells/<design>.spice)")
+    command.add_argument("--limits", help="limits file with the corners (default signoff/<design>.limits.toml)")
+    command.add_argument("--build", default="build/headroom")
+    command.add_argument("--report", help="write the reStructuredText report here")
+    command.add_argument("-j", "--jobs", type=int, default=2, help="ngspice runs at once, at most 2 (default 2)")
+    command.add_argument("--no-prediction", action="store_true",
+                         help="go on when the sizing file has no predicted compliance voltage, and say so in the "
+                              "report")
 
     arguments = parser.parse_args(argv)
     line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
@@ -84,15 +102,14 @@ def main(argv=None):
             print(summary(results))
             if not all(result.passed for result in results):
                 return 2
-        elif arguments.command == "bias":
-            from .bias import summary, write
-            from .cellbench import load_corners
-            from .sizingfile import load
+        elif arguments.command == "size":
+            from .design import load
+            from .sizing import summary, write
             from .tables import Tables
-            design = load(arguments.sizing)["design"]
-            _, corners = load_corners(arguments.limits or f"signoff/{design['name']}.limits.toml")
-            gen, solutions = write(arguments.sizing, Tables(arguments.tables, design["kit"]), corners)
-            print(summary(gen, solutions))
+            design = load(arguments.design)
+            result = write(arguments.design, arguments.out, Tables(arguments.tables, design.kit),
+                           arguments.limits or f"signoff/{design.name}.limits.toml")
+            print(summary(result))
         elif arguments.command == "biasbench":
             from .biasbench import report, simulate
             from .tables import Tables
@@ -114,18 +131,22 @@ def main(argv=None):
                 print(benchmark(arguments.out, arguments.kit, arguments.jobs))
             else:
                 build(arguments.out, arguments.kit, arguments.jobs)
-        elif arguments.command == "trim" and arguments.bisect:
-            from .cellbench import bisect
-            value, offset, runs = bisect(arguments.sizing, arguments.build)
-            print(f"upper_finger_um = {value:.2f}")
-            print(f"V(DA1) - V(S4) = {offset * 1000:+.3f} mV at tt 27 C after {runs} runs", file=sys.stderr)
         elif arguments.command == "trim":
-            from .cascode import trim
+            from . import trimcheck
             from .sizingfile import load
-            result = trim(load(arguments.sizing), arguments.tables)
-            print(f"upper_finger_um = {result.finger_um:.2f}")
-            print(f"{result.exact_um:.4f} um before rounding; n3 at {result.nodes['n3'] * 1000:.2f} mV, "
-                  f"VB3 at {result.lines['3'] * 1000:.2f} mV", file=sys.stderr)
+            sizing = load(arguments.sizing)
+            cells = arguments.cell or trimcheck.trimmed_cells(sizing)
+            for index in cells:
+                trimcheck.check_cell(sizing, index)
+            if arguments.bisect:
+                for index in cells:
+                    bisection = trimcheck.bisect_cell(sizing, index, sizing[f"cell{index}"]["upper_finger_um"],
+                                                      arguments.build, line, jobs=min(arguments.jobs, 3))
+                    print(trimcheck.bisection_summary(sizing, bisection))
+            else:
+                from .tables import Tables
+                result = trimcheck.table_trim(sizing, Tables(arguments.tables, sizing["design"]["kit"]))
+                print(trimcheck.table_summary(sizing, result, cells))
         elif arguments.command == "tablecheck":
             from .tablecheck import check, summary, write_report
             results, hand, quantities = check(arguments.tables, arguments.kit, arguments.build, arguments.jobs,
@@ -133,6 +154,13 @@ def main(argv=None):
             if arguments.report:
                 write_report(arguments.report, results, hand, quantities, line)
             print(summary(results, hand, quantities))
+        elif arguments.command == "headroom":
+            from .headroom import study, summary, write_report
+            result = study(arguments.sizing, arguments.netlist, arguments.limits, arguments.build, arguments.jobs,
+                           line, arguments.no_prediction)
+            if arguments.report:
+                write_report(result, arguments.report, line)
+            print(summary(result))
         elif arguments.command == "charts":
             from .charts import draw
             for path in draw(arguments.tables, arguments.kit, arguments.out, line):

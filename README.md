@@ -1,6 +1,6 @@
 # EstLadderSizer
 
-EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer reads a sizing file (sizing/cdn6_n.toml) and writes the views of the MSB cell (cdn6_n_cell5) from it: the netlist in cells/, and the layout, which it draws in Magic and writes to build/gds/. It also sizes the bias generator (cdn6_n_bias) on the device tables, writes the result into the sizing file and its netlist into cells/ (doc/bias.rst). The sizing file is read by every writer, so a change in it reaches schematic and layout alike. The sizing reads sg13_lv_nmos and sg13_lv_pmos from gm/ID and current-density tables that ngspice builds from the kit's models at every corner and temperature (doc/tables.rst).
+EstLadderSizer designs binary current dividers on IHP SG13G2. The divider is a stack of differential-pair current division cells, and the first block is cdn6_n, a 6-bit NMOS divider for a 10 uA full-scale input at 1.2 V. The Python package ladder_sizer sizes a divider from a short design file (designs/cdn6_n.toml, and designs/cdn6_p.toml for the PMOS twin cdn6_p) into a sizing file (sizing/cdn6_n.toml, sizing/cdn6_p.toml), which holds every device, the bias generator and the predictions at every corner (doc/sizing.rst, doc/bias.rst). Every writer reads the sizing file, so a change in it reaches schematic and layout alike. From it ladder_sizer writes the whole divider's schematic netlist into cells/ and the MSB cell's layout (cdn6_n_cell5), which it draws in Magic and writes to build/gds/. The sizing reads sg13_lv_nmos and sg13_lv_pmos from gm/ID and current-density tables that ngspice builds from the kit's models at every corner and temperature (doc/tables.rst).
 
 ## Getting started
 
@@ -43,18 +43,19 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make tablecheck` | compares the tables with direct ngspice operating points and writes doc/tables_check.rst |
 | `make charts` | draws gm/ID and current density against V_GS and L from the tables into doc/ |
 | `make equations` | derives equations (8), (10) and (11) in sympy and prints their checks (doc/equations.rst) |
-| `make bias` | sizes the bias generator on the tables at every corner and rewrites the part of sizing/cdn6_n.toml below its marker |
+| `make sizing` | sizes cdn6_n and cdn6_p from their design files on the tables and rewrites sizing/cdn6_n.toml and sizing/cdn6_p.toml |
+| `make headroom` | simulates the whole divider's compliance, its linearity at both ends of OUT and DUMP and its code steps at four corners and writes doc/headroom.rst |
 | `make biasbench` | simulates the bias generator alone at every corner, with start-up runs at ss 0 C and ff 85 C, and writes doc/bias_check.rst |
 | `make views` | copies the netlists just written in build/cells/ over the committed ones in cells/, after a change to the sizing file or a template |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
 | `make check` | the test command above |
 | `make cellbench` | builds, then simulates the code-32 weight and split error of the MSB cell on its extracted netlist at every corner and writes doc/cell5_split.rst |
-| `make trim` | solves the finger width of MA6 and MA7 on the device tables at tt 27 C and prints it for the sizing file |
-| `make bisect` | finds the same width by bisection in ngspice on the cell bench, the check that the tests also run |
+| `make trim` | recomputes the finger width of MA6 and MA7 of cells 5 to 2 on the table model of the whole divider and prints it |
+| `make bisect` | finds the same widths by bisection in ngspice on the whole divider's netlist, the check that the tests also run for cell 5 |
 | `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-`make` never writes the committed netlists in cells/, only `make bias` writes the sizing file, and only `make cellbench`, `make biasbench`, `make tablecheck` and `make charts` write into doc/. A test regenerates the bias generator's part of the sizing file from the tables and compares it with the committed one, so a stale part fails `make check`. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+`make` never writes the committed netlists in cells/, only `make sizing` writes the sizing files, and only `make cellbench`, `make biasbench`, `make headroom`, `make tablecheck` and `make charts` write into doc/. A test sizes both designs afresh from the tables and compares the result with the committed sizing files, so a stale sizing file fails `make check`. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
 
 ## Device tables
 
@@ -62,20 +63,32 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 
 | Figure | Value | Run |
 |---|---|---|
-| build time of the whole set, two ngspice runs at once | 124 s | `taskset -c 0,1 make table-benchmark` on an 8-core AMD EPYC machine, 2026-12-24 |
-| size on disk | 338 MB (30 files of about 11 MB) | the same run |
+| build time of the whole set, two ngspice runs at once | 220 s | `taskset -c 0,1 make table-benchmark` on an 8-core AMD EPYC machine, 2026-12-24, while other simulations ran on the other cores |
+| size on disk | 438 MB (30 files of about 15 MB) | the same run |
 
-The tables are not committed, because they are rebuilt from the kit in about two minutes.
+The tables are not committed, because they are rebuilt from the kit in about four minutes.
 
 ## Bias generator
 
-`make bias` sizes the generator from the device tables, after the equation checks of doc/equations.rst pass, and `make biasbench` holds its predictions against ngspice. The figures below come from `make biasbench` on 2026-12-24 (doc/bias_check.rst).
+`make sizing` sizes the generator from the device tables with the rest of the divider, after the equation checks of doc/equations.rst pass, and `make biasbench` holds its predictions against ngspice. The figures below come from `make biasbench` on 2026-12-24 (doc/bias_check.rst).
 
 | Figure | Value |
 |---|---|
 | largest line voltage error, simulated against predicted, over the 11 corners | 1.22 mV (VB1 at ff 85 C) |
 | current from VDD, IREF included | 7.616 to 7.660 uA |
 | start-up from 0 V at ss 0 C and ff 85 C | every line within 1 mV after 8.5 us |
+
+## Sizing and headroom
+
+`make sizing` sizes both blocks (doc/sizing.rst), and `make headroom` holds the whole divider's schematic against the predictions at ss 85 C, tt 85 C, ss 0 C and ff 85 C (doc/headroom.rst, doc/headroom_p.rst). The figures below come from those two commands on 2026-12-24.
+
+| Figure | cdn6_n | cdn6_p |
+|---|---|---|
+| MSB pair | 16 x 10/7 um, sigma(DNL) 0.121 LSB at tt 0 C | 16 x 10/2 um, 0.121 LSB |
+| change_lsb over OUT 0.5 to 1.0 V, simulated (predicted) | 0.109 (0.107) LSB at ss 85 C | 0.041 (0.019) LSB at ff 85 C |
+| compliance voltage from the rail, simulated against predicted | 0.320 to 0.400 V, within 0.5 to 1.2 % | 0.315 to 0.390 V, within 0.2 to 1.4 % |
+| largest DNL over both ends of OUT and DUMP | 0.159 LSB | 0.021 LSB |
+| 0-to-63 step, bench mirror (ideal source) | 0.78 to 0.83 us (1.42 to 1.61 us) | 0.40 to 0.51 us (0.52 to 0.61 us) |
 
 ## Sign-off
 
@@ -88,10 +101,11 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 | Path | Contents |
 |---|---|
 | ladder_sizer/ | the package, with its Jinja2 and Magic templates in templates/ |
-| sizing/ | the sizing file of each block (cdn6_n.toml so far) |
+| designs/ | the design file of each block, written by hand |
+| sizing/ | the sizing file of each block, generated by `make sizing` and committed |
 | cells/ | committed netlists, each equal to what the build writes |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), and the review table (design_review.rst) |
+| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), the sizing (sizing.rst), the headroom study of each block (headroom.rst, headroom_p.rst), and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
 | build/ | everything generated (device tables, netlists, GDS, Magic work files, extraction, signoff reports), never committed |
