@@ -424,6 +424,13 @@ def code_weight(sizing, corner, results):
     return float(step_weight(below, above, sizing["design"]["iin_ua"] * 1e-6, bits))
 
 
+def widest_spread(splits):
+    """The corner whose I(OUT) spreads most over OUT and DUMP; the first one wins a tie."""
+    if not splits:
+        raise BenchError("no corner was simulated")
+    return max(splits, key=lambda split: split.out_change_lsb)
+
+
 def leakiest(splits):
     """The corner whose deselected devices leak most; the first one wins a tie."""
     if not splits:
@@ -689,7 +696,7 @@ def report_text(sizing, result, netlist_path, command, build):
         else:
             out += [f"{label}, every corner stays within {AIM_LSB} LSB. The largest weight is "
                     f"{lsb(pick(largest))} LSB at {largest.corner.name}.", ""]
-    widest = max(splits, key=lambda split: split.out_change_lsb)
+    widest = widest_spread(splits)
     out += [f"The largest spread of I(OUT) is {widest.out_change_lsb:.3f} LSB, at {widest.corner.name}.", ""]
 
     out += ["Second simulation", "-----------------", ""]

@@ -1,7 +1,6 @@
-import threading
-import time
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -208,6 +207,15 @@ def test_leakiest_corner_in_both_orders(dump, out):
     hot = grid_split(leak_dump=dump, leak_out=out, corner=Corner("ff_85", "ff", 1.2, 85.0))
     assert cellbench.leakiest([cool, hot]) is hot
     assert cellbench.leakiest([hot, cool]) is hot
+
+
+def test_widest_spread_in_both_orders():
+    narrow = SimpleNamespace(out_change_lsb=0.0097, corner=TT_27)
+    wide = SimpleNamespace(out_change_lsb=0.0107, corner=Corner("ff_85", "ff", 1.2, 85.0))
+    assert cellbench.widest_spread([narrow, wide]) is wide
+    assert cellbench.widest_spread([wide, narrow]) is wide
+    with pytest.raises(cellbench.BenchError, match="no corner was simulated"):
+        cellbench.widest_spread([])
 
 
 def test_worst_combination_in_both_orders():
