@@ -10,6 +10,7 @@ import numpy as np
 from . import LadderError, kit, sizingfile
 from .bias import Device
 from .cellbench import load_corners
+from .sizing import CHANGE_BUDGET_LSB
 from .render import render, rst_table, write_atomic
 from .spice import MARKER, Run, SpiceError, execute_all
 from .tables import thermal_voltage
@@ -67,7 +68,6 @@ SEGMENT_S = 10e-6
 SETTLED_BY = 0.5
 
 # budgets on the schematic; change_lsb takes half of the 0.5 LSB compliance limit
-CHANGE_BUDGET_LSB = 0.25
 LINEARITY_BUDGET_LSB = 0.5
 SETTLE_BUDGET_S = 2e-6
 SETTLE_AIM_S = 1.4e-6
