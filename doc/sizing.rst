@@ -6,15 +6,17 @@ Sizing of the whole divider
 =========  =================================================================  ====================
 Key        Meaning                                                            cdn6_n / cdn6_p
 =========  =================================================================  ====================
-bits       cells in the stack; the bias generator has lines for 6             6
+bits       cells in the stack; only 6 is sized (seven bias lines)             6
 iin_ua     full-scale input current                                           10
 iref_ua    reference current at IREF                                          1
-vdd        supply                                                             1.2
+vdd        supply; must be the limits file's corner supply                    1.2
 out_v      OUT range over which the block complies                           0.5 to 1.0 / 0.2 to 0.7
 dump_v     DUMP range                                                         0.5 to 1.2 / 0 to 0.7
 polarity   n: NMOS cells on VSS; p: PMOS cells on VDD                         n / p
 cells      scaled (cell k at W5 / 2^(5-k)) or uniform (every cell like 5)     scaled
 =========  =================================================================  ====================
+
+The divider is sized at the supply of the corners in its limits file, so a design file whose vdd differs from it is refused with one line and nothing is written. A bit count other than 6 is refused by the design check with the same message that the sizing would give.
 
 The sizing works in magnitudes from the block's rail, so the PMOS twin is the same problem on the PMOS tables, with its output range measured down from VDD (0.5 to 1.0 V below the supply).
 
@@ -125,6 +127,8 @@ The model predicts at every corner, and the sizing file holds as ``[[prediction]
 - change_lsb, the largest spread of I_OUT over any code as OUT steps from 1.0 to 0.5 V in the compliance bench's 50 mV steps, DUMP at 0.75 V;
 - the compliance voltage, the lowest OUT at which no code has moved by more than 0.5 LSB from its value at OUT = 1.0 V;
 - the saturation voltage of equation (11), recast on the tables as the sum of the pairs' saturation voltages at their own bias.
+
+With OUT and DUMP at one voltage the divider is symmetric, so mirror codes carry the same figure with opposite signs (INL at codes 15 and 48, DNL at 16 and 48). Their last bits then depend on the order of a floating-point sum, and Python 3.12 changed the built-in ``sum`` of floats to a compensated one, which was enough to flip the written code between Python 3.11 and 3.13. The worst code is therefore picked on the values rounded to the four places that the sizing file writes, and between equal magnitudes the lowest code wins (``ladder_sizer.linearity.worst_code``). The sums in the sizing and the bias generator use ``math.fsum``, which is exact in every version.
 
 .. list-table:: Worst predictions over the 11 corners (sizing files of 2026-12-24)
    :header-rows: 1

@@ -246,7 +246,7 @@ def stack(gen, cell_table, currents):
     levels, lines = {}, {}
     below = 0.0
     for index, line in enumerate(gen.lines):
-        lower_current = sum(currents[upper.name] for upper in gen.lines[index:])
+        lower_current = math.fsum(currents[upper.name] for upper in gen.lines[index:])
         levels[line.name], lines[line.name] = composite(cell_table, below, line.replica, line.lower,
                                                         currents[line.name], lower_current)
         below = levels[line.name]
@@ -276,7 +276,7 @@ def solve(gen, cell_table, mirror_table, corner):
                         f"{MAX_MIRROR_PASSES} passes")
     levels, lines = stack(gen, cell_table, currents)
     return Solution(corner, cell_table.ut, vdd - gate, currents, levels, lines,
-                    gen.iref + sum(currents.values()))
+                    gen.iref + math.fsum(currents.values()))
 
 
 def corner_tables(tables, corner, gen):
@@ -341,7 +341,7 @@ def size_line(gen, index, corner_data, belows, currents):
     def smallest_step(width):
         steps = []
         for name, (cell_table, _, corner) in corner_data.items():
-            lower_current = sum(currents[name][upper.name] for upper in gen.lines[index:])
+            lower_current = math.fsum(currents[name][upper.name] for upper in gen.lines[index:])
             fingers = max(1, math.ceil(width / replica.finger_um - 1e-9))
             trial = Device(min(width / fingers, replica.finger_um), fingers, replica.l_um)
             level, _ = composite(cell_table, belows[name], replica, trial, currents[name][line.name], lower_current)
@@ -394,7 +394,7 @@ def size(sizing, tables, corners):
         for index, line in enumerate(gen.lines):
             line.lower = size_line(gen, index, corner_data, belows, currents)
             for name, (cell_table, _, corner) in corner_data.items():
-                lower_current = sum(currents[name][upper.name] for upper in gen.lines[index:])
+                lower_current = math.fsum(currents[name][upper.name] for upper in gen.lines[index:])
                 belows[name], _ = composite(cell_table, belows[name], line.replica, line.lower,
                                             currents[name][line.name], lower_current)
         solutions = {name: solve(gen, cell_table, mirror_table, corner) for name, (cell_table, mirror_table, corner) in corner_data.items()}

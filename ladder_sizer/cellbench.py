@@ -154,7 +154,7 @@ LINES = {"5": (5, 2), "4": (4, 4), "3": (3, 8), "2": (2, 16), "1": (1, 32), "0":
 def level_sums(levels):
     """R5 to R0 and R_C in units of U_T."""
     steps = [levels[name] for name in LEVELS]
-    return [sum(steps[:index + 1]) for index in range(len(steps))]
+    return [math.fsum(steps[:index + 1]) for index in range(len(steps))]
 
 
 def line_devices(sizing):

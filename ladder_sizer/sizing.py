@@ -17,12 +17,13 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import LadderError, bias, design, equations, kit, sizingfile, stack
+from .linearity import worst_code
 from .bias import Device
 from .cellbench import load_corners
 from .render import write_atomic
 from .tables import AXES, TableError
 
-BITS = 6
+BITS = design.BITS
 LEVEL_NAMES = ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
 
 # the plan's levels: S5 at 4 U_T, the steps from 2 U_T down by a quarter to 1 U_T
@@ -73,6 +74,7 @@ CHANGE_BUDGET_LSB = 0.25
 # OUT steps of the compliance bench
 CHANGE_STEP_V = 0.05
 NOMINAL_V = 0.75
+SUPPLY_TOLERANCE_V = 1e-9
 
 KIT_MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
 
@@ -84,9 +86,9 @@ class SizingError(LadderError):
 # design rules
 
 def levels(bits):
-    if bits != BITS:
-        raise SizingError(f"ladder_sizer sizes {BITS}-bit dividers, whose bias generator has seven lines; "
-                          f"the design has {bits} bits")
+    problem = design.bits_problem(bits)
+    if problem:
+        raise SizingError(f"[design] bits = {bits} {problem}")
     steps = [max(LEAST_STEP_UT, FIRST_STEP_UT - STEP_FALL_UT * position) for position in range(bits)]
     return dict(zip(LEVEL_NAMES, [S5_UT] + steps))
 
@@ -158,7 +160,7 @@ def whole_fingers(current, line_density, finger_um, what):
 
 def top_density(table, terminal, terminal_density, levels_ut):
     """Current per um of a 10 um finger, TOP_L_UM long, at the V_GS of a diode copy of MC on S_C."""
-    level = sum(levels_ut.values()) * table.ut
+    level = math.fsum(levels_ut.values()) * table.ut
     gate = table.vgs_for(terminal_density, terminal.finger_um, terminal.l_um, "gate", level)
     return table.density(10.0, TOP_L_UM, gate, TOP_VDS_V, level)
 
@@ -176,7 +178,7 @@ def upper_start(current, line_density, levels_ut, index, l_um):
     """MA6 or MA7 of cell index before the trim: the pair of cell index-2 that its line copies, for
     the current, corrected for that pair's own V_DS and for MA6's (the plan's weak-inversion form)."""
     below = levels_ut[f"d{index - 2}"]
-    across = sum(levels_ut[f"d{position}"] for position in range(index - 1))
+    across = math.fsum(levels_ut[f"d{position}"] for position in range(index - 1))
     width = current / line_density * (1 - math.exp(-below)) / (1 - math.exp(-across))
     fingers = ROW_FINGERS * math.ceil(width / UPPER_START_FINGER_UM / ROW_FINGERS - 1e-9)
     return Device(round(width / fingers / TRIM_STEP_UM) * TRIM_STEP_UM, fingers, l_um)
@@ -286,7 +288,7 @@ def check_buildable(design_data, built, levels_ut):
 
 
 def gate_area(parts):
-    return sum(part.device.width_um * part.device.l_um for part in parts)
+    return math.fsum(part.device.width_um * part.device.l_um for part in parts)
 
 
 def saturation_voltage(table, pairs, iin, levels_ut):
@@ -485,12 +487,6 @@ class Prediction:
     saturation_v: float
 
 
-def signed_largest(values):
-    """(value, code) of the largest magnitude, codes counted from 1 for steps."""
-    position = int(np.argmax(np.abs(values)))
-    return float(values[position]), position
-
-
 def predict(model, sizing, out_range, nominal=NOMINAL_V):
     """Nodes, linearity and compliance of the divider at one corner, on the tables."""
     divider_stack = model.stack(sizing)
@@ -502,8 +498,8 @@ def predict(model, sizing, out_range, nominal=NOMINAL_V):
     lsb = (out[-1] - out[0]) / (2 ** BITS - 1)
     dnl = np.diff(out) / lsb - 1.0
     inl = (out - (out[0] + lsb * codes)) / lsb
-    dnl_value, dnl_position = signed_largest(dnl)
-    inl_value, inl_code = signed_largest(inl)
+    dnl_code, dnl_value = worst_code(codes[1:], dnl)
+    inl_code, inl_value = worst_code(codes, inl)
 
     # OUT stepped down over its range as the compliance bench steps it, then on down until a code
     # has moved by the limit, every point warm-started from the one above
@@ -535,9 +531,8 @@ def predict(model, sizing, out_range, nominal=NOMINAL_V):
             break
         passing, start = voltage, voltages
     compliance = brentq(lambda point: excess(point, start)[0], voltage, passing, xtol=COMPLIANCE_RESOLUTION_V)
-    change_code = int(np.argmax(spread))
-    return Prediction(model.corner, nodes, compliance, float(spread[change_code]), change_code,
-                      dnl_value, dnl_position + 1, inl_value, inl_code,
+    change_code, change = worst_code(codes, spread)
+    return Prediction(model.corner, nodes, compliance, change, change_code, dnl_value, dnl_code, inl_value, inl_code,
                       saturation_voltage(model.table, pairs_of(sizing), sizing["design"]["iin_ua"] * 1e-6,
                                          sizing["levels"]))
 
@@ -570,9 +565,19 @@ def check_corners(corners):
             raise SizingError(f"the corners hold no {process} corner at {temp:g} C, where the trim is centred")
 
 
-def size(design_data, tables, corners):
+def check_supply(design_data, corners, source="the design", limits="the limits file"):
+    """The divider is sized at its corners' supply, which must be the design's."""
+    supplies = sorted({corner.vdd for corner in corners})
+    if any(abs(value - design_data.vdd) > SUPPLY_TOLERANCE_V for value in supplies):
+        shown = " and ".join(f"{value:g}" for value in supplies)
+        raise SizingError(f"{source}: [design] vdd = {design_data.vdd:g} V is not the supply of the corners in "
+                          f"{limits} ({shown} V), at which the divider is sized")
+
+
+def size(design_data, tables, corners, source="the design", limits="the limits file"):
     """Size the divider and predict it at every corner; raises before anything is written."""
     check_corners(corners)
+    check_supply(design_data, corners, source, limits)
     equations.require()
     levels_ut = levels(design_data.bits)
     candidates, chosen = search(design_data, tables, design_data.kit, corners)
@@ -690,7 +695,7 @@ def write(design_path, sizing_path, tables, limits_path):
     """Size from the design file and write the sizing file; nothing is written on an error."""
     design_data = design.load(design_path)
     _, corners = load_corners(limits_path)
-    result = size(design_data, tables, corners)
+    result = size(design_data, tables, corners, f"design file {Path(design_path)}", Path(limits_path).as_posix())
     text = sizing_text(result, Path(design_path).as_posix())
     try:
         sizingfile.check(tomllib.loads(text), str(sizing_path))

@@ -68,10 +68,11 @@ def test_levels_of_six_bits():
     assert sizing.levels(6) == {"s5": 4.0, "d5": 2.0, "d4": 1.75, "d3": 1.5, "d2": 1.25, "d1": 1.0, "d0": 1.0}
 
 
-def test_levels_of_five_bits_are_refused():
-    with pytest.raises(SizingError, match=r"^ladder_sizer sizes 6-bit dividers, whose bias generator has seven "
-                                          r"lines; the design has 5 bits$"):
-        sizing.levels(5)
+@pytest.mark.parametrize("bits", [5, 7])
+def test_levels_refuse_what_the_design_check_refuses(bits):
+    with pytest.raises(SizingError, match=rf"^\[design\] bits = {bits} is not 6; ladder_sizer sizes 6-bit dividers, "
+                                          r"whose bias generator has seven lines$"):
+        sizing.levels(bits)
 
 
 def test_output_range_as_magnitudes():
@@ -277,13 +278,6 @@ def test_uniform_pair_fits_the_sizing_file(device_tables):
     _, chosen = sizing.search(uniform, device_tables, uniform.kit, corners)
     built = sizing.divider(uniform, chosen.pair, sizing.levels(6), device_tables)
     sizingfile.check(sizing.sizing_data(uniform, built, sizing.levels(6)))
-
-
-@pytest.mark.parametrize("values, expected", [
-    ([0.3, -0.5], (-0.5, 1)), ([-0.5, 0.3], (-0.5, 0)), ([0.5, -0.3], (0.5, 0)), ([-0.3, 0.5], (0.5, 1)),
-    ([0.0, 0.01, -0.02, 0.015], (-0.02, 2))])
-def test_signed_largest(values, expected):
-    assert sizing.signed_largest(np.array(values)) == expected
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -495,7 +489,8 @@ def untouched(target):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("sizing_zero_bits.toml", r"sizing_zero_bits.toml: \[design\] bits = 0 is outside 1 to 12"),
+    ("sizing_zero_bits.toml", r"sizing_zero_bits.toml: \[design\] bits = 0 is not 6; ladder_sizer sizes 6-bit "
+                              r"dividers"),
     ("sizing_negative_current.toml", r"\[design\] iin_ua = -10.0 must be above 0 uA"),
     ("sizing_out_above_vdd.toml", r"\[design\] out_v = \[0.5, 1.3\] ends above vdd = 1.2 V"),
     ("sizing_missing_key.toml", r"\[design\] has no key 'iref_ua'"),
@@ -542,6 +537,39 @@ def test_limits_are_checked_before_the_bias_sizing(monkeypatch, tmp_path, limits
                      CASES / limits)
 
 
+def test_supply_off_the_corners_writes_nothing(pdk_root, target):
+    with pytest.raises(SizingError, match=r"^design file .*sizing_supply_0v5.toml: \[design\] vdd = 0.5 V is not "
+                                          r"the supply of the corners in .*cdn6_n.limits.toml \(1.2 V\), at which "
+                                          r"the divider is sized$"):
+        sizing.write(CASES / "sizing_supply_0v5.toml", target, Tables(TABLES, "ihp-sg13g2"), LIMITS)
+    assert untouched(target)
+
+
+@pytest.mark.parametrize("vdd, passed", [(1.2, True), (1.2 + 2e-9, False), (1.2 - 2e-9, False), (1.08, False)])
+def test_supply_check_at_its_tolerance(vdd, passed):
+    corners = [Corner("tt_27", "tt", 1.2, 27.0), Corner("ss_85", "ss", 1.2, 85.0)]
+    if passed:
+        sizing.check_supply(replace(DESIGN, vdd=vdd), corners)
+    else:
+        with pytest.raises(SizingError, match=r"is not the supply of the corners"):
+            sizing.check_supply(replace(DESIGN, vdd=vdd), corners)
+
+
+def test_supply_check_names_every_supply_of_the_corners():
+    corners = [Corner("tt_27", "tt", 1.2, 27.0), Corner("tt_27_low", "tt", 1.08, 27.0)]
+    with pytest.raises(SizingError, match=r"\(1.08 and 1.2 V\)"):
+        sizing.check_supply(DESIGN, corners)
+
+
+def test_cli_supply_off_the_corners_writes_nothing(target):
+    run = run_cli("size", CASES / "sizing_supply_0v5.toml", "-o", target)
+    assert run.returncode == 2
+    [line] = run.stderr.splitlines()
+    assert line.startswith("ladder_sizer: error: design file ") and "vdd = 0.5 V is not the supply" in line
+    assert run.stdout == ""
+    assert untouched(target)
+
+
 def test_cli_garbled_design_writes_nothing(target):
     run = run_cli("size", CASES / "sizing_garbled.toml", "-o", target)
     assert run.returncode == 2
@@ -562,7 +590,7 @@ def test_cli_missing_table_folder_writes_nothing(target, tmp_path):
 # writing the sizing file
 
 def stubbed_write(monkeypatch, target, text):
-    monkeypatch.setattr(sizing, "size", lambda design_data, tables, corners: SimpleNamespace())
+    monkeypatch.setattr(sizing, "size", lambda design_data, tables, corners, *sources: SimpleNamespace())
     monkeypatch.setattr(sizing, "sizing_text", lambda result, design_path: text)
     return sizing.write(ROOT / "designs" / "cdn6_n.toml", target, Tables(TABLES, "ihp-sg13g2"), LIMITS)
 
