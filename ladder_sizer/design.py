@@ -53,7 +53,8 @@ KEYS = {
 }
 
 CHOICES = {"polarity": ("n", "p"), "cells": ("scaled", "uniform")}
-BITS = (1, 12)
+# the sizing builds six cells on a bias generator of seven lines
+BITS = 6
 VDD = (0.5, 1.5)
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 
@@ -92,6 +93,13 @@ def _typed(value, kind):
         return _is_number(value)
     return (isinstance(value, list) and len(value) == 2
             and all(_is_number(item) for item in value))
+
+
+def bits_problem(bits):
+    """Why a bit count cannot be sized, or None; the design check and the sizing share this rule."""
+    if bits != BITS:
+        return f"is not {BITS}; ladder_sizer sizes {BITS}-bit dividers, whose bias generator has seven lines"
+    return None
 
 
 def check(data, source="design file"):
@@ -146,8 +154,9 @@ def check(data, source="design file"):
 
     # numbers
     bits = section["bits"]
-    if not BITS[0] <= bits <= BITS[1]:
-        fail("bits", bits, f"is outside {BITS[0]} to {BITS[1]}")
+    problem = bits_problem(bits)
+    if problem:
+        fail("bits", bits, problem)
     for key in ("iin_ua", "iref_ua"):
         if section[key] <= 0:
             fail(key, section[key], "must be above 0 uA")

@@ -170,16 +170,17 @@ def test_not_finite(design_copy, pdk_root, key, value):
         design_copy, **{key: value})
 
 
-# bits, 1 to 12
+# bits, exactly what the sizing builds
 
-@pytest.mark.parametrize("value", [1, 12])
-def test_bits_inside(design_copy, pdk_root, value):
-    assert design.load(design_copy(bits=value)).bits == value
+def test_six_bits_pass(design_copy, pdk_root):
+    assert design.load(design_copy(bits=6)).bits == 6
 
 
-@pytest.mark.parametrize("value", [0, -1, 13])
-def test_bits_outside(design_copy, pdk_root, value):
-    assert f"[design] bits = {value} is outside 1 to 12" in edited_error(design_copy, bits=value)
+@pytest.mark.parametrize("value", [0, -1, 5, 7, 12])
+def test_other_bit_counts_are_refused(design_copy, pdk_root, value):
+    message = edited_error(design_copy, bits=value)
+    assert message.endswith(f"[design] bits = {value} is not 6; ladder_sizer sizes 6-bit dividers, whose bias "
+                            "generator has seven lines")
 
 
 # currents, above 0 uA
