@@ -10,14 +10,15 @@ import numpy as np
 from . import LadderError, kit, sizingfile
 from .bias import Device
 from .cellbench import load_corners
-from .sizing import CHANGE_BUDGET_LSB
+from .linearity import worst_code
+from .sizing import CHANGE_BUDGET_LSB, CHANGE_STEP_V
 from .render import render, rst_table, write_atomic
 from .spice import MARKER, Run, SpiceError, execute_all
 from .tables import thermal_voltage
 
 PORTS = ("IIN", "OUT", "DUMP", "IREF", "D5", "D4", "D3", "D2", "D1", "D0", "VDD", "VSS")
 CORNERS = ("ss_85", "tt_85", "ss_0", "ff_85")
-SETTLE_CORNERS = ("ff_85", "ss_85")
+SETTLE_CORNERS = CORNERS
 MAX_JOBS = 2
 
 # Voltages of the NMOS block, from VSS. The PMOS twin takes each one from VDD instead.
@@ -27,8 +28,6 @@ SWEEP_STEP_V = 0.005
 # solved from the last code's far end, and ngspice has left it 0.7 LSB off there.
 LEAD_IN_STEPS = 1
 WINDOW_V = (0.5, 1.0)
-# the sizing predicts change_lsb on this coarser grid
-COARSE_STEP_V = 0.05
 LINEARITY_OUT_V = (0.5, 0.75, 1.0)
 DUMP_LOW_V = 0.5
 # OUT and DUMP of the sizing's predictions, and DUMP of the transient
@@ -44,16 +43,13 @@ SATURATION_UT = 3.0
 
 @dataclass(frozen=True)
 class Mirror:
+    """A 1:1 mirror: diode and output are both device."""
     model: str
-    reference: Device
-    output: Device
+    device: Device
 
 
-# The output sits near 4 U_T and the diode at its V_GS, so the output has one finger more to
-# carry the diode's current. Longer devices came closer at DC, but their larger gate recovered
-# so slowly from the kick of a code step that it stretched the step's settling.
-FEED = {"n": Mirror("sg13_lv_nmos", Device(10.0, 12, 15.0), Device(10.0, 13, 15.0)),
-        "p": Mirror("sg13_lv_pmos", Device(10.0, 32, 4.0), Device(10.0, 33, 4.0))}
+FEED = {"n": Mirror("sg13_lv_nmos", Device(10.0, 40, 10.0)),
+        "p": Mirror("sg13_lv_pmos", Device(10.0, 40, 10.0))}
 FEEDS = ("mirror", "ideal")
 MIRROR_SWEEP_V = (0.05, 0.4)
 MIRROR_STEP_V = 0.001
@@ -146,15 +142,6 @@ def inl(name, codes, currents):
     return (currents - currents[0]) / step - codes
 
 
-def largest(codes, values):
-    """(code, value) of the largest magnitude; the lowest code wins a tie."""
-    codes, values = np.asarray(codes), np.asarray(values, dtype=float)
-    if values.size == 0 or values.size != codes.size:
-        raise HeadroomError("there is no value, or no code for every value, to pick the largest from")
-    index = int(np.argmax(np.abs(values)))
-    return int(codes[index]), float(values[index])
-
-
 def window_mask(name, out_volts, window):
     """The OUT points inside window, which must hold a point on each end."""
     out_volts = checked(name, "the OUT axis", out_volts)
@@ -206,7 +193,7 @@ def spreads(name, codes, out_volts, currents, window, step=None):
 
 def change_lsb(name, codes, out_volts, currents, window, step=None):
     """(code, spread) of the code whose I_OUT spreads most over the OUT window, in LSB."""
-    return largest(codes, spreads(name, codes, out_volts, currents, window, step))
+    return worst_code(codes, spreads(name, codes, out_volts, currents, window, step))
 
 
 def compliance(name, codes, out_volts, currents, limit=MOVE_LSB):
@@ -471,12 +458,13 @@ class SweepFigures:
     input_margin_v: float
     input_current: tuple
     gain: float
+    input_full_v: float
 
     def worst(self, key):
-        """(OUT, code, value) of the largest DNL or INL over the OUT points."""
-        out_v, (code, value) = max(((entry.out_v, getattr(entry, key)) for entry in self.linearity),
-                                   key=lambda pair: abs(pair[1][1]))
-        return out_v, code, value
+        """(OUT, code, value) of the largest DNL or INL over the OUT points; the first point wins a tie."""
+        picks = [getattr(entry, key) for entry in self.linearity]
+        index, value = worst_code(np.arange(len(picks)), [pick[1] for pick in picks])
+        return self.linearity[index].out_v, picks[index][0], value
 
 
 def sweep_figures(corner, dump_v, sweep, polarity):
@@ -489,17 +477,18 @@ def sweep_figures(corner, dump_v, sweep, polarity):
         index = point_index(name, sweep.out_volts, polarity.volts(volts))
         column = currents[:, index]
         linearity.append(Linearity(float(sweep.out_volts[index]),
-                                   largest(codes[1:], dnl(name, codes, column)),
-                                   largest(codes, inl(name, codes, column))))
+                                   worst_code(codes[1:], dnl(name, codes, column)),
+                                   worst_code(codes, inl(name, codes, column))))
     code_spreads = spreads(name, codes, sweep.out_volts, currents, window)
-    coarse = change_lsb(name, codes, sweep.out_volts, currents, window, COARSE_STEP_V)
+    coarse = change_lsb(name, codes, sweep.out_volts, currents, window, CHANGE_STEP_V)
     volts, whole = compliance(name, codes, sweep.out_volts, currents)
     middle = point_index(name, sweep.out_volts, polarity.volts(np.mean(WINDOW_V)))
     return SweepFigures(
-        corner, dump_v, largest(codes, code_spreads), coarse, float(code_spreads[-1]), volts, whole, linearity,
+        corner, dump_v, worst_code(codes, code_spreads), coarse, float(code_spreads[-1]), volts, whole, linearity,
         float(np.min(polarity.from_rail(sweep.in_volts[:, keep]))),
         (float(np.min(sweep.in_current[:, keep])), float(np.max(sweep.in_current[:, keep]))),
-        float(currents[-1, middle] / sweep.in_current[-1, middle]))
+        float(currents[-1, middle] / sweep.in_current[-1, middle]),
+        float(polarity.from_rail(sweep.in_volts[-1, middle])))
 
 
 # inputs
@@ -527,7 +516,7 @@ def check_netlist(path, cell):
 
 @dataclass(frozen=True)
 class Prediction:
-    """The sizing's figures for one corner; compliance_v is from the block's rail."""
+    """The sizing's figures for one corner; compliance_v and input_v (S5) are from the block's rail."""
     compliance_v: float
     change_lsb: float
     change_code: int
@@ -535,6 +524,7 @@ class Prediction:
     dnl_code: int
     inl_lsb: float
     inl_code: int
+    input_v: float
 
 
 def prediction_entry(entry, corner, source, full):
@@ -553,11 +543,23 @@ def prediction_entry(entry, corner, source, full):
                                 f"from {lowest} to {full}")
         return value
 
+    def input_node():
+        # node_mv holds S5 to S0 and SC, so one more than the bits
+        nodes = entry.get("node_mv")
+        count = (full + 1).bit_length()
+        if (not isinstance(nodes, list) or len(nodes) != count
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                           and math.isfinite(value) and value > 0 for value in nodes)):
+            raise HeadroomError(f"{source}: [[prediction]] for {corner} has no node_mv of {count} positive "
+                                "node voltages (S5 first)")
+        return nodes[0] / 1000.0
+
     change = number("change_lsb")
     if change < 0:
         raise HeadroomError(f"{source}: [[prediction]] for {corner} has a negative change_lsb")
     return Prediction(number("compliance_v", positive=True), change, code("change_code", 0),
-                      number("dnl_lsb"), code("dnl_code", 1), number("inl_lsb"), code("inl_code", 0))
+                      number("dnl_lsb"), code("dnl_code", 1), number("inl_lsb"), code("inl_code", 0),
+                      input_node())
 
 
 def predictions(sizing, source, allow_missing=False):
@@ -737,7 +739,7 @@ def study(sizing_path, netlist=None, limits=None, build="build/headroom", jobs=M
             runs.append(run)
             sweeps_wanted.append((corner, dump_v, run))
     by_name = {corner.name: corner for corner in corners}
-    tran_wanted = [(name, feed) for feed in FEEDS for name in SETTLE_CORNERS]
+    tran_wanted = [(name, feed) for name in SETTLE_CORNERS for feed in FEEDS]
     tran_runs = [tran_run(sizing, by_name[name], netlist, build, command, feed) for name, feed in tran_wanted]
     outcome = execute_all(mirror_runs + runs + tran_runs, design["kit"], min(jobs or MAX_JOBS, MAX_JOBS), timed=True)
 
@@ -838,6 +840,53 @@ def input_rows(result):
     return rows
 
 
+def input_node_rows(result):
+    """Predicted S5 at every corner of the sizing file, beside the simulated input node where it was run."""
+    checks = {check.corner.name: check for check in result.mirrors}
+    names = list(result.predicted) + [name for name in checks if name not in result.predicted]
+    rows = []
+    for name in names:
+        predicted = result.predicted.get(name)
+        row = [name, "none" if predicted is None else f"{predicted.input_v * 1000:.1f}"]
+        check = checks.get(name)
+        if check is None:
+            row += ["not run"] * 4
+        else:
+            middle = result.middle(check.corner)
+            row += ["none" if middle is None else f"{middle.input_full_v * 1000:.1f}",
+                    f"{check.input_v * 1000:.1f}", f"{check.input_ut:.2f}", f"{100 * (1 - check.share):.1f}"]
+        rows.append(tuple(row))
+    return rows
+
+
+def input_node_span(result):
+    """Ranges over the simulated corners for the input node's prose: voltages in mV and U_T, the feeding
+    mirror's shortfall in % against its current at MIRROR_REFERENCE_V and against a weak-inversion device,
+    I_IN in uA, and the largest distance in mV between the simulated input node at full scale and S5."""
+    if not result.mirrors or not result.sweeps:
+        raise HeadroomError("no corner's input node was simulated")
+
+    def span(values, scale=1.0):
+        values = [scale * value for value in values]
+        return min(values), max(values)
+
+    checks = result.mirrors
+    offsets = []
+    for check in checks:
+        predicted, middle = result.predicted.get(check.corner.name), result.middle(check.corner)
+        if predicted is not None and middle is not None:
+            offsets.append(1000 * abs(middle.input_full_v - predicted.input_v))
+    return {"mv": span((check.input_v for check in checks), 1000),
+            "offset_mv": max(offsets) if offsets else None,
+            "ut": span(check.input_ut for check in checks),
+            "short": span((1 - check.share for check in checks), 100),
+            "weak_short": span((1 - check.weak_share for check in checks), 100),
+            "iin_ua": (1e6 * min(figures.input_current[0] for figures in result.sweeps),
+                       1e6 * max(figures.input_current[1] for figures in result.sweeps)),
+            "predicted_mv": span((entry.input_v for entry in result.predicted.values()), 1000)
+            if result.predicted else None}
+
+
 def prediction_rows(result):
     """Simulated figures with OUT and DUMP at the predictions' point, against the sizing's."""
     rows = []
@@ -867,7 +916,7 @@ def report_text(result, command):
     reader_model, reader_device = READER[polarity]
 
     bench = [
-        ("Feeding mirror", f"{feed.model}, diode {size(feed.reference)} and output {size(feed.output)}, "
+        ("Feeding mirror", f"{feed.model}, 1:1, diode and output each {size(feed.device)}, "
                            f"from an ideal {design['iin_ua']:g} uA reference"),
         ("IREF", f"ideal {IREF_A * 1e6:g} uA, {'drawn out of' if polarity == 'n' else 'pushed into'} the pin"),
         ("OUT, DC", f"voltage source, {side.volts(SWEEP_V[0]):g} to {side.volts(SWEEP_V[1]):g} V "
@@ -911,7 +960,7 @@ def report_text(result, command):
                    for settle in result.settles]
 
     missing = [name for name in CORNERS if name not in result.predicted]
-    coarse = f"{COARSE_STEP_V * 1000:g} mV"
+    coarse = f"{CHANGE_STEP_V * 1000:g} mV"
     fine = f"{SWEEP_STEP_V * 1000:g} mV"
 
     return render(
@@ -934,6 +983,10 @@ def report_text(result, command):
                                     "Predicted"), prediction_rows(result)),
         linearity_table=rst_table(("Corner", "DUMP (V)") + tuple(f"DNL at {point}" for point in out_points)
                                   + tuple(f"INL at {point}" for point in out_points), linearity_rows),
+        input_node_table=rst_table(("Corner", "Predicted S5 (mV)", f"V(IIN) at code {full} (mV)",
+                                    "Least V(IIN) (mV)", "Least V(IIN) (U_T)", "Mirror short (%)"),
+                                   input_node_rows(result)),
+        input_node=input_node_span(result), predicted_corners=len(result.predicted),
         input_table=rst_table(("Corner", "V(IIN) (mV)", "V(IIN) (U_T)", f"I / I({MIRROR_REFERENCE_V:g} V)",
                                "Weak inversion", "Least I_IN (uA)", "Most I_IN (uA)", f"I_OUT({full}) / I_IN"),
                               input_rows(result)),
@@ -957,7 +1010,7 @@ def summary(result):
         error = result.error_pct(figures)
         worst = {key: figures.worst(key) for key in ("dnl", "inl")}
         lines.append(f"{figures.corner.name:6} DUMP {figures.dump_v:4.2f} V: change_lsb {figures.change[1]:.3f} "
-                     f"({figures.change_coarse[1]:.3f} on the {COARSE_STEP_V * 1000:g} mV grid), "
+                     f"({figures.change_coarse[1]:.3f} on the {CHANGE_STEP_V * 1000:g} mV grid), "
                      f"compliance {figures.compliance_v:.3f} V"
                      + ("" if error is None else f" ({error:+.1f} % against the prediction)")
                      + "".join(f", {key.upper()} {lsb(value)} at code {code} (OUT {out_v:g} V)"

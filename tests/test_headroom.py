@@ -4,10 +4,11 @@ import re
 import numpy as np
 import pytest
 
-from ladder_sizer import headroom, sizingfile, spice
+from ladder_sizer import headroom, sizing as sizer, sizingfile, spice
 from ladder_sizer.__main__ import main
 from ladder_sizer.cellbench import Corner
 from ladder_sizer.headroom import HeadroomError, Polarity
+from ladder_sizer.linearity import LinearityError
 from ladder_sizer.tables import thermal_voltage
 
 from conftest import ROOT, SIZING
@@ -66,7 +67,7 @@ def test_dnl_and_inl_of_known_steps():
     ({10: 0.3, 40: -0.4, 50: 0.1}, 40, -0.4), ({10: -0.4, 40: 0.3, 50: 0.1}, 10, -0.4),
     ({10: 0.45, 40: -0.2, 50: -0.25}, 10, 0.45), ({10: -0.2, 40: 0.45, 50: -0.25}, 40, 0.45)])
 def test_worst_dnl_keeps_its_code_and_sign(dnl, code, value):
-    worst = headroom.largest(CODES[1:], headroom.dnl("x", CODES, ladder(dnl)))
+    worst = headroom.worst_code(CODES[1:], headroom.dnl("x", CODES, ladder(dnl)))
     assert worst[0] == code and worst[1] == pytest.approx(value)
 
 
@@ -76,7 +77,7 @@ def test_worst_dnl_keeps_its_code_and_sign(dnl, code, value):
 def test_worst_inl_keeps_its_code_and_sign(high, low, code, value):
     # a code that sits high by p has DNL +p and the next one -p
     dnl = {high[0]: high[1], high[0] + 1: -high[1], low[0]: -low[1], low[0] + 1: low[1]}
-    worst = headroom.largest(CODES, headroom.inl("x", CODES, ladder(dnl)))
+    worst = headroom.worst_code(CODES, headroom.inl("x", CODES, ladder(dnl)))
     assert worst[0] == code and worst[1] == pytest.approx(value)
 
 
@@ -86,9 +87,44 @@ def test_a_step_over_several_codes_is_shared_out():
     assert headroom.dnl("x", codes, currents) == pytest.approx([0.01, -0.01, 0.0], abs=1e-12)
 
 
-def test_largest_picks_the_lowest_code_on_a_tie():
-    assert headroom.largest([3, 7], [0.2, -0.2]) == (3, 0.2)
-    assert headroom.largest([3, 7], [-0.2, 0.2]) == (3, -0.2)
+# Mirror codes tie when OUT and DUMP sit at one voltage (INL +-0.0616 LSB at codes 15 and 48 at ss_0),
+# and the last bits of the sums decide which is larger, so each order is tried.
+@pytest.mark.parametrize("high, low, code", [
+    (0.0616, 0.0616 + 1e-9, 15), (0.0616 + 1e-9, 0.0616, 15), (0.0616, 0.0617, 48), (0.0617, 0.0616, 15)])
+def test_mirror_codes_that_tie_once_written_give_the_lower_code(high, low, code):
+    # code 15 sits high by high and code 48 low by low; DNL ties at 15, 16, 48 and 49 the same way
+    currents = ladder({15: high, 16: -high, 48: -low, 49: low})
+    column = np.tile(currents[:, None], (1, OUT_AXIS.size))
+    sweep = headroom.sweep_grid("dc_x", sweep_data(currents=column), CODES, OUT_AXIS, NMOS)
+    figures = headroom.sweep_figures(SS_85, 0.75, sweep, NMOS)
+    for entry in figures.linearity:
+        assert entry.inl[0] == code and entry.inl[1] == pytest.approx(high if code == 15 else -low)
+        assert entry.dnl[0] == code and entry.dnl[1] == pytest.approx(high if code == 15 else -low)
+    assert figures.worst("inl")[:2] == (0.5, code)
+
+
+@pytest.mark.parametrize("first, second, code", [
+    (0.2, 0.2 + 1e-9, 20), (0.2 + 1e-9, 0.2, 20), (0.2, 0.2001, 50), (0.2001, 0.2, 20)])
+def test_change_lsb_on_a_tie_gives_the_lower_code(first, second, code):
+    moves = {20: lambda volts: first * (1.0 - volts) / 0.5, 50: lambda volts: second * (1.0 - volts) / 0.5}
+    for step in (None, 0.05):
+        assert headroom.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0), step)[0] == code
+
+
+@pytest.mark.parametrize("values, out_v", [
+    ((0.3, -(0.3 + 1e-9), 0.2), 0.5), ((-(0.3 + 1e-9), 0.3, 0.2), 0.5), ((0.2, 0.3, -(0.3 + 1e-9)), 0.75),
+    ((0.3, -0.3001, 0.2), 0.75)])
+def test_the_worst_over_the_out_points_on_a_tie_is_the_first(values, out_v):
+    case = figures()
+    case.linearity = [headroom.Linearity(volts, (20, dnl), (40, dnl)) for volts, dnl in zip((0.5, 0.75, 1.0), values)]
+    assert case.worst("dnl")[:2] == (out_v, 20)
+
+
+def test_the_worst_of_no_out_point_fails():
+    case = figures()
+    case.linearity = []
+    with pytest.raises(LinearityError, match="no value"):
+        case.worst("inl")
 
 
 @pytest.mark.parametrize("codes, currents, message", [
@@ -345,6 +381,17 @@ def test_a_late_blip_just_past_the_band_sets_the_settle_time(blip, settled_at):
     assert settle == pytest.approx(settled_at, abs=1.5e-9)
 
 
+@pytest.mark.parametrize("band, fails", [(0.0, True), (-1e-12, True), (1e-15, False)])
+def test_the_band_must_be_positive(band, fails):
+    times = sample_times(10e-9)
+    first, second = headroom.edges()
+    if fails:
+        with pytest.raises(HeadroomError, match="band must be positive"):
+            headroom.settle_time("x", times, first_order(times), first, second, band)
+    else:
+        assert headroom.settle_time("x", times, first_order(times), first, second, band) > 0
+
+
 def test_a_step_that_never_leaves_the_band_settles_at_once():
     times = sample_times(10e-9)
     first, second = headroom.edges()
@@ -551,6 +598,28 @@ def test_the_input_margin_and_current_range_take_the_extremes(deep, shallow):
     assert figures.input_current == (pytest.approx(0.99e-6), pytest.approx(1.02e-6))
 
 
+def test_sweep_figures_take_change_lsb_again_on_the_sizings_50_mv_grid():
+    # code 12 moves most at 0.725 V, between the grid's points; code 33 moves at 0.75 V, on the 50 mV
+    # grid but off a 100 mV one
+    moves = {12: lambda volts: 0.3 if abs(volts - 0.725) < 1e-9 else 0.0,
+             33: lambda volts: 0.2 if abs(volts - 0.75) < 1e-9 else 0.0}
+    sweep = headroom.sweep_grid("dc_x", sweep_data(currents=grid(moves)), CODES, OUT_AXIS, NMOS)
+    figures = headroom.sweep_figures(SS_85, 0.75, sweep, NMOS)
+    assert figures.change == (12, pytest.approx(0.3))
+    assert figures.change_coarse == (33, pytest.approx(0.2))
+
+
+def test_the_input_node_at_full_scale_is_read_at_the_middle_of_the_window():
+    data = sweep_data()
+    volts = data["v(iin)"].reshape(64, -1)
+    volts[63, headroom.point_index("x", OUT_AXIS, 0.75)] = 0.1181
+    volts[62, headroom.point_index("x", OUT_AXIS, 0.75)] = 0.1
+    volts[63, headroom.point_index("x", OUT_AXIS, 0.7)] = 0.11
+    figures = headroom.sweep_figures(SS_85, 0.75, headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS), NMOS)
+    assert figures.input_full_v == pytest.approx(0.1181)
+    assert figures.input_margin_v == pytest.approx(0.1)
+
+
 def test_sweep_figures_of_the_pmos_twin_use_mirrored_points():
     axis = headroom.sweep_axis(0.2, 1.0)
     data = sweep_data(axis=axis, polarity=PMOS, currents=grid(out_axis=axis, reference=0.2))
@@ -559,6 +628,7 @@ def test_sweep_figures_of_the_pmos_twin_use_mirrored_points():
     figures = headroom.sweep_figures(SS_85, 0.7, sweep, PMOS)
     assert [entry.out_v for entry in figures.linearity] == pytest.approx([0.7, 0.45, 0.2])
     assert figures.input_margin_v == pytest.approx(0.11)
+    assert figures.input_full_v == pytest.approx(0.11)
     assert figures.compliance_v == pytest.approx(1.0)
     assert PMOS.dump_points == (pytest.approx(0.7), pytest.approx(0.45), 0.0)
     assert NMOS.dump_points == (0.5, 0.75, 1.2)
@@ -569,11 +639,11 @@ def test_sweep_figures_of_the_pmos_twin_use_mirrored_points():
 def figures(corner=SS_85, change=0.1, dnl=0.1, inl=0.1, margin=0.2, compliance=0.35, dump=0.5, current=9.4e-6):
     linearity = [headroom.Linearity(volts, (20, dnl), (40, inl)) for volts in (0.5, 0.75, 1.0)]
     return headroom.SweepFigures(corner, dump, (63, change), (63, change), change, compliance, False, linearity,
-                                 margin, (current, current), 0.9999)
+                                 margin, (current, current), 0.9999, margin + 0.004)
 
 
-def prediction(compliance=0.35, change=0.1, dnl=(32, 0.05), inl=(15, -0.03)):
-    return headroom.Prediction(compliance, change, 42, dnl[1], dnl[0], inl[1], inl[0])
+def prediction(compliance=0.35, change=0.1, dnl=(32, 0.05), inl=(15, -0.03), node=0.119):
+    return headroom.Prediction(compliance, change, 42, dnl[1], dnl[0], inl[1], inl[0], node)
 
 
 def made_study(sweeps, settles=(), predicted=None, mirrors=()):
@@ -710,9 +780,119 @@ def test_one_miss_reads_as_one():
     assert "1 figure misses:" in text
 
 
+@pytest.mark.parametrize("first, second", [((0.119, 0.88), (0.095, 0.86)), ((0.095, 0.86), (0.119, 0.88))])
+def test_the_input_node_section_takes_its_ranges_over_the_corners(first, second):
+    corners = [SS_85, Corner("ss_0", "ss", 1.2, 0.0)]
+    mirrors = [headroom.MirrorCheck(corner, volts, 8.8e-6, share) for corner, (volts, share) in zip(corners, (first, second))]
+    sweeps = [figures(corner, dump=0.75, current=current) for corner, current in zip(corners, (8.7e-6, 8.9e-6))]
+    predicted = {"tt_27": prediction(node=0.1007), "ss_85": prediction(node=0.1193), "ss_0": prediction(node=0.0941)}
+    study = headroom.Study({"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0}}, NETLIST,
+                           corners, sweeps, [], mirrors, predicted, False)
+    span = headroom.input_node_span(study)
+    assert span["mv"] == pytest.approx((95.0, 119.0))
+    assert span["ut"] == pytest.approx(tuple(sorted((first[0] / thermal_voltage(85.0),
+                                                     second[0] / thermal_voltage(0.0)))))
+    assert span["short"] == pytest.approx((12.0, 14.0))
+    assert span["iin_ua"] == pytest.approx((8.7, 8.9))
+    assert span["predicted_mv"] == pytest.approx((94.1, 119.3))
+    assert span["offset_mv"] == pytest.approx(204.0 - 94.1)
+    weak = sorted(100 * (1 - check.weak_share) for check in mirrors)
+    assert span["weak_short"] == pytest.approx(tuple(weak))
+    rows = headroom.input_node_rows(study)
+    assert [row[0] for row in rows] == ["tt_27", "ss_85", "ss_0"]
+    assert rows[0] == ("tt_27", "100.7", "not run", "not run", "not run", "not run")
+    by_name = {row[0]: row for row in rows}
+    assert by_name["ss_85"][1:5] == ("119.3", "204.0", f"{first[0] * 1000:.1f}",
+                                     f"{first[0] / thermal_voltage(85.0):.2f}")
+    assert by_name["ss_0"][5] == f"{100 * (1 - second[1]):.1f}"
+
+
+@pytest.mark.parametrize("nodes", [(0.1170, 0.0990), (0.0990, 0.1170)])
+def test_the_input_node_offset_is_the_largest_over_the_corners(nodes):
+    # simulated at full scale 0.119 V at both corners: 2.0 mV from 0.117 V, 20.0 mV from 0.099 V
+    corners = [SS_85, Corner("ss_0", "ss", 1.2, 0.0)]
+    mirrors = [headroom.MirrorCheck(corner, 0.115, 9.8e-6, 0.9) for corner in corners]
+    sweeps = [figures(corner, dump=0.75, margin=0.115) for corner in corners]
+    predicted = {corner.name: prediction(node=node) for corner, node in zip(corners, nodes)}
+    study = headroom.Study({"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0}}, NETLIST,
+                           corners, sweeps, [], mirrors, predicted, False)
+    assert headroom.input_node_span(study)["offset_mv"] == pytest.approx(20.0)
+
+
+def test_an_input_node_without_a_prediction_or_middle_sweep_says_so():
+    study = made_study([figures(dump=0.5)], predicted={}, mirrors=[headroom.MirrorCheck(SS_85, 0.12, 9e-6, 0.9)])
+    assert headroom.input_node_rows(study) == [("ss_85", "none", "none", "120.0", f"{0.12 / thermal_voltage(85.0):.2f}",
+                                                "10.0")]
+    assert headroom.input_node_span(study)["predicted_mv"] is None
+    assert headroom.input_node_span(study)["offset_mv"] is None
+    with pytest.raises(HeadroomError, match="no corner's input node was simulated"):
+        headroom.input_node_span(made_study([figures()]))
+
+
+def test_the_report_gives_the_input_node_for_the_datasheet():
+    mirrors = [headroom.MirrorCheck(SS_85, 0.118, 8.8e-6, 0.878)]
+    text = headroom.report_text(made_study([figures(dump=0.75, margin=0.118, current=8.82e-6)], mirrors=mirrors), "x")
+    section = text.split("Input node compliance\n", 1)[1].split("\nMisses\n")[0]
+    assert "comes down to 118.0 to 118.0 mV from VSS" in section
+    assert "at 119.0 to 119.0 mV over the 1 corners" in section
+    assert "rather than exactly 10 uA, and lies within 3.0 mV of the prediction" in section
+    assert re.search(r"^ss_85 +119\.0 +122\.0 +118\.0 +3\.82 +12\.2 *$", section, re.MULTILINE)
+    assert "sg13_lv_nmos mirror runs 12.2 to 12.2 % short" in section
+    assert "I_IN comes to 8.820 to 8.820 uA from its 10 uA reference" in section
+    assert "1:1, diode and output each 40 x 10 / 10 um" in text
+
+
+# the whole study without ngspice
+
+MIRROR_AXIS_FULL = headroom.sweep_axis(*headroom.MIRROR_SWEEP_V, headroom.MIRROR_STEP_V)
+
+
+def fake_results(run):
+    """What ngspice would give for each kind of run, on the sweeps' own axes."""
+    if run.name.startswith("mirror_"):
+        return {"mirror.raw": {"v(fed)": MIRROR_AXIS_FULL,
+                               "i(vfed)": -10e-6 * (1 - np.exp(-MIRROR_AXIS_FULL / 0.03))}}
+    if run.name.startswith("dc_"):
+        axis = headroom.sweep_axis(*headroom.sweep_ends(NMOS))
+        moves = {code: drop(0.38, 5.0) for code in CODES}
+        return {"sweep.raw": sweep_data(axis=axis, currents=grid(moves, axis))}
+    times = sample_times(10e-9)
+    return {"tran.raw": {"time": times, "v(out)": np.full(times.size, 0.8), "i(vout)": -first_order(times),
+                         "i(vmir)": first_order(times)}}
+
+
+def test_the_study_runs_through_to_its_report(sizing, tmp_path, monkeypatch):
+    calls = []
+
+    def execute_all(runs, kit_name, jobs, finish=None, timed=False):
+        calls.append((runs, kit_name, jobs))
+        return {run.name: (fake_results(run), 3.0) if timed else fake_results(run) for run in runs}
+
+    monkeypatch.setattr(headroom, "execute_all", execute_all)
+    monkeypatch.chdir(ROOT)
+    result = headroom.study("sizing/cdn6_n.toml", build=tmp_path / "build", jobs=8, command="pytest study")
+    ((runs, kit_name, jobs),) = calls
+    assert kit_name == "ihp-sg13g2" and jobs == 2
+    assert {run.folder.parent for run in runs} == {tmp_path / "build" / "cdn6_n"}
+    assert result.netlist == (ROOT / "cells" / "cdn6_n.spice").resolve()
+    assert [corner.name for corner in result.corners] == list(headroom.CORNERS)
+    assert (len(result.mirrors), len(result.sweeps), len(result.settles)) == (4, 12, 8)
+    assert [(settle.corner, settle.feed) for settle in result.settles] == \
+        [(name, feed) for name in headroom.CORNERS for feed in ("mirror", "ideal")]
+    assert all(figures.compliance_v == pytest.approx(0.385) for figures in result.sweeps)
+    text = headroom.write_report(result, tmp_path / "headroom.rst", "pytest study").read_text()
+    assert "makes 24 ngspice runs" in text and f"under {(tmp_path / 'build' / 'cdn6_n').as_posix()}/" in text
+    assert "(cells/cdn6_n.spice)" in text
+    assert re.search(r"^ss_0 +0\.5 +0\.000 \(0\) +0\.000 \(0\) +0\.000 +0\.385 +0\.316 +\+21\.7", text, re.MULTILINE)
+    assert re.search(r"^fs_85 +\d+\.\d +not run", text, re.MULTILINE)
+    assert "3 figures miss" in text
+    assert "run times: mirror_ss_85 3 s" in headroom.summary(result)
+
+
 # predictions in the sizing file
 
-FIGURES = "change_lsb = 0.1\nchange_code = 42\ndnl_lsb = -0.05\ndnl_code = 32\ninl_lsb = 0.03\ninl_code = 15\n"
+FIGURES = ("change_lsb = 0.1\nchange_code = 42\ndnl_lsb = -0.05\ndnl_code = 32\ninl_lsb = 0.03\ninl_code = 15\n"
+           "node_mv = [119.3, 180.7, 233.3, 278.5, 318.7, 358.3, 410.1]\n")
 PREDICTIONS = "".join(f'\n[[prediction]]\ncorner = "{name}"\ncompliance_v = {volts}\n{FIGURES}'
                       for name, volts in (("ss_85", 0.36), ("tt_85", 0.34), ("ss_0", 0.37), ("ff_85", 0.33)))
 
@@ -745,7 +925,7 @@ def test_predictions_are_read(tmp_path, pdk_root):
     predicted = headroom.predictions(sizing, "s")
     assert {name: entry.compliance_v for name, entry in predicted.items()} == \
         {"ss_85": 0.36, "tt_85": 0.34, "ss_0": 0.37, "ff_85": 0.33}
-    assert predicted["ss_0"] == headroom.Prediction(0.37, 0.1, 42, -0.05, 32, 0.03, 15)
+    assert predicted["ss_0"] == headroom.Prediction(0.37, 0.1, 42, -0.05, 32, 0.03, 15, pytest.approx(0.1193))
 
 
 def test_missing_predictions_fail(tmp_path, pdk_root):
@@ -782,6 +962,14 @@ def entry(**changes):
     (entry(dnl_code="0"), "dnl_code = 0, not a code from 1 to 63"),
     (entry(inl_code="15.0"), "inl_code = 15.0, not a code"),
     (entry(inl_code=None), "inl_code = None, not a code"),
+    (entry(node_mv=None), "ss_85 has no node_mv of 7 positive node voltages"),
+    (entry(node_mv="[119.3, 180.7, 233.3, 278.5, 318.7, 358.3]"), "no node_mv of 7"),
+    (entry(node_mv="[119.3, 180.7, 233.3, 278.5, 318.7, 358.3, 410.1, 450.0]"), "no node_mv of 7"),
+    (entry(node_mv="[0.0, 180.7, 233.3, 278.5, 318.7, 358.3, 410.1]"), "no node_mv of 7"),
+    (entry(node_mv="[119.3, 180.7, 233.3, 278.5, 318.7, 358.3, nan]"), "no node_mv of 7"),
+    (entry(node_mv='["119.3", 180.7, 233.3, 278.5, 318.7, 358.3, 410.1]'), "no node_mv of 7"),
+    (entry(node_mv="[true, 180.7, 233.3, 278.5, 318.7, 358.3, 410.1]"), "no node_mv of 7"),
+    (entry(node_mv="119.3"), "no node_mv of 7"),
     (entry(corner=None), "names no corner"),
     (entry(corner="5"), "names no corner"),
     (PREDICTIONS + entry(), "names ss_85 twice"),
@@ -848,8 +1036,8 @@ def test_the_sweep_deck(sizing):
     assert ".param vdump=0.5" in lines and "VDUMP dump 0 {vdump}" in lines
     assert "dc VOUT 1.005 0.2 -0.005 VCODE 0 63 1" in lines
     assert "XDUT iin out dump iref d5 d4 d3 d2 d1 d0 vddb 0 cdn6_n" in lines
-    assert "XMF1 feed feed 0 0 sg13_lv_nmos w=120u l=15u ng=12" in lines
-    assert "XMF2 fed feed 0 0 sg13_lv_nmos w=130u l=15u ng=13" in lines
+    assert "XMF1 feed feed 0 0 sg13_lv_nmos w=400u l=10u ng=40" in lines
+    assert "XMF2 fed feed 0 0 sg13_lv_nmos w=400u l=10u ng=40" in lines
     assert "IREF iref 0 1.000000e-06" in lines and "VVDD vdd vddb 0" in lines
     for code in range(64):
         assert decoded(deck, code) == {bit: 1.2 * ((code >> bit) & 1) for bit in range(6)}, code
@@ -860,16 +1048,16 @@ def test_the_sweep_deck_of_the_pmos_twin(sizing):
     deck = headroom.sweep_deck(sizing, SS_85, NETLIST, "x", 0.0)
     lines = deck.splitlines()
     assert "dc VOUT 0.195 1 0.005 VCODE 0 63 1" in lines
-    assert "XMF1 feed feed vdd vdd sg13_lv_pmos w=320u l=4u ng=32" in lines
-    assert "XMF2 fed feed vdd vdd sg13_lv_pmos w=330u l=4u ng=33" in lines
+    assert "XMF1 feed feed vdd vdd sg13_lv_pmos w=400u l=10u ng=40" in lines
+    assert "XMF2 fed feed vdd vdd sg13_lv_pmos w=400u l=10u ng=40" in lines
     assert "IREF 0 iref 1.000000e-06" in lines and "VIIN fed iin 0" in lines
 
 
 @pytest.mark.parametrize("polarity, lines", [
-    ("n", ["IFEED vdd feed 1.000000e-05", "XMF1 feed feed 0 0 sg13_lv_nmos w=120u l=15u ng=12",
-           "XMF2 fed feed 0 0 sg13_lv_nmos w=130u l=15u ng=13", "VFED fed 0 0.05"]),
-    ("p", ["IFEED feed 0 1.000000e-05", "XMF1 feed feed vdd vdd sg13_lv_pmos w=320u l=4u ng=32",
-           "XMF2 fed feed vdd vdd sg13_lv_pmos w=330u l=4u ng=33", "VFED vdd fed 0.05"])])
+    ("n", ["IFEED vdd feed 1.000000e-05", "XMF1 feed feed 0 0 sg13_lv_nmos w=400u l=10u ng=40",
+           "XMF2 fed feed 0 0 sg13_lv_nmos w=400u l=10u ng=40", "VFED fed 0 0.05"]),
+    ("p", ["IFEED feed 0 1.000000e-05", "XMF1 feed feed vdd vdd sg13_lv_pmos w=400u l=10u ng=40",
+           "XMF2 fed feed vdd vdd sg13_lv_pmos w=400u l=10u ng=40", "VFED vdd fed 0.05"])])
 def test_the_mirror_deck(sizing, polarity, lines):
     sizing["design"] = dict(sizing["design"], polarity=polarity)
     deck = headroom.mirror_deck(sizing, SS_85, "python -m ladder_sizer headroom x").splitlines()
@@ -936,3 +1124,10 @@ def test_the_sweep_on_the_schematic_at_a_few_codes(tmp_path):
     there, share = headroom.mirror_share(run.name, volts, current, sweep.in_volts[-1, middle])
     assert there == pytest.approx(iin, rel=1e-3)
     assert iin == pytest.approx(10e-6, rel=0.05) and 0.85 < share < 1.0
+
+
+@pytest.mark.parametrize("first, read", [("0.5", 0.0005), ("1.0", 0.001)])
+def test_a_node_voltage_just_above_zero_is_read(tmp_path, pdk_root, first, read):
+    nodes = f"[{first}, 180.7, 233.3, 278.5, 318.7, 358.3, 410.1]"
+    sizing = sizingfile.load(sizing_with(tmp_path, entry(node_mv=nodes)))
+    assert headroom.predictions(sizing, "s", allow_missing=True)["ss_85"].input_v == pytest.approx(read)
