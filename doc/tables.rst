@@ -55,10 +55,13 @@ A point outside an axis, a missing table, a table for an unknown kit (the tests 
 Accuracy
 --------
 
-``make tablecheck`` compares the tables with direct ngspice operating points and writes doc/tables_check.rst. The points cover both devices, every corner, narrow fingers, V_DS below 3 U_T, V_SB of 0.5 V at ss 0 C and ff 85 C, and seven fingers between two widths of the axis. Each point lies off the nodes of at least one bias axis. The report gives 40 of 42 points within 1 % in current and 1 mV in V_GS. The two misses are listed in the report and in tests/test_tablecheck.py.
+``make tablecheck`` compares the tables with direct ngspice operating points and writes doc/tables_check.rst. The 62 points come in three groups. 35 lie on the widths and lengths of the axes and cover both devices, every corner, narrow fingers, V_DS below 3 U_T and V_SB of 0.5 V at ss 0 C and ff 85 C. 7 have a finger between two widths of the axis. 20 are held out, with both the finger and L between two values of their axes, at the trimmed finger widths of the sizing files. Each point lies off the nodes of at least one bias axis.
+
+Three figures are held at every point: the current within 1 %, V_GS within 1 mV and gm/ID within 1 %. gm/ID takes the current's band because the threshold term of the sizing's sigma prediction is gm/ID times the threshold spread, so an error in gm/ID gives at most the same relative error in the predicted sigma of DNL. The run of 2026-12-24 gives 51 of 62 points within the band in current, 58 in V_GS and 59 in gm/ID. The misses are listed in the report and in tests/test_tablecheck.py.
 
 * A 2/0.13 um sg13_lv_pmos in strong inversion at ss 0 C (V_SG = 1.09 V, V_SD = 0.45 V) reads 0.50 % low, within the current band, but 1.9 mV high in V_GS. gm/ID is only about 2.7 /V there, so 1 mV is 0.27 % of current, and the V_DS axis steps by 0.1 V across the device's saturation edge. We tried a trial build of four tables (both devices at ss 0 C and tt 27 C, not kept) with 50 mV steps from 0.2 to 0.8 V. It brought this device to 0.63 mV at V_SD = 0.43 V, but a 2/0.35 um sg13_lv_nmos at V_GS = 1.1 V and V_DS = 0.33 V still read 2.1 mV off. The 1 mV band is out of reach in strong inversion on a linear grid of this size, and no device of the divider is sized from the tables in strong inversion, so the axis was left as it is.
-* A 0.3 um finger at L = 0.13 um, between the two narrowest widths of the axis, reads 36 % high in current (27 mV in V_GS). The narrow-width effect bends the current faster than a straight line in ln W follows between 0.15 and 0.5 um. The six points between two widths from 0.5 um up are within both bands. The sizing must therefore take a finger under 0.5 um from the widths of the axis.
+* A 0.3 um finger at L = 0.13 um, between the two narrowest widths of the axis, reads 36 % high in current (27 mV in V_GS). The narrow-width effect bends the current faster than a straight line in ln W follows between 0.15 and 0.5 um. The six points between two widths from 0.5 um up are within every band. The sizing must therefore take a finger under 0.5 um from the widths of the axis.
+* Between two lengths of the axis the lookup reads low in current. Where the lengths step by a factor of 2 (0.5 to 1, 1 to 2 and 2 to 4 um), 10 of the 11 held-out points miss, at -1.2 to -2.8 % (up to 3.1 mV in V_GS), because the current is not straight in ln L over such a step. gm/ID there is within 0.6 % but at a 7.82/1.5 um and a 6.76/0.75 um sg13_lv_nmos at tt 27 C, which read 1.2 and 1.1 % high. Between 4 and 7 um and between 7 and 10 um the steps are shorter, and the nine points there are within every band. The sizing takes every L from the axis (2, 4, 7 and 10 um in the cells, 4 um in the bias generator and 0.13 um in the switches), so none of its lookups falls between two lengths. Where L lies on the axis, gm/ID is within 0.8 % at every point but the 0.3 um finger, so the sigma prediction of the committed sizing is biased by less than that.
 
 The same report compares one gm/ID with a hand calculation. Two operating points of a 10/7 um sg13_lv_nmos at tt 27 C, placed a decade apart in weak inversion, give the slope of ln I_D against V_GS as 31.18 /V, and the table gives 31.33 /V between them (0.49 % apart, n = 1.24).
 

@@ -5,19 +5,41 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import LadderError, kit
 from .render import render, rst_table, write_atomic
 from .spice import MARKER, Run, execute_all
 from .tables import AXES, Tables, thermal_voltage
 
-CURRENT_BAND = 0.01
-VGS_BAND_V = 1e-3
 HAND_BAND = 0.05
-FINGERS_ON_AXIS = AXES.finger_um
+AXIS_TOLERANCE = 1e-9
 
 
 class CheckError(LadderError):
     pass
+
+
+@dataclass(frozen=True)
+class Figure:
+    """One figure taken at every point, its band and how it is printed."""
+    name: str
+    band: float
+    unit: str
+    scale: float
+
+    def text(self, value):
+        return f"{value * self.scale:+.3f} {self.unit}"
+
+    @property
+    def band_text(self):
+        return f"{self.band * self.scale:g} {self.unit}"
+
+
+# gm/ID shares the current's band, see doc/tables.rst
+FIGURES = {"current": Figure("current", 0.01, "%", 100.0),
+           "vgs": Figure("V_GS", 1e-3, "mV", 1e3),
+           "gm_id": Figure("gm/ID", 0.01, "%", 100.0)}
 
 
 @dataclass(frozen=True)
@@ -31,15 +53,19 @@ class Point:
     vds: float
     vsb: float
 
+    @property
+    def label(self):
+        return (f"{self.device} at mos_{self.process} and {self.temp:g} C, finger {self.finger_um:g} um, "
+                f"L {self.l_um:g} um, V_GS {self.vgs:.3f} V, V_DS {self.vds:.3f} V, V_SB {self.vsb:.2f} V")
+
 
 def points_at(device, process, temp, *biases):
-    return [Point(device, process, temp, *bias) for bias in biases]
+    return tuple(Point(device, process, temp, *bias) for bias in biases)
 
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
-# (finger um, L um, V_GS, V_DS, V_SB): on the width and length axes, and off the nodes of at least
-# one bias axis, so that each point is interpolated
+# (finger um, L um, V_GS, V_DS, V_SB) on the width and length axes
 POINTS = (
     # MSB pair at 1 and 2 U_T, the stack, cell 0, switches and narrow level devices
     points_at(NMOS, "tt", 27.0,
@@ -65,17 +91,72 @@ POINTS = (
     + points_at(PMOS, "fs", 85.0, (1.0, 2.0, 0.45, 0.07, 0.4))
     + points_at(NMOS, "tt", 85.0, (10.0, 7.0, 0.39, 0.034, 0.3))
     + points_at(NMOS, "tt", 0.0, (10.0, 7.0, 0.45, 0.055, 0.1))
-    # MA6 and MA7 of the MSB cell and the cell bench's cascode beside cell 4, whose fingers
-    # lie between two on the width axis
-    + points_at(NMOS, "tt", 27.0, (7.76, 7.0, 0.45, 0.12, 0.24), (7.76, 7.0, 0.194, 0.112, 0.192),
-                (8.88, 7.0, 0.194, 0.56, 0.192))
-    # more fingers between two widths of the axis, from 0.5 um up
+)
+
+# fingers between two widths of the axis, at lengths on it
+BETWEEN = (
+    # MA6 and MA7 of the MSB cell and the cell bench's cascode beside cell 4
+    points_at(NMOS, "tt", 27.0, (7.76, 7.0, 0.45, 0.12, 0.24), (7.76, 7.0, 0.194, 0.112, 0.192),
+              (8.88, 7.0, 0.194, 0.56, 0.192))
     + points_at(NMOS, "tt", 27.0, (0.7, 0.13, 0.61, 0.305, 0.0), (3.5, 2.0, 0.45, 0.055, 0.0),
                 (6.0, 0.5, 0.51, 0.055, 0.0))
-    # a short finger between the two narrowest widths of the axis, where the narrow-width effect
-    # bends the current faster than the interpolation follows (a listed miss in the tests)
+    # the narrow-width effect bends the current faster than the interpolation follows here
     + points_at(NMOS, "tt", 27.0, (0.3, 0.13, 0.61, 0.305, 0.0))
 )
+
+# Held out: finger and L both between two values of their axes. The fingers are trimmed widths
+# that the sizing reads between two of the axis (MA6 and MA7 of cells 5 to 2 and the generator's
+# lower devices, in sizing/cdn6_n.toml and sizing/cdn6_p.toml), at their own biases.
+HELD_OUT = (
+    points_at(NMOS, "tt", 0.0, (6.76, 5.5, 0.43, 0.12, 0.4), (6.76, 3.0, 0.27, 0.105, 0.4),
+              (7.63, 8.5, 0.265, 0.045, 0.15))
+    + points_at(NMOS, "tt", 27.0, (6.76, 5.5, 0.45, 0.12, 0.24), (7.53, 3.0, 0.194, 0.112, 0.192),
+                (4.71, 8.5, 0.261, 0.026, 0.29), (7.82, 1.5, 0.37, 0.06, 0.1), (6.76, 0.75, 0.45, 0.3, 0.0))
+    + points_at(NMOS, "tt", 85.0, (9.21, 5.5, 0.35, 0.06, 0.3))
+    + points_at(NMOS, "ss", 0.0, (8.99, 5.5, 0.51, 0.05, 0.4))
+    + points_at(NMOS, "ff", 85.0, (7.82, 3.0, 0.31, 0.08, 0.4))
+    + points_at(NMOS, "sf", 85.0, (4.7, 5.5, 0.37, 0.055, 0.33))
+    + points_at(NMOS, "fs", 0.0, (9.29, 8.5, 0.45, 0.035, 0.44))
+    + points_at(PMOS, "tt", 0.0, (8.62, 1.5, 0.43, 0.12, 0.4))
+    + points_at(PMOS, "tt", 27.0, (6.68, 3.0, 0.45, 0.12, 0.24), (8.94, 1.5, 0.41, 0.05, 0.2))
+    + points_at(PMOS, "ss", 0.0, (7.31, 3.0, 0.51, 0.05, 0.3))
+    + points_at(PMOS, "ff", 85.0, (5.36, 1.5, 0.33, 0.07, 0.4))
+    + points_at(PMOS, "fs", 85.0, (4.94, 5.5, 0.45, 0.07, 0.4))
+    + points_at(PMOS, "sf", 0.0, (8.88, 3.0, 0.41, 0.05, 0.2))
+)
+
+# each list with its rule: (name, finger on its axis, L on its axis, points)
+POINT_LISTS = (("on the axes", True, True, POINTS), ("fingers between widths", False, True, BETWEEN),
+               ("held out", False, False, HELD_OUT))
+ALL_POINTS = POINTS + BETWEEN + HELD_OUT
+
+
+def on_axis(value, axis):
+    return bool(np.any(np.isclose(axis, value, rtol=0, atol=AXIS_TOLERANCE)))
+
+
+def placement(point):
+    """Whether the finger and the length each lie on their axis."""
+    return on_axis(point.finger_um, AXES.finger_um), on_axis(point.l_um, AXES.l_um)
+
+
+def rule_breaks(points, finger_on_axis, l_on_axis):
+    """The points that break a list's rule.
+
+    Finger and L must lie on or off their axes as the list says and inside both axes, and at
+    least one bias must lie off its nodes, so that every figure is interpolated.
+    """
+    axes = AXES.values()
+    breaks = []
+    for point in points:
+        inside = all(axes[axis][0] <= value <= axes[axis][-1]
+                     for axis, value in (("finger_um", point.finger_um), ("l_um", point.l_um)))
+        on_nodes = all(on_axis(value, axes[axis])
+                       for axis, value in (("vgs", point.vgs), ("vds", point.vds), ("vsb", point.vsb)))
+        if placement(point) != (finger_on_axis, l_on_axis) or not inside or on_nodes:
+            breaks.append(point)
+    return breaks
+
 
 # Two points a decade apart in weak inversion, for the slope that gm/ID must equal there. Their
 # V_GS are chosen from the tables at tt 27 C; the current ratio is read from ngspice.
@@ -98,22 +179,55 @@ class Result:
     density_sim: float
     density_table: float
     vgs_table: float
+    gm_id_sim: float
+    gm_id_table: float
+
+    @property
+    def errors(self):
+        """Each figure's error, positive where the table reads high."""
+        return {"current": self.density_table / self.density_sim - 1.0,
+                "vgs": self.vgs_table - self.point.vgs,
+                "gm_id": self.gm_id_table / self.gm_id_sim - 1.0}
 
     @property
     def current_error(self):
-        return self.density_table / self.density_sim - 1.0
+        return self.errors["current"]
 
     @property
     def vgs_error(self):
-        return self.vgs_table - self.point.vgs
+        return self.errors["vgs"]
+
+    @property
+    def gm_id_error(self):
+        return self.errors["gm_id"]
+
+    def met(self, figure):
+        return within(figure, self.errors[figure])
+
+    @property
+    def missed(self):
+        return [figure for figure in FIGURES if not self.met(figure)]
 
     @property
     def passed(self):
-        return within(self.current_error, self.vgs_error)
+        return not self.missed
+
+    def missed_text(self):
+        names = [FIGURES[figure].name for figure in self.missed]
+        return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+
+    def errors_text(self):
+        return ", ".join(f"{FIGURES[figure].name} {FIGURES[figure].text(error)}"
+                         for figure, error in self.errors.items())
 
 
-def within(current_error, vgs_error):
-    return abs(current_error) <= CURRENT_BAND and abs(vgs_error) <= VGS_BAND_V
+def within(figure, error):
+    return abs(error) <= FIGURES[figure].band
+
+
+def largest(results, figure):
+    """The result whose error in one figure is largest in magnitude."""
+    return max(results, key=lambda result: abs(result.errors[figure]))
 
 
 @dataclass
@@ -213,24 +327,31 @@ def deck(device, process, temp, points, kit_name, command):
 
 
 def simulated(points, results):
-    """ngspice's current density and gm of each point of one run, in the points' order."""
-    table = results["op.dat"]
+    """ngspice's current density and gm/ID of each point of one run, in the points' order."""
+    table = results.get("op.dat", {})
+    missing = [column for index in range(len(points)) for column in (f"ids{index}", f"gm{index}")
+               if column not in table]
+    if missing:
+        raise CheckError(f"the operating points lack {', '.join(missing)}")
     values = []
     for index, point in enumerate(points):
         ids, gm = float(table[f"ids{index}"][0]), float(table[f"gm{index}"][0])
         if not ids > 0:
             raise CheckError(f"point {point}: ngspice gives no positive drain current ({ids:g} A)")
-        values.append((ids / point.finger_um, gm))
+        if not gm > 0:
+            raise CheckError(f"point {point}: ngspice gives no positive gm ({gm:g} S)")
+        values.append((ids / point.finger_um, gm / ids))
     return values
 
 
-def compare(point, table, density_sim):
-    density_table = table.density(point.finger_um, point.l_um, point.vgs, point.vds, point.vsb)
-    vgs_table = table.vgs_for(density_sim, point.finger_um, point.l_um, point.vds, point.vsb)
-    return Result(point, density_sim, density_table, vgs_table)
+def compare(point, table, density_sim, gm_id_sim):
+    bias = (point.finger_um, point.l_um, point.vgs, point.vds, point.vsb)
+    return Result(point, density_sim, table.density(*bias),
+                  table.vgs_for(density_sim, point.finger_um, point.l_um, point.vds, point.vsb),
+                  gm_id_sim, table.gm_id(*bias))
 
 
-def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m ladder_sizer tablecheck"):
+def check(folder, kit_name, build, jobs=None, points=ALL_POINTS, command="python -m ladder_sizer tablecheck"):
     """Every point against ngspice, the hand check and the other quantities at one point."""
     tables = Tables(folder, kit_name)
     hand = hand_points(tables)
@@ -253,7 +374,7 @@ def check(folder, kit_name, build, jobs=None, points=POINTS, command="python -m 
         for point, value in zip(members, simulated(members, outputs[group_name(device, process, temp)])):
             simulation[point] = value
 
-    results = [compare(point, tables.get(point.device, point.process, point.temp), simulation[point][0])
+    results = [compare(point, tables.get(point.device, point.process, point.temp), *simulation[point])
                for point in points]
     low, high = hand
     device, process, temp, finger, length, vds, vsb = HAND_DEVICE
@@ -283,15 +404,35 @@ def quantity_cell(quantity, value):
     return text.format(value * scale)
 
 
+PLACEMENT_TITLES = {(True, True): "On the axes", (False, True): "Fingers between two widths",
+                    (True, False): "Lengths between two of the axis", (False, False): "Held out"}
+
+
+def result_row(result):
+    point = result.point
+    return (point.device, f"{point.process} {point.temp:g} C", f"{point.finger_um:g} um", f"{point.l_um:g} um",
+            f"{point.vgs:.3f} V", f"{point.vds:.3f} V", f"{point.vsb:.2f} V", f"{result.density_sim:.3e} A/um",
+            FIGURES["current"].text(result.current_error), FIGURES["vgs"].text(result.vgs_error),
+            f"{result.gm_id_sim:.2f} /V", FIGURES["gm_id"].text(result.gm_id_error),
+            "met" if result.passed else "miss")
+
+
+def sections(results):
+    """The results grouped by where finger and L lie against their axes, each with its largest errors."""
+    header = ("Device", "Corner", "Finger", "L", "V_GS", "V_DS", "V_SB", "I_D/W", "Current", "V_GS error",
+              "gm/ID", "gm/ID error", "Result")
+    groups = []
+    for key, title in PLACEMENT_TITLES.items():
+        members = [result for result in results if placement(result.point) == key]
+        if members:
+            largest_text = {figure: spec.text(largest(members, figure).errors[figure])
+                            for figure, spec in FIGURES.items()}
+            groups.append({"title": title, "results": members, "largest": largest_text,
+                           "table": rst_table(header, [result_row(result) for result in members])})
+    return groups
+
+
 def report(results, hand, quantities, command):
-    header = ("Device", "Corner", "Finger", "L", "V_GS", "V_DS", "V_SB", "I_D/W", "Current", "V_GS error", "Result")
-    rows = []
-    for result in results:
-        point = result.point
-        rows.append((point.device, f"{point.process} {point.temp:g} C", f"{point.finger_um:g} um",
-                     f"{point.l_um:g} um", f"{point.vgs:.3f} V", f"{point.vds:.3f} V", f"{point.vsb:.2f} V",
-                     f"{result.density_sim:.3e} A/um", f"{result.current_error * 100:+.3f} %",
-                     f"{result.vgs_error * 1000:+.3f} mV", "met" if result.passed else "miss"))
     device, process, temp, finger, length, vds, vsb = HAND_DEVICE
     hand_device = Point(device, process, temp, finger, length, 0.0, vds, vsb)
     quantity_rows = [(check.quantity, quantity_cell(check.quantity, check.table),
@@ -299,12 +440,9 @@ def report(results, hand, quantities, command):
                       f"{check.difference * 100:+.2f} %", f"{QUANTITY_BANDS[check.quantity] * 100:g} %",
                       "met" if check.passed else "miss") for check in quantities]
     quantity_header = ("Quantity", "Table", "Reference", "Reference from", "Difference", "Band", "Result")
-    return render("tables_check.rst.j2", command=command, results=results,
-                  between=[result for result in results if result.point.finger_um not in FINGERS_ON_AXIS],
-                  misses=[result for result in results if not result.passed],
-                  worst_current=max(results, key=lambda result: abs(result.current_error)),
-                  worst_vgs=max(results, key=lambda result: abs(result.vgs_error)),
-                  current_band=CURRENT_BAND, vgs_band=VGS_BAND_V, table=rst_table(header, rows),
+    return render("tables_check.rst.j2", command=command, results=results, figures=FIGURES,
+                  met={figure: sum(result.met(figure) for result in results) for figure in FIGURES},
+                  misses=[result for result in results if not result.passed], sections=sections(results),
                   hand=hand, hand_device=hand_device, densities=HAND_DENSITIES, hand_band=HAND_BAND,
                   slope_factor=1.0 / (thermal_voltage(temp) * hand.gm_id_hand),
                   quantity_point=QUANTITY_POINT, quantities=quantities,
@@ -317,14 +455,13 @@ def write_report(path, results, hand, quantities, command):
 
 
 def summary(results, hand, quantities):
-    misses = [result for result in results if not result.passed]
-    worst_current = max(results, key=lambda result: abs(result.current_error))
-    worst_vgs = max(results, key=lambda result: abs(result.vgs_error))
-    lines = [f"{len(results) - len(misses)} of {len(results)} points within {CURRENT_BAND * 100:g} % and "
-             f"{VGS_BAND_V * 1000:g} mV; largest errors {worst_current.current_error * 100:+.3f} % and "
-             f"{worst_vgs.vgs_error * 1000:+.3f} mV"]
-    lines += [f"miss: {result.point}: {result.current_error * 100:+.3f} %, {result.vgs_error * 1000:+.3f} mV"
-              for result in misses]
+    lines = []
+    for figure, spec in FIGURES.items():
+        worst = largest(results, figure)
+        count = sum(result.met(figure) for result in results)
+        lines.append(f"{spec.name}: {count} of {len(results)} points within {spec.band_text}, largest error "
+                     f"{spec.text(worst.errors[figure])} ({worst.point.label})")
+    lines += [f"miss: {result.point.label}: {result.errors_text()}" for result in results if not result.passed]
     lines.append(f"weak-inversion slope {hand.gm_id_hand:.2f} /V by hand, gm/ID {hand.gm_id_table:.2f} /V "
                  f"from the table ({hand.difference * 100:+.2f} %{'' if hand.passed else ', MISSED'})")
     lines += [f"{check.quantity} {quantity_cell(check.quantity, check.table)} from the table, "
