@@ -160,4 +160,6 @@ With OUT and DUMP at one voltage the divider is symmetric, so mirror codes carry
 
 cdn6_p's bias generator runs over the plan's 8 uA because its NMOS mirror branches, at a V_DS well above the diode's, carry more than their ratio. It stays under the specification's 10 uA.
 
+The table model holds the channel current alone. In cdn6_p at 85 C the PMOS card's junction generation current and the gate tunnelling from VB_C flow into OUT and into the inner nodes of the deselected chains, and both grow as OUT moves away from VDD. They add 0.014 LSB (ss 85 C) to 0.022 LSB (ff 85 C) to the change at code 10, so the schematic with an ideal 10 uA at IIN gives 0.041 LSB at ff 85 C where 0.019 is predicted (0.042 in the headroom study, fed by its mirror), and code 63 moves 0.010 to 0.016 LSB where the model gives none. In cdn6_n the same currents stay under 0.0002 LSB, because the NMOS card's gate-edge generation is 15 times smaller and its devices on OUT are 175 um wide against 620 um, so its prediction of 0.107 LSB at ss 85 C holds. The split into junction and gate currents was read from the PSP model's internal currents in a scratch run that is not kept. tests/test_stack.py runs a deck of its own (tests/cases/cdn6_p_change.spice.j2), holds the model against the channel part of the schematic's change within 5 %, and keeps the figure at the pin as a listed miss. The tables would need a junction quantity to mend it, and the figure is a sixth of the budget.
+
 The predictions are held to ngspice by the headroom study (doc/headroom.rst, doc/headroom_p.rst) and, from step 5, by signoff's compliance_prediction and bias_prediction rows. A design whose predictions miss a budget is still written, and ``make sizing`` prints each miss.

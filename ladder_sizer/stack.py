@@ -6,6 +6,11 @@ the bias generator's own solution at the corner, the input is an ideal sink of I
 OUT and DUMP are held. Voltages are magnitudes from the block's rail, so an NMOS and a PMOS
 divider are the same problem on different tables. The deselected device of each pair keeps its
 gate on the rail and its leakage is counted, as it is at the block's terminals.
+
+Only the channel current is modelled, since the tables hold no other. In the PMOS twin at 85 C
+the junction generation and gate tunnelling currents into OUT, and into the deselected chains'
+inner nodes, add 0.014 (ss) to 0.022 LSB (ff) to the change over the output range at code 10,
+which the model misses.
 """
 
 import math

@@ -1,13 +1,16 @@
 import math
 import tomllib
+from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 
-from ladder_sizer import sizing, stack
+from ladder_sizer import kit, sizing, spice, stack
+from ladder_sizer.cellbench import load_corners
 from ladder_sizer.stack import Stack, StackError
 
-from conftest import SIZING
+from conftest import ROOT, SIZING
 
 IIN = 10e-6
 LSB = IIN / 64
@@ -286,3 +289,200 @@ def test_parts_of_the_committed_sizing():
     assert (parts["cascodeb_0"].gate, parts["cascodeb_0"].drain) == ("c", "dump")
     assert (parts["ma3_0"].drain, parts["mc"].source, parts["mc"].drain) == ("sc", "sc", "out")
     assert len(parts) == 49
+
+
+# change over OUT at 85 C against the schematic
+
+CASES = Path(__file__).parent / "cases"
+NETLIST_P = ROOT / "cells" / "cdn6_p.spice"
+CHANGE_CORNERS = ("ff_85", "tt_85", "ss_85")
+CHANGE_CODES = (0, 10, 63)
+# magnitudes from VDD, so OUT runs from 0.2 to 0.7 V, and DUMP sits at 0.45 V
+OUT_HIGH_V, OUT_LOW_V = 1.0, 0.5
+# the model comes within 3 % of the schematic's channel part at these corners
+CHANGE_BAND = 0.05
+LEAKAGE_MISS = ("the tables hold the channel current alone, and the junction generation and gate tunnelling "
+                "currents into OUT and the deselected chains add 0.014 to 0.022 LSB at 85 C (at ff code 10, 0.041 "
+                "simulated against 0.019 predicted, and at code 63, 0.016 against 0.000)")
+
+
+class SchematicError(Exception):
+    pass
+
+
+def subckt_lines(text, name):
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    except StopIteration:
+        raise SchematicError(f"the netlist has no subcircuit {name}") from None
+    body = []
+    for line in lines[start + 1:]:
+        if line.startswith(".ends"):
+            return body
+        body.append(line)
+    raise SchematicError(f"subcircuit {name} has no .ends")
+
+
+def devices_on_out(text, block="cdn6_p"):
+    """Instance path of the device with its drain on OUT in each cell, bottom bit first, then MC."""
+    paths = []
+    for owner, prefix in [(f"{block}_cell{index}", f"xcell{index}.") for index in range(sizing.BITS)] + [(block, "")]:
+        tops = [line.split()[0].lower() for line in subckt_lines(text, owner)
+                if line.startswith("XM") and line.split()[1] == "OUT"]
+        if len(tops) != 1:
+            raise SchematicError(f"{owner} has {len(tops)} devices with the drain on OUT, not one")
+        paths.append(prefix + tops[0])
+    return paths
+
+
+def change_deck(corner, design, tops):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined,
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    return environment.get_template("cdn6_p_change.spice.j2").render(
+        corner=corner, library=kit.mos_library(design["kit"]), netlist=NETLIST_P, iin=design["iin_ua"] * 1e-6,
+        iref=design["iref_ua"] * 1e-6, dump=corner.vdd - NOMINAL_V,
+        out_volts=[corner.vdd - OUT_HIGH_V, corner.vdd - OUT_LOW_V], codes=CHANGE_CODES,
+        bits=list(range(sizing.BITS)), tops=tops, marker=spice.MARKER)
+
+
+def currents_at_out(raw, tops, out_volts):
+    """{code: (I(OUT), channel current of the selected devices on OUT)}, each at OUT_HIGH_V and OUT_LOW_V."""
+    def vector(name):
+        if name not in raw:
+            raise SchematicError(f"the run holds no {name}")
+        values = np.asarray(raw[name], dtype=float)
+        if values.shape != (2,) or not np.all(np.isfinite(values)):
+            raise SchematicError(f"{name} holds {values.size} values, not two finite ones")
+        return values
+
+    if not np.allclose(vector("v(out)"), out_volts, atol=1e-9):
+        raise SchematicError(f"OUT ran over {vector('v(out)')} V, not {out_volts} V")
+    result = {}
+    for code in CHANGE_CODES:
+        selected = [top for index, top in enumerate(tops) if index == sizing.BITS or code >> index & 1]
+        channel = sum(vector(f"@n.xcode{code}.{top}.nsg13_lv_pmos[ids]") for top in selected)
+        result[code] = (vector(f"i(vout{code})"), channel)
+    return result
+
+
+@pytest.fixture(scope="module")
+def schematic_change(tmp_path_factory):
+    """cdn6_p on its schematic at each of CHANGE_CORNERS, one ngspice run a corner."""
+    data = tomllib.loads((ROOT / "sizing" / "cdn6_p.toml").read_text())
+    _, corners = load_corners(ROOT / "signoff" / "cdn6_p.limits.toml")
+    corners = [corner for corner in corners if corner.name in CHANGE_CORNERS]
+    tops = devices_on_out(NETLIST_P.read_text())
+    folder = tmp_path_factory.mktemp("change")
+    runs = [spice.Run(corner.name, folder / corner.name, change_deck(corner, data["design"], tops),
+                      (("change.raw", ()),)) for corner in corners]
+    results = spice.execute_all(runs, data["design"]["kit"], 2)
+    return {corner.name: currents_at_out(results[corner.name]["change.raw"], tops,
+                                         [corner.vdd - OUT_HIGH_V, corner.vdd - OUT_LOW_V]) for corner in corners}
+
+
+def schematic_change_lsb(currents, code, channel_only):
+    """I(OUT) of code at OUT_HIGH_V less that at OUT_LOW_V, in LSB at OUT_HIGH_V. I(OUT) moves one
+    way over the range at these corners, so its ends give the spread."""
+    lsb = (currents[63][0][0] - currents[0][0][0]) / 63
+    pin, channel = currents[code]
+    values = channel if channel_only else pin
+    return float((values[0] - values[1]) / lsb)
+
+
+def change_over_out(model_stack, code, channel_only):
+    """The same figure on the model, at DUMP = NOMINAL_V."""
+    sides = model_stack.chain_sides()
+    selected = [position for position, part in enumerate(model_stack.parts) if part.drain == "out"
+                and (sides[position] is None or code >> sides[position][0] & 1)]
+    currents = []
+    for out in (OUT_HIGH_V, OUT_LOW_V):
+        operating = model_stack.solve([0, code, 63], out, NOMINAL_V)
+        output = operating.currents[1, selected].sum() if channel_only else operating.out[1]
+        currents.append((output, (operating.out[2] - operating.out[0]) / 63))
+    (high, lsb), (low, _) = currents
+    return float((high - low) / lsb)
+
+
+def within_band(predicted, simulated):
+    return abs(float(predicted) / float(simulated) - 1) < CHANGE_BAND
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", CHANGE_CORNERS)
+def test_channel_change_against_the_schematic(divider_model, schematic_change, corner):
+    model_stack, _, _ = divider_stack(divider_model, "cdn6_p", corner)
+    simulated = schematic_change_lsb(schematic_change[corner], 10, channel_only=True)
+    predicted = change_over_out(model_stack, 10, channel_only=True)
+    assert within_band(predicted, simulated), \
+        f"{corner} code 10: {predicted:+.4f} LSB, the schematic's channel {simulated:+.4f} LSB"
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner, code", [("ff_85", 10), ("tt_85", 10), ("ss_85", 10), ("ff_85", 63)])
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=LEAKAGE_MISS)
+def test_pin_change_against_the_schematic(divider_model, schematic_change, corner, code):
+    model_stack, _, _ = divider_stack(divider_model, "cdn6_p", corner)
+    simulated = schematic_change_lsb(schematic_change[corner], code, channel_only=False)
+    predicted = change_over_out(model_stack, code, channel_only=False)
+    assert within_band(predicted, simulated), \
+        f"{corner} code {code}: {predicted:+.4f} LSB, the schematic's pin {simulated:+.4f} LSB"
+
+
+def test_band_edges():
+    assert within_band(0.0189 * (1 + CHANGE_BAND - 1e-4), 0.0189)
+    assert not within_band(0.0189 * (1 + CHANGE_BAND + 1e-4), 0.0189)
+    assert within_band(0.0189 * (1 - CHANGE_BAND + 1e-4), 0.0189)
+    assert not within_band(0.0189 * (1 - CHANGE_BAND - 1e-4), 0.0189)
+    assert not within_band(math.nan, 0.0189)
+    with pytest.raises(ZeroDivisionError):
+        within_band(0.0189, 0.0)
+
+
+def test_devices_on_out_of_the_committed_netlist():
+    tops = devices_on_out(NETLIST_P.read_text())
+    assert tops == ["xcell0.xma4"] + [f"xcell{index}.xma8" for index in range(1, 6)] + ["xmc"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMA8 OUT VBC DA1D VDD sg13_lv_pmos w=80u", "XMA8 OUTX VBC DA1D VDD sg13_lv_pmos w=80u",
+     "cdn6_p_cell3 has 0 devices with the drain on OUT"),
+    ("XMA5 DUMP VBC DA2 VDD", "XMA5 OUT VBC DA2 VDD", "cdn6_p_cell0 has 2 devices"),
+    (".subckt cdn6_p_cell2 ", ".subckt cdn6_p_cellx ", "no subcircuit cdn6_p_cell2"),
+])
+def test_garbled_netlist_fails(old, new, message):
+    text = NETLIST_P.read_text()
+    assert text.count(old) == 1
+    with pytest.raises(SchematicError, match=message):
+        devices_on_out(text.replace(old, new))
+
+
+def fake_run(tops):
+    raw = {"v(out)": np.array([0.2, 0.7])}
+    for code in CHANGE_CODES:
+        raw[f"i(vout{code})"] = np.array([1.0, 1.0]) * (code + 1) * LSB
+        for top in tops:
+            raw[f"@n.xcode{code}.{top}.nsg13_lv_pmos[ids]"] = np.array([1e-9, 1e-9])
+    return raw
+
+
+def test_reading_the_run():
+    tops = devices_on_out(NETLIST_P.read_text())
+    currents = currents_at_out(fake_run(tops), tops, [0.2, 0.7])
+    assert currents[10][1] == pytest.approx([3e-9, 3e-9])
+    assert schematic_change_lsb(currents, 10, channel_only=False) == 0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda raw: raw.pop("i(vout10)"), "no i\\(vout10\\)"),
+    (lambda raw: raw.pop("@n.xcode63.xmc.nsg13_lv_pmos[ids]"), "no @n.xcode63.xmc"),
+    (lambda raw: raw.update({"i(vout0)": np.array([LSB, math.nan])}), "not two finite ones"),
+    (lambda raw: raw.update({"v(out)": np.array([0.2])}), "holds 1 values"),
+    (lambda raw: raw.update({"v(out)": np.array([0.2, 0.45])}), "OUT ran over"),
+])
+def test_garbled_run_fails(edit, message):
+    tops = devices_on_out(NETLIST_P.read_text())
+    raw = fake_run(tops)
+    edit(raw)
+    with pytest.raises(SchematicError, match=message):
+        currents_at_out(raw, tops, [0.2, 0.7])
