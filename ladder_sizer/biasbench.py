@@ -250,12 +250,17 @@ def figure(value, scale=1000, digits=1):
     return f"{value * scale:.{digits}f}"
 
 
+def worst_line(rows):
+    """(corner, line, difference) of the line voltage furthest from its prediction at any corner."""
+    largest = {row.corner.name: row.largest for row in rows}
+    corner = largest_difference({name: value for name, (_, value) in largest.items()})[0]
+    return (corner, *largest[corner])
+
+
 def report(sizing, rows, starts, tables, path, command):
     gen = bias.sized_generator(sizing)
-    largest = {row.corner.name: row.largest for row in rows}
-    worst_corner = largest_difference({name: value for name, (_, value) in largest.items()})[0]
+    worst_corner, worst_name, worst_value = worst_line(rows)
     worst_row = next(row for row in rows if row.corner.name == worst_corner)
-    overall = abs(largest[worst_corner][1])
 
     sizes = [(f"VB{line.name.upper()}", f"{line.replica.fingers} x {line.replica.finger_um:g} / {line.replica.l_um:g}",
               f"{line.lower.fingers} x {line.lower.finger_um:.2f} / {line.lower.l_um:g}",
@@ -311,8 +316,8 @@ def report(sizing, rows, starts, tables, path, command):
         "Line voltages at every corner",
         "-----------------------------",
         "",
-        f"The largest difference between a simulated and a predicted line voltage is {overall * 1000:.2f} mV "
-        f"(VB{largest[worst_corner][0].upper()} at {worst_corner}). The aim is {AIM_V * 1000:.0f} mV and the "
+        f"The largest difference between a simulated and a predicted line voltage is {abs(worst_value) * 1000:.2f} "
+        f"mV (VB{worst_name.upper()} at {worst_corner}). The aim is {AIM_V * 1000:.0f} mV and the "
         "specification's band (bias_prediction) is 15 mV. The step margin is the smallest simulated step less "
         "its target, in U_T, and the current is the generator's current from VDD, with IREF.",
         "",
@@ -361,11 +366,20 @@ def report(sizing, rows, starts, tables, path, command):
                    for index, line in enumerate(bias.LINE_NAMES)]),
         "",
     ])
+    printed = summary(rows, starts, (table_step, hand_ut), (hand_vb, simulated_vb))
     if path:
         write_atomic(path, text)
+    return printed
+
+
+def summary(rows, starts, step, line):
+    """The printed lines: worst line error, latest start-up and both hand checks, in mV and us."""
+    corner, name, value = worst_line(rows)
+    if not starts:
+        raise BiasBenchError("there is no start-up run to summarise")
     return "\n".join([
-        f"largest line error {overall * 1000:.2f} mV (VB{largest[worst_corner][0].upper()} at {worst_corner})",
+        f"largest line error {abs(value) * 1000:.2f} mV (VB{name.upper()} at {corner})",
         f"start-up settled after {max(start.settle_s for start in starts) * 1e6:.2f} us at most",
-        f"hand step {table_step:.3f} U_T against {hand_ut:.3f}; hand VB{HAND_LINE} {hand_vb * 1000:.2f} mV "
-        f"against {simulated_vb * 1000:.2f} mV",
+        f"hand step {step[0]:.3f} U_T against {step[1]:.3f}; hand VB{HAND_LINE} {line[0] * 1000:.2f} mV "
+        f"against {line[1] * 1000:.2f} mV",
     ])

@@ -230,12 +230,13 @@ def bisect(evaluate, low, high, max_points=MAX_POINTS, first=None):
     """
     values, tried = {}, []
 
+    # Every call counts, a repeated step too, so that a search going round in circles stops.
     def at(steps):
-        if steps not in values:
-            if len(values) >= max_points:
-                raise TrimError(f"the bisection did not close on one step in {max_points} points")
-            values[steps] = float(evaluate(steps))
-            tried.append((steps, values[steps]))
+        if len(tried) >= max_points:
+            raise TrimError(f"the bisection did not close on one step in {max_points} points; the bracket "
+                            f"was still {width_of(low):.2f} to {width_of(high):.2f} um")
+        values[steps] = float(evaluate(steps))
+        tried.append((steps, values[steps]))
         return values[steps]
 
     if low >= high:
@@ -256,6 +257,9 @@ def bisect(evaluate, low, high, max_points=MAX_POINTS, first=None):
             else:
                 share = values[low] / (values[low] - values[high])
                 interior = min(max(low + round(share * (high - low)), low + 1), high - 1)
+        if not low < interior < high:
+            raise TrimError(f"the bisection stepped to {width_of(interior):.2f} um, outside its bracket of "
+                            f"{width_of(low):.2f} to {width_of(high):.2f} um")
         value = at(interior)
         if value == 0:
             return Search(interior, 0.0, tried)

@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from collections import Counter
@@ -86,17 +87,143 @@ def start_trace(late_line, late_s):
 def test_start_up_settles_when_its_last_line_does(late_line):
     point = {"line": [FINALS[name] + (4e-4 if name == late_line else 1e-4) for name in LINE_NAMES]}
     start = biasbench.startup("startup_ss_0", start_trace(late_line, 7.5e-6), point)
-    assert abs(start.settle_s - 7.5e-6) <= STEP
+    # the first sample back inside the band, at or after 7.5 us
+    assert start.settle_s == TIME[np.argmax(TIME >= 7.5e-6)]
     assert start.end_error_v == pytest.approx(4e-4)
     assert start.final == pytest.approx(FINALS)
     assert start.end_current == pytest.approx(7.6e-6)
 
 
+def test_start_up_ends_on_the_last_sample():
+    data = start_trace("5", 2e-6)
+    data["v(vb3)"] = data["v(vb3)"].copy()
+    data["v(vb3)"][-1] += 5e-4
+    data["i(vdd)"] = np.linspace(-7.0e-6, -7.6e-6, TIME.size)
+    start = biasbench.startup("startup_ss_0", data, {"line": list(FINALS.values())})
+    assert start.final["3"] == FINALS["3"] + 5e-4
+    assert start.end_error_v == pytest.approx(5e-4)
+    assert start.end_current == pytest.approx(7.6e-6)
+
+
+def test_line_exactly_on_the_band_edge_has_settled():
+    # a line held at 1 mV against an op value of 0 V is exactly SETTLED_V away in floating point
+    data = start_trace("5", 2e-6)
+    data["v(vbc)"] = np.full(TIME.size, biasbench.SETTLED_V)
+    point = {"line": [0.0 if name == "c" else FINALS[name] for name in LINE_NAMES]}
+    start = biasbench.startup("startup_ss_0", data, point)
+    assert start.settle_s == TIME[np.argmax(TIME >= 2e-6)]
+
+
 def test_line_still_moving_at_the_end_fails():
     data = start_trace("5", 2e-6)
-    data["v(vb2)"] = np.linspace(0.0, FINALS["2"], TIME.size)
-    with pytest.raises(BiasBenchError, match="line 2 has not settled at the end"):
+    data["v(vb2)"] = np.linspace(0.0, FINALS["2"] - 2e-3, TIME.size)
+    with pytest.raises(BiasBenchError, match=r"run startup_ss_0: line 2 has not settled at the end "
+                                             r"\(448\.00 mV against 450\.00 mV at the op\)"):
         biasbench.startup("startup_ss_0", data, {"line": list(FINALS.values())})
+
+
+# printed summary
+
+def corner_row(name, worst, difference):
+    """A corner whose line worst is off its prediction by difference and every other line by 0.1 mV."""
+    predicted = {"line": list(FINALS.values())}
+    simulated = {"line": [FINALS[line] + (difference if line == worst else 1e-4) for line in LINE_NAMES]}
+    return biasbench.CornerResult(Corner(name, name.split("_")[0], 1.2, float(name.split("_")[1])),
+                                  predicted, simulated)
+
+
+def start_result(name, settle_s):
+    return biasbench.Startup(f"startup_{name}", settle_s, dict(FINALS), 2e-4, 7.6e-6)
+
+
+SUMMARY = ["largest line error 12.10 mV (VB1 at ff_85)",
+           "start-up settled after 7.50 us at most",
+           "hand step 0.973 U_T against 1.946; hand VB5 226.64 mV against 226.10 mV"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_gives_the_worst_line_and_latest_start_in_mv_and_us(order):
+    rows = [corner_row("tt_27", "3", 8.1e-3), corner_row("ff_85", "1", -12.1e-3)][::order]
+    starts = [start_result("ss_0", 7.5e-6), start_result("ff_85", 3.25e-6)][::order]
+    text = biasbench.summary(rows, starts, (0.973, 1.946), (0.22664, 0.2261))
+    assert text.splitlines() == SUMMARY
+
+
+def test_summary_without_rows_or_starts_fails():
+    with pytest.raises(BiasBenchError, match="no difference to pick the largest from"):
+        biasbench.summary([], [start_result("ss_0", 7.5e-6)], (1.0, 1.0), (0.2, 0.2))
+    with pytest.raises(BiasBenchError, match="there is no start-up run to summarise"):
+        biasbench.summary([corner_row("tt_27", "3", 1e-3)], [], (1.0, 1.0), (0.2, 0.2))
+
+
+# the bench's runs read back
+
+def fake_bench(calls):
+    """execute_all stand-in: every op run at its own VB5 level and VDD current, start-ups settling at
+    3 us (ss_0) and 5 us (ff_85)."""
+    def execute_all(runs, kit_name, jobs):
+        calls.append(([run.name for run in runs], kit_name, jobs))
+        results = {}
+        for index, run in enumerate(runs):
+            if run.name.startswith("op_"):
+                table = op_table()
+                table["v(xbias.r5)"] = np.array([0.1 + 0.001 * index])
+                table["i(vdd)"] = np.array([-7.6e-6 - 1e-9 * index])
+                results[run.name] = {"op.dat": table}
+            else:
+                results[run.name] = {"startup.dat": start_trace("c", 3e-6 if run.name.endswith("ss_0") else 5e-6)}
+        return results
+    return execute_all
+
+
+def test_bench_reads_every_run_into_its_corner(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(biasbench, "execute_all", fake_bench(calls))
+    # without a limits file the bench takes the design's own from signoff/
+    monkeypatch.chdir(ROOT)
+    sizing, rows, starts = biasbench.simulate(SIZING, None, tmp_path, jobs=2, command=COMMAND)
+    names = [corner.name for corner in CORNERS]
+    assert calls == [([f"op_{name}" for name in names] + ["startup_ss_0", "startup_ff_85"], "ihp-sg13g2", 2)]
+    assert [row.corner.name for row in rows] == names
+    predicted = biasbench.bias.predictions(sizing)
+    for index, row in enumerate(rows):
+        assert row.predicted == predicted[row.corner.name]
+        assert row.simulated["level"][0] == pytest.approx(0.1 + 0.001 * index)
+        assert row.simulated["vdd_current"] == pytest.approx(7.6e-6 + 1e-9 * index)
+    assert [start.corner for start in starts] == ["startup_ss_0", "startup_ff_85"]
+    assert [start.settle_s for start in starts] == [TIME[np.argmax(TIME >= when)] for when in (3e-6, 5e-6)]
+
+
+def test_bench_of_a_corner_without_a_prediction_fails(monkeypatch, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text() + '\n[[corner]]\nname = "tt_50"\nprocess = "tt"\nvdd = 1.2\ntemp = 50\n')
+    calls = []
+    monkeypatch.setattr(biasbench, "execute_all", fake_bench(calls))
+    with pytest.raises(BiasBenchError, match=r"the sizing file has no prediction for tt_50; run "
+                                             r"`python -m ladder_sizer bias` on it"):
+        biasbench.simulate(SIZING, limits, tmp_path, jobs=2, command=COMMAND)
+    assert calls == []
+
+
+# hand checks on the tables
+
+@pytest.mark.ngspice
+def test_hand_line_on_the_predicted_point_gives_the_predicted_line(device_tables):
+    predicted = biasbench.bias.predictions(committed())
+    rows = []
+    for corner in (SS_0, TT_27):
+        simulated = dict(predicted[corner.name], replica=[0.9375e-6] * len(LINE_NAMES))
+        rows.append(biasbench.CornerResult(corner, predicted[corner.name], simulated))
+    hand, line = biasbench.hand_line(committed(), device_tables, rows)
+    assert line == predicted["tt_27"]["line"][0]
+    assert abs(hand - line) <= biasbench.HAND_LINE_BAND_V
+
+
+@pytest.mark.ngspice
+def test_hand_step_against_the_log_of_the_width_ratio(device_tables):
+    table_step, hand = biasbench.hand_step(device_tables)
+    assert hand == math.log1p(6)
+    assert abs(table_step / hand - 1) < biasbench.HAND_STEP_BAND
 
 
 # decks and netlist
@@ -116,8 +243,31 @@ def test_op_deck():
     assert all(words[1] == words[3] == words[4] == "0" and words[5] == "sg13_lv_nmos" for words in loads)
     sizes = {words[2]: " ".join(words[6:]) for words in loads}
     assert sizes["vb5"] == "w=160u l=7u ng=16"
+    assert sizes["vbc"] == "w=10u l=7u ng=2"
     assert sizes["vb1"] == "w=10u l=7u ng=1"
     assert sizes["vb0"] == "w=5u l=7u ng=1"
+
+
+def test_columns_of_each_run():
+    lines = [f"v(vb{name})" for name in LINE_NAMES] + [f"v(xbias.r{name})" for name in LINE_NAMES]
+    assert biasbench.columns("op") == tuple(lines + [f"ids_mb{name}" for name in LINE_NAMES] + ["i(vdd)"])
+    assert biasbench.columns("startup") == ("time", *lines, "i(vdd)")
+
+
+def test_bench_runs_every_corner_and_both_start_ups(tmp_path):
+    runs = biasbench.bench_runs(committed(), CORNERS, tmp_path, COMMAND)
+    names = [f"op_{corner.name}" for corner in CORNERS] + ["startup_ss_0", "startup_ff_85"]
+    assert [run.name for run in runs] == names
+    assert [run.folder for run in runs] == [tmp_path / name for name in names]
+    assert runs[-1].outputs == (("startup.dat", biasbench.columns("startup")),)
+    assert runs[-1].deck.splitlines()[0].startswith("cdn6_n_bias start-up at ff_85")
+
+
+@pytest.mark.parametrize("name", biasbench.STARTUP_CORNERS)
+def test_bench_without_a_start_up_corner_fails(name, tmp_path):
+    corners = [corner for corner in CORNERS if corner.name != name]
+    with pytest.raises(BiasBenchError, match=f"the limits file has no corner {name} for the start-up run"):
+        biasbench.bench_runs(committed(), corners, tmp_path, COMMAND)
 
 
 def test_start_up_deck():
@@ -203,6 +353,15 @@ def test_report_matches_the_committed_one(bench, device_tables, tmp_path):
     assert all(corner.name in text for corner in CORNERS)
     assert text == committed_text
 
+    # the printed summary gives the report's own figures
+    printed = biasbench.report(sizing, rows, starts, device_tables, None, command).splitlines()
+    error = re.search(r"line voltage is (\d+\.\d\d mV \(VB\w+ at \w+\))", text).group(1)
+    assert printed[0] == f"largest line error {error}"
+    start_up = text.split("\nStart-up\n", 1)[1].split("\nHand checks\n", 1)[0]
+    settled = [float(row.split()[1]) for row in start_up.splitlines() if row.startswith(("ss_", "ff_"))]
+    assert len(settled) == len(biasbench.STARTUP_CORNERS)
+    assert printed[1] == f"start-up settled after {max(settled):.2f} us at most"
+
 
 @pytest.mark.ngspice
 def test_report_that_cannot_be_written_leaves_nothing(bench, device_tables, tmp_path):
@@ -222,14 +381,16 @@ def test_line_away_from_its_op_at_the_end_fails():
         biasbench.startup("startup_ff_85", data, point)
 
 
-def test_line_settled_just_before_half_the_run_passes():
+def test_line_settled_at_half_the_run_passes():
     half = TIME[-1] * biasbench.SETTLED_BY
-    start = biasbench.startup("startup_ff_85", start_trace("0", half - 2 * STEP),
-                              {"line": list(FINALS.values())})
-    assert start.settle_s <= half
+    assert TIME[TIME.size // 2] == half
+    start = biasbench.startup("startup_ff_85", start_trace("0", half), {"line": list(FINALS.values())})
+    assert start.settle_s == half
 
 
-def test_line_settled_just_after_half_the_run_fails():
+def test_line_settled_one_sample_after_half_the_run_fails():
     half = TIME[-1] * biasbench.SETTLED_BY
-    with pytest.raises(BiasBenchError, match=r"line 0 has not settled at the end .* later than 50% of the run"):
-        biasbench.startup("startup_ff_85", start_trace("0", half + 2 * STEP), {"line": list(FINALS.values())})
+    with pytest.raises(BiasBenchError, match=r"run startup_ff_85: line 0 has not settled at the end \(it stays "
+                                             r"within 1 mV of its op value only from 100\.0 us, later than 50% "
+                                             r"of the run\)"):
+        biasbench.startup("startup_ff_85", start_trace("0", half + STEP / 2), {"line": list(FINALS.values())})

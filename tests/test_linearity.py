@@ -70,3 +70,9 @@ def test_value_that_is_not_a_number_fails(bad):
 def test_code_given_twice_fails():
     with pytest.raises(LinearityError, match="a code is given twice"):
         worst_code([5, 5], [0.1, -0.1])
+
+
+@pytest.mark.parametrize("codes, values", [([15, 48], [-0.03186, 0.03194]), ([48, 15], [0.03194, -0.03186])])
+def test_a_tie_at_four_places_goes_to_the_lowest_code_though_the_higher_is_larger_beyond(codes, values):
+    # both are written as 0.0319; code 48 is the larger only in the fifth place
+    assert worst_code(codes, values) == (15, -0.03186)
