@@ -21,6 +21,37 @@ def edit_sizing(text, section, key, value):
     raise KeyError(f"[{section}] {key} is not in the sizing file")
 
 
+# CI has two cores, and every ngspice run of the tests takes one thread
+MAX_TEST_JOBS = 2
+RUNNING_MODULES = ("biasbench", "cellbench", "headroom", "tablecheck", "tables", "trimcheck")
+
+
+class TooManyJobs(AssertionError):
+    pass
+
+
+def held_to_two(execute_all):
+    def held(runs, kit_name, jobs, *args, **kwargs):
+        if jobs is None or jobs > MAX_TEST_JOBS:
+            raise TooManyJobs(f"a test asks for {jobs} ngspice runs at once, more than {MAX_TEST_JOBS}")
+        return execute_all(runs, kit_name, jobs, *args, **kwargs)
+    return held
+
+
+@pytest.fixture(scope="session", autouse=True)
+def two_ngspice_runs_at_once():
+    """Fail any test that would start more ngspice runs at once than CI has cores."""
+    import importlib
+
+    from ladder_sizer import spice
+
+    with pytest.MonkeyPatch.context() as patch:
+        held = held_to_two(spice.execute_all)
+        for name in RUNNING_MODULES:
+            patch.setattr(importlib.import_module(f"ladder_sizer.{name}"), "execute_all", held)
+        yield
+
+
 @pytest.fixture
 def pdk_root(tmp_path, monkeypatch):
     """A PDK_ROOT that holds an empty ihp-sg13g2 folder, which is all the sizing check looks for."""

@@ -473,7 +473,7 @@ def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cellbench")
     report = folder / "cell5_split.rst"
     result = cellbench.cellbench(
-        SIZING, SCHEMATIC, LIMITS, folder / "build", jobs=3, report=report,
+        SIZING, SCHEMATIC, LIMITS, folder / "build", jobs=2, report=report,
         command="python -m ladder_sizer cellbench test", corner_names=CORNERS)
     return result, report
 
@@ -487,7 +487,7 @@ def operating_points(tmp_path_factory):
     runs = [cellbench.op_run(sizing, f"{corner.name}_{a5}", folder / f"{corner.name}_{a5}",
                              sizing["cell5"]["upper_finger_um"], "test", a5=a5, corner=corner)
             for corner in corners if corner.name in CORNERS for a5 in (True, False)]
-    results = cellbench.execute_all(runs, sizing["design"]["kit"], 3)
+    results = cellbench.execute_all(runs, sizing["design"]["kit"], 2)
     return {name: result["op.dat"] for name, result in results.items()}
 
 
@@ -495,6 +495,7 @@ def split_of(bench, name):
     return next(split for split in bench[0].splits if split.corner.name == name)
 
 
+@pytest.mark.ngspice
 def test_bench_runs_every_corner_asked(bench):
     result, report = bench
     assert result.netlist_type == "schematic"
@@ -504,6 +505,7 @@ def test_bench_runs_every_corner_asked(bench):
     assert "made on the schematic netlist" in text
 
 
+@pytest.mark.ngspice
 @pytest.mark.xfail(strict=True, reason="listed miss: at the whole-divider trim of MA6 (6.76 um) the code-32 "
                                        "weight on this bench is -0.45 LSB at tt_27 and -0.41 LSB at ff_85, "
                                        "past the 0.1 LSB aim, since the bench's lines and stack are not the "
@@ -512,6 +514,7 @@ def test_corners_meet_aim(bench):
     assert all(split.met for split in bench[0].splits)
 
 
+@pytest.mark.ngspice
 def test_missed_corners_are_listed(bench):
     result, report = bench
     missed = [split for split in result.splits if not split.met]
@@ -522,6 +525,7 @@ def test_missed_corners_are_listed(bench):
         assert "Every corner meets the aim." in report.read_text()
 
 
+@pytest.mark.ngspice
 def test_report_gives_leakage_at_every_corner(bench):
     result, report = bench
     lines = report.read_text().splitlines()
@@ -532,6 +536,7 @@ def test_report_gives_leakage_at_every_corner(bench):
         assert float(row[6]) == pytest.approx(split.weight, abs=0.0006)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sweep_point_equals_operating_point(bench, operating_points, corner):
     split = split_of(bench, corner)
@@ -544,6 +549,7 @@ def test_sweep_point_equals_operating_point(bench, operating_points, corner):
     assert split.leak_out == pytest.approx(-low["i(vout)"][0], rel=1e-3)
 
 
+@pytest.mark.ngspice
 def test_r1_and_r2_at_ff_85_are_alike(bench):
     # MA4 and MA5 sit below S4 on this bench with MA6 at the whole-divider trim, on both sides alike
     split = split_of(bench, "ff_85")
@@ -551,6 +557,7 @@ def test_r1_and_r2_at_ff_85_are_alike(bench):
     assert split.r2_at(0.75) == pytest.approx(split.r1_at(0.75), rel=1e-4)
 
 
+@pytest.mark.ngspice
 def test_second_simulation_agrees(bench):
     second = bench[0].second
     assert second.corner == "ff_85"
@@ -558,6 +565,7 @@ def test_second_simulation_agrees(bench):
     assert second.sweep == pytest.approx(split_of(bench, "ff_85").weight)
 
 
+@pytest.mark.ngspice
 def test_leakage_share_matches_hand_form(bench):
     split = split_of(bench, "ff_85")
     share = split.weight - split.split
@@ -565,6 +573,7 @@ def test_leakage_share_matches_hand_form(bench):
     assert share == pytest.approx(cellbench.leakage_lsb(split), rel=0.05)
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("corner", CORNERS)
 def test_out_spread_follows_r1(bench, corner):
     # I(OUT) is I_IN (1 + r1) / (2 + r1), so it moves 64 / (2 + r1)^2 LSB a unit of r1, 16 near r1 = 0
@@ -575,6 +584,7 @@ def test_out_spread_follows_r1(bench, corner):
     assert split.out_change_lsb == pytest.approx(64 / (2 + np.mean(r1)) ** 2 * np.ptp(r1), rel=0.02)
 
 
+@pytest.mark.ngspice
 def test_hand_calculation_sign(bench):
     # MA6 narrower than the trim holds MA4 lower, so the drain and the split fall, and wider raises them
     trimmed = tomllib.loads(SIZING.read_text())["cell5"]["upper_finger_um"]
@@ -585,20 +595,23 @@ def test_hand_calculation_sign(bench):
         assert hand.offset_v * side > 0 and hand.r_sim * side > 0, hand
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("index", range(4))
 def test_hand_calculation_with_mean_gds(bench, index):
     hand = bench[0].hands[index]
     assert hand.within_band(hand.r_mean, hand.r_sim), hand
 
 
+@pytest.mark.ngspice
 @pytest.mark.parametrize("index", range(4))
 def test_hand_calculation_from_selected_device(bench, index):
     hand = bench[0].hands[index]
     assert hand.within_band(hand.r_drain_end, hand.r_sim), hand
 
 
+@pytest.mark.ngspice
 def test_failed_run_is_named(tmp_path):
     broken = SCHEMATIC.read_text().replace("sg13_lv_nmos w=160u", "nomodel w=160u", 1)
     netlist = write(tmp_path / "broken.spice", broken)
     with pytest.raises(SpiceError, match=r"1 of 5 runs failed:\n  run tt_27: ngspice"):
-        cellbench.cellbench(SIZING, netlist, LIMITS, tmp_path / "build", jobs=3, corner_names=["tt_27"])
+        cellbench.cellbench(SIZING, netlist, LIMITS, tmp_path / "build", jobs=2, corner_names=["tt_27"])

@@ -399,6 +399,17 @@ def test_compliance_is_where_a_code_moves_half_an_lsb(divider_prediction, name):
     assert moved(prediction.compliance_v + 0.002) < 0.5 < moved(prediction.compliance_v - 0.002)
 
 
+def written_worst(values):
+    """Code of the largest magnitude once written to four places, the lowest code on a tie."""
+    return min(values, key=lambda code: (-round(abs(float(values[code])), 4), code))
+
+
+def test_written_worst_takes_the_lower_of_mirror_codes():
+    assert written_worst({15: 0.03191, 48: -0.031905}) == 15
+    assert written_worst({15: -0.031905, 48: 0.03191}) == 15
+    assert written_worst({15: 0.0319, 48: -0.0320}) == 48
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", ["cdn6_n", "cdn6_p"])
 def test_change_over_the_output_range(divider_prediction, name):
@@ -407,8 +418,8 @@ def test_change_over_the_output_range(divider_prediction, name):
     outs = [model_stack.solve(codes, voltage, NOMINAL_V).out for voltage in np.linspace(1.0, 0.5, 11)]
     lsb = (outs[0][-1] - outs[0][0]) / 63
     spread = (np.max(outs, axis=0) - np.min(outs, axis=0)) / lsb
-    assert prediction.change_lsb == pytest.approx(np.max(spread), rel=1e-6)
-    assert prediction.change_code == int(np.argmax(spread))
+    assert prediction.change_code == written_worst(dict(enumerate(spread)))
+    assert prediction.change_lsb == pytest.approx(spread[prediction.change_code], rel=1e-6)
 
 
 @pytest.mark.ngspice
@@ -423,10 +434,10 @@ def test_nodes_and_linearity_at_nominal(divider_prediction, name):
     lsb = (operating.out[-1] - operating.out[0]) / 63
     # step k runs from code k - 1 to code k
     steps = {code: (operating.out[code] - operating.out[code - 1]) / lsb - 1 for code in range(1, 64)}
-    worst = max(steps, key=lambda code: abs(steps[code]))
+    worst = written_worst(steps)
     assert (prediction.dnl_code, prediction.dnl) == (worst, pytest.approx(steps[worst], abs=1e-9))
     inl = (operating.out - operating.out[0]) / lsb - codes
-    assert prediction.inl_code == int(np.argmax(np.abs(inl)))
+    assert prediction.inl_code == written_worst(dict(enumerate(inl)))
     assert prediction.inl == pytest.approx(inl[prediction.inl_code], abs=1e-9)
 
 

@@ -158,3 +158,39 @@ def test_text_rawfile_fails(tmp_path):
 def test_missing_rawfile_fails(tmp_path):
     with pytest.raises(SpiceError, match="result sweep.raw was not written"):
         spice.read_raw("t", tmp_path / "sweep.raw")
+
+
+# the tests' own limit on ngspice runs at once
+
+@pytest.mark.parametrize("jobs, refused", [(None, True), (3, True), (8, True), (2, False), (1, False)])
+def test_tests_hold_ngspice_to_two_runs_at_once(jobs, refused):
+    from conftest import TooManyJobs, held_to_two
+
+    calls = []
+    held = held_to_two(lambda runs, kit_name, jobs: calls.append(jobs) or {})
+    if refused:
+        with pytest.raises(TooManyJobs, match=f"asks for {jobs} ngspice runs at once, more than 2"):
+            held([], "ihp-sg13g2", jobs)
+        assert calls == []
+    else:
+        assert held([], "ihp-sg13g2", jobs) == {} and calls == [jobs]
+
+
+@pytest.mark.parametrize("module", ["biasbench", "cellbench", "headroom", "tablecheck", "tables", "trimcheck"])
+def test_every_module_that_runs_ngspice_is_held(module):
+    import importlib
+
+    from ladder_sizer import spice
+
+    imported = importlib.import_module(f"ladder_sizer.{module}")
+    assert imported.execute_all is not spice.execute_all
+    with pytest.raises(AssertionError, match="asks for None ngspice runs at once"):
+        imported.execute_all([], "ihp-sg13g2", None)
+
+
+def test_the_held_modules_are_every_one_that_runs_ngspice():
+    from conftest import ROOT, RUNNING_MODULES
+
+    running = {path.stem for path in (ROOT / "ladder_sizer").glob("*.py")
+               if path.stem != "spice" and "execute_all" in path.read_text()}
+    assert running == set(RUNNING_MODULES)
