@@ -43,9 +43,9 @@ the MA1-wider fault) have no row.
        ``tests/test_bias.py`` holds a step just under its target and a stack
        just over 0.5 V as misses. The headroom study of the whole divider on
        the schematic (``make headroom``, doc/headroom.rst) gives a compliance
-       voltage of 0.320 to 0.400 V and change_lsb of 0.081 to 0.109 LSB over
+       voltage of 0.320 to 0.400 V and change_lsb of 0.080 to 0.109 LSB over
        OUT 0.5 to 1.0 V at ss 85 C, tt 85 C, ss 0 C and ff 85 C, within the
-       plan's 0.25 LSB, and cdn6_p 0.009 to 0.041 LSB (doc/headroom_p.rst).
+       plan's 0.25 LSB, and cdn6_p 0.009 to 0.042 LSB (doc/headroom_p.rst).
        The compliance and compliance_mc rows (the specification's
        0.5 LSB over OUT 0.5 to 1.0 V) are built in step 5 and held on the
        extracted netlist in step 6.
@@ -245,7 +245,7 @@ of row A.
        the worst weight with DUMP at VDD, leakage counted, is -0.074 LSB
        (ss 0 C). The design files give DUMP from 0.5 V to VDD (cdn6_p from
        0 to 0.7 V), and the headroom study of the whole divider runs DUMP at
-       both ends, with DNL within 0.16 LSB. The rows wait for step 5 and the
+       both ends, with DNL within 0.17 LSB. The rows wait for step 5 and the
        datasheet for step 8.
      - Fixed in cell 5. Open for the divider.
 
@@ -485,14 +485,18 @@ review's come from that model. The others come from this project's cell bench
        worst corner, against the specification's 2 us. The levers are
        charge sharing between the outgoing and incoming gate, more branch
        current for VB5 and VB4 within the 10 uA row, and a smaller MSB gate.
-     - The headroom study ran the code steps on the schematic at ff and
-       ss 85 C (doc/headroom.rst). Fed by the bench's mirror the 0-to-63 step
-       settles in 0.78 to 0.83 us, but fed by an ideal source it takes
-       1.42 us (ff 85 C) and 1.61 us (ss 85 C), past the 1.4 us aim though
-       within 2 us. VB5 falls from 292 to 165 mV and recovers at its 0.94 uA
-       branch current. So one of the levers is needed before the layout,
-       and this stays open. cdn6_p settles in 0.40 to 0.74 us. The settling
-       and settling_mc rows, step 5. Row J covers the chain's share.
+     - The headroom study runs the code steps on the schematic at ss 85 C,
+       tt 85 C, ss 0 C and ff 85 C (``make headroom``, doc/headroom.rst),
+       fed once by the bench's 1:1 mirror of 40 x 10/10 um and once by an
+       ideal source (row S3). With the mirror the 0-to-63 step settles in
+       1.09 to 1.31 us, within the aim, and with the ideal source in 1.42 us
+       (ff 85 C) to 1.61 us (ss 85 C), past the 1.4 us aim though within
+       2 us. The review of the sizing gave 1.08 to 1.30 us and 1.41 to
+       1.62 us with the same feeds in a deck of its own. One of the levers
+       is needed before the layout, and this stays open. cdn6_p
+       settles in 0.80 to 0.98 us with the mirror and 0.52 to 0.61 us with
+       the ideal source (doc/headroom_p.rst). The settling and settling_mc
+       rows, step 5. Row J covers the chain's share.
    * - 14
      - MA6 is not saturated below cell 5, so its starting width was short
      - V_DS6 = S_C - S_(k-2) is 4.75, 3.25, 2.0 and 1.0 U_T in cells 5 to 2,
@@ -520,3 +524,207 @@ review's come from that model. The others come from this project's cell bench
        sensitivity from the tables. Cell 5 keeps 160/7 um (1,120 um2).
      - ratio_sigma_prediction with the mismatch bench, step 4, and dnl_mc
        and dnl_mc_cold_hot, step 5.
+
+Review of the whole-block layout
+--------------------------------
+
+The plan gained a section on the whole block, and one fresh review read it with
+the requirements, the kit's rule and model files and a timed ngspice deck of
+about 550 devices ("Design review of the architecture", section on the
+whole-block layout). It drew, extracted and simulated nothing of the divider, so
+every figure in its failing cases is the review's. None of these rows is built
+yet, since the whole block is not laid out (layout:whole_block on the pending
+list), except row 20, which holds in the landed cell.
+
+.. list-table:: Findings on the whole-block layout
+   :header-rows: 1
+   :widths: 4 14 24 8 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 16
+     - LU.b would fail in strips of several rows
+     - In a strip of four rows of 10 um fingers, rows 2 and 3 sit 22 to
+       40 um from the nearer ring edge, while LU.b holds every part of an N+
+       area within 20 um of a tie and the kit's deck only flags a shape with
+       no part within 20 um (the review's figures).
+     - Medium
+     - Every strip of two rows or more has a tie strip between each pair of
+       rows, as the landed MSB cell already has.
+     - The project's LU.b check with cases just inside and just outside
+       20 um, step 8 (layout:latchup_check on the pending list).
+   * - 17
+     - The CI time table left out runs
+     - The linearity count left out the OUT- and DUMP-end rows and their
+       samples (306 runs in all), the compliance bench took 15.4 s a run,
+       not 6 s, and a settling run printed every 1 ns took 40 s. About 70 CPU
+       minutes in all against the plan's 25 minutes (the review's figures).
+     - High
+     - The time table counts every row's runs and cdn6_p, the settling bench
+       prints every 10 ns with a bounded time step, and runs are cut before
+       rows where CI passes 50 minutes.
+     - The stage times that ``make check`` prints. The benches of steps 5 and
+       7 are not built, so the table is not yet held by a run.
+   * - 18
+     - A neighbour's ring can hide the opened-ring fault
+     - About 94 % of a one-row strip's ring is shared with its neighbours. With
+       the ring of cell 3 opened on its top edge, cell 2's ring still closes
+       the gap in the flattened layout (the review's figures).
+     - Medium
+     - The matching check reads each division cell's ring and dummies in that
+       cell's own structure, checks the enclosure in the flattened block, and
+       the planted fault opens a shared edge.
+     - The matching check's tests and fault:guard_ring_removed, step 8, both
+       on the pending list.
+   * - 19
+     - The area estimate was low
+     - The one-row cells 3 and 2 set the strip width at about 384 um against
+       about 273 um for cell 5, and the block would reach about 110,000 um2
+       rather than 70,000 (the review's figures).
+     - Low
+     - The chains of cells 3 and 2 take a second row, each strip is estimated
+       from finger count and pitch, and the estimate is about 80,000 um2.
+     - The area row that signoff prints, step 7.
+   * - 20
+     - Trimmed widths and whole fingers
+     - The review held that a trimmed width such as 12.64 fingers of 2.5 um
+       cannot be drawn, and that rounding to whole fingers would move W past
+       LVS's tolerance.
+     - Rejected
+     - The sizing trims the finger width, not the count, so schematic and
+       layout carry the same W exactly.
+     - MA6 of cell 5 is 20 fingers of 6.76 um in ``sizing/cdn6_n.toml``, and
+       the drawn cell passes LVS in signoff.
+
+Review of the sizing
+--------------------
+
+The sizing tool had a review of its own once both blocks were sized. It ran a
+deck of its own on the committed netlist of cdn6_n, a 40-sample mismatch draw
+with a new seed, direct ngspice points against the tables, a mutation probe of
+five modules, and a trial as a new user on a machine whose python3 is Debian's
+own. Its deck reproduced the headroom study's DNL, INL, compliance and bias
+current within 0.008 LSB, 1.3 % and 0.02 uA, and its settling within 18 ns on
+the same feed. Rows S1 to S7 are what did not hold. The figures in the failing
+cases are the review's, and those in the last column come from this project's
+runs named there.
+
+.. list-table:: Findings of the review of the sizing
+   :header-rows: 1
+   :widths: 4 14 24 8 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - The committed sizing depended on the Python version
+     - With Debian's Python 3.13 first on PATH, ``make check`` failed in
+       test_committed_sizing_is_what_size_writes for both blocks. With OUT
+       and DUMP at one voltage mirror codes tie (INL +-0.0319 LSB at codes 15
+       and 48), and the last bit of a float sum picked the worst code.
+     - High
+     - The worst code is picked on values rounded to the four places the
+       sizing file holds, the lowest code winning a tie
+       (``ladder_sizer.linearity.worst_code``), and every float sum in the
+       sizing and bias models is exact (math.fsum). doc/sizing.rst states
+       the rule. The headroom study uses the same pick.
+     - ``tests/test_linearity.py`` (ties and near-ties in both orders,
+       missing, NaN and duplicate codes), test_nodes_and_linearity_at_nominal
+       and test_change_over_the_output_range against a second pick in the
+       test, and test_committed_sizing_is_what_size_writes, which passes
+       under Python 3.11 and 3.13 with the file compared exactly.
+   * - S2
+     - The design file's supply was never used
+     - A design file with vdd = 0.5 V gave exit 0 and a sizing file with the
+       1.2 V devices. The bit count was checked twice, with two rules.
+     - Medium
+     - The sizing refuses a supply that the limits file's corners do not
+       hold, in one line, and writes nothing. The bit count has one rule
+       (``ladder_sizer.design.bits_problem``).
+     - ``tests/test_sizing.py`` (a supply just inside and just outside
+       1e-9 V, both supplies named in the message, the command line's exit
+       status 2 with nothing written, tests/cases/sizing_supply_0v5.toml) and
+       ``tests/test_design.py`` (bits).
+   * - S3
+     - The bench's feeding mirror was outside the model's range
+     - The headroom study's mirror had L = 15 um, past the 10 um of the
+       model card, and set the settling figure (0.78 to 0.83 us against 1.08
+       to 1.30 us with a 1:1 mirror of 40 x 10/10 um).
+     - Medium
+     - Both blocks are fed by a 1:1 mirror of 40 x 10/10 um, stated in the
+       headroom reports, and the settling is given with that mirror and with
+       an ideal source at every study corner. The reports give the input
+       node's compliance for the datasheet.
+     - ``tests/test_bench_ranges.py`` holds every device of every bench deck
+       and committed netlist to L of 0.13 to 10 um and a finger of 0.15 um
+       or more. ``make headroom`` (doc/headroom.rst, doc/headroom_p.rst):
+       see row 13.
+   * - S4
+     - The PMOS twin's change prediction missed by a factor of 2 at 85 C
+     - change_lsb 0.019 LSB predicted against 0.041 simulated at ff 85 C.
+     - Low
+     - The table model holds the channel current alone. The PMOS card's
+       junction generation and gate tunnelling currents into OUT and into
+       the deselected chains' inner nodes add 0.014 (ss 85 C) to 0.022 LSB
+       (ff 85 C) at code 10. Mending it would need a junction quantity in
+       the tables, so the miss is listed, with its reason in doc/sizing.rst.
+       cdn6_n sees under 0.0002 LSB of it.
+     - ``tests/test_stack.py`` runs tests/cases/cdn6_p_change.spice.j2 at
+       ff, tt and ss 85 C. The model's channel part is within 5 % of the
+       schematic's (test_channel_change_against_the_schematic), and the
+       figure at the pin is a listed miss
+       (test_pin_change_against_the_schematic).
+   * - S5
+     - The table check held no point with both finger and L off the axis,
+       and held gm/ID nowhere
+     - At tt 0 C with V_SB = 0.4 V the lookup read 4.1 % high in current, and
+       gm/ID read 0.1 to 1.9 % low at held-out points.
+     - Medium
+     - 20 held-out points with both finger and L between two values of their
+       axes, and gm/ID held at every point in a band of 1 %. The misses are
+       listed, and doc/tables.rst explains them.
+     - ``make tablecheck`` (doc/tables_check.rst): 51 of 62 points within
+       1 % in current, 58 within 1 mV in V_GS and 59 within 1 % in gm/ID. The
+       misses between two lengths of the axis do not touch the sizing, which
+       takes every L from the axis. ``tests/test_tablecheck.py`` holds each
+       miss as a listed miss.
+   * - S6
+     - The pending list lacked two rows of the lock
+     - views:lef and layout:whole_block were in the lock but not in
+       signoff/pending.
+     - Low
+     - Both rows added.
+     - ``signoff lock`` passes.
+   * - S7
+     - Eleven mutations of the checks survived their tests
+     - A probe of 160 sites in headroom.py, tablecheck.py, trimcheck.py,
+       equations.py and biasbench.py left 11 real survivors.
+     - Medium
+     - A test for each, and the coarse step of the headroom study is now the
+       sizing's own CHANGE_STEP_V.
+     - Each of the 11 now fails a test, run one at a time on a copy:
+       the coarse step by
+       test_sweep_figures_take_change_lsb_again_on_the_sizings_50_mv_grid,
+       the band guard by test_the_band_must_be_positive, the Path joins by
+       test_the_study_runs_through_to_its_report (``tests/test_headroom.py``);
+       the worst pick by test_largest_picks_the_largest_magnitude_in_any_order,
+       the vdsat scale by test_quantity_cells_print_their_units, a point's L
+       off the axis by test_each_list_keeps_its_rule
+       (``tests/test_tablecheck.py``); both summary scales by
+       test_summary_gives_the_worst_line_and_latest_start_in_mv_and_us
+       (``tests/test_biasbench.py``); the midpoint and the bracket width by
+       test_bent_curve_is_halved_rather_than_crept_along,
+       test_creep_from_the_right_is_halved_too and the planted patches in
+       tests/cases/ (``tests/test_trim.py``). The tests now hold every ngspice
+       call to two runs at once (``tests/conftest.py``,
+       test_tests_hold_ngspice_to_two_runs_at_once). A probe of our own, seed
+       1224, drew 60 of 238 sites in the checks this review changed and
+       killed 52. Of the 8 survivors 3 are equivalent, and the other 5 have
+       tests since.

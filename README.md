@@ -85,10 +85,16 @@ The tables are not committed, because they are rebuilt from the kit in about fou
 | Figure | cdn6_n | cdn6_p |
 |---|---|---|
 | MSB pair | 16 x 10/7 um, sigma(DNL) 0.121 LSB at tt 0 C | 16 x 10/2 um, 0.121 LSB |
-| change_lsb over OUT 0.5 to 1.0 V, simulated (predicted) | 0.109 (0.107) LSB at ss 85 C | 0.041 (0.019) LSB at ff 85 C |
-| compliance voltage from the rail, simulated against predicted | 0.320 to 0.400 V, within 0.5 to 1.2 % | 0.315 to 0.390 V, within 0.2 to 1.4 % |
-| largest DNL over both ends of OUT and DUMP | 0.159 LSB | 0.021 LSB |
-| 0-to-63 step, bench mirror (ideal source) | 0.78 to 0.83 us (1.42 to 1.61 us) | 0.40 to 0.51 us (0.52 to 0.61 us) |
+| change_lsb over OUT 0.5 to 1.0 V from the rail, simulated (predicted) | 0.109 (0.107) LSB at ss 85 C | 0.042 (0.019) LSB at ff 85 C |
+| compliance voltage from the rail, simulated against predicted | 0.320 to 0.400 V, within -0.4 to +1.2 % | 0.315 to 0.395 V, within +0.2 to +1.9 % |
+| largest DNL over both ends of OUT and DUMP | 0.166 LSB | 0.026 LSB |
+| input node from the rail, simulated (predicted S5) | 96.5 to 120.2 mV, 3.70 to 4.10 U_T (91.9 to 119.3 mV) | 104.7 to 130.3 mV, 4.12 to 4.45 U_T (103.5 to 129.7 mV) |
+| I_IN from the bench mirror's 10 uA reference | 9.27 to 10.58 uA | 9.64 to 9.74 uA |
+| 0-to-63 step, bench mirror (ideal source) | 1.09 to 1.31 us (1.42 to 1.61 us) | 0.80 to 0.98 us (0.52 to 0.61 us) |
+
+The testbench feeds IIN from a 1:1 mirror of 40 x 10/10 um (sg13_lv_nmos for cdn6_n, sg13_lv_pmos for cdn6_p) from an ideal 10 uA reference, the plain mirror that a user of the block would build, at the longest L that the kit's model card covers. Every device of every bench deck and committed netlist stays inside the card's ranges (tests/test_bench_ranges.py). The input node sits about 4 U_T from the rail, so whatever feeds it must hold its current there, and the headroom reports give the node for the datasheet. Fed by an ideal source, cdn6_n settles later than the plan's 1.4 us aim at all four corners, though within the specification's 2 us, and this stays open (row 13 of doc/design_review.rst). cdn6_p's change over OUT is twice its prediction at 85 C because the tables hold the channel current alone and the PMOS devices' junction and gate currents flow into OUT (doc/sizing.rst).
+
+A design file is sized at the supply of the corners in its limits file. One whose vdd differs is refused with one line, and nothing is written. ladder_sizer sizes 6-bit dividers only, and the design check refuses any other bit count.
 
 ## Sign-off
 
