@@ -161,12 +161,17 @@ def table_decks():
     return decks
 
 
+def assert_in_range(decks):
+    assert decks
+    for deck_name, text in decks.items():
+        assert check_ranges(deck_name, text) >= 1
+
+
 @pytest.mark.parametrize("name", DESIGNS)
 def test_every_headroom_deck_stays_in_range(kit_folder, name):
     decks = headroom_decks(name)
     assert len(decks) == 4 * 3 + 4 * 2 + 4
-    for deck_name, text in decks.items():
-        assert check_ranges(deck_name, text) >= 1
+    assert_in_range(decks)
 
 
 @pytest.mark.parametrize("name, model, count", [("cdn6_n", "sg13_lv_nmos", 40), ("cdn6_p", "sg13_lv_pmos", 40)])
@@ -179,29 +184,21 @@ def test_the_feeding_mirror_is_one_to_one_at_ten_um(kit_folder, name, model, cou
 
 
 def test_every_cell_bench_deck_stays_in_range(kit_folder, tmp_path):
-    for deck_name, text in cell_bench_decks(tmp_path).items():
-        assert check_ranges(deck_name, text) >= 1
+    assert_in_range(cell_bench_decks(tmp_path))
 
 
 @pytest.mark.parametrize("name", DESIGNS)
 def test_every_bias_bench_deck_stays_in_range(kit_folder, tmp_path, name):
-    decks = bias_bench_decks(name, tmp_path)
-    assert decks
-    for deck_name, text in decks.items():
-        assert check_ranges(deck_name, text) >= 1
+    assert_in_range(bias_bench_decks(name, tmp_path))
 
 
 @pytest.mark.parametrize("name", DESIGNS)
 def test_every_trim_deck_stays_in_range(kit_folder, tmp_path, name):
-    decks = trim_decks(name, tmp_path)
-    assert decks
-    for deck_name, text in decks.items():
-        assert check_ranges(deck_name, text) >= 1
+    assert_in_range(trim_decks(name, tmp_path))
 
 
 def test_every_table_deck_stays_in_range(kit_folder):
-    for deck_name, text in table_decks().items():
-        assert check_ranges(deck_name, text) >= 1
+    assert_in_range(table_decks())
 
 
 @pytest.mark.parametrize("path", sorted((ROOT / "cells").glob("*.spice")), ids=lambda path: path.name)

@@ -8,6 +8,8 @@ import pytest
 from ladder_sizer import spice
 from ladder_sizer.spice import SpiceError
 
+from conftest import RUNNING_MODULES
+
 HEADER = " v(out)              v(dump)             i(vout)             i(vdump)            i(vs4)\n"
 COLUMNS = ("v(out)", "v(dump)", "i(vout)", "i(vdump)", "i(vs4)")
 
@@ -176,7 +178,7 @@ def test_tests_hold_ngspice_to_two_runs_at_once(jobs, refused):
         assert held([], "ihp-sg13g2", jobs) == {} and calls == [jobs]
 
 
-@pytest.mark.parametrize("module", ["biasbench", "cellbench", "headroom", "tablecheck", "tables", "trimcheck"])
+@pytest.mark.parametrize("module", RUNNING_MODULES)
 def test_every_module_that_runs_ngspice_is_held(module):
     import importlib
 
@@ -189,7 +191,7 @@ def test_every_module_that_runs_ngspice_is_held(module):
 
 
 def test_the_held_modules_are_every_one_that_runs_ngspice():
-    from conftest import ROOT, RUNNING_MODULES
+    from conftest import ROOT
 
     running = {path.stem for path in (ROOT / "ladder_sizer").glob("*.py")
                if path.stem != "spice" and "execute_all" in path.read_text()}
