@@ -6,6 +6,12 @@ dummies from them, so the two views hold the same devices.
 
 ROWS = 4
 
+# row placement, in um
+ROW_PITCH = 16.4
+ROW_ORIGIN = 2.0        # bottom of row 0's active
+ISLAND_GAP = 2.0        # after the main island and after each level's pair
+PAIR_GAP = 1.0          # between the two sides of a level
+
 # unit device of the main array -> (gate, drain); the source is IIN
 MAIN_UNITS = {"A": ("GA1", "DA1"), "B": ("GA2", "DA2"), "C": ("VB5", "S4")}
 
@@ -69,13 +75,13 @@ def rows(cell):
     result = []
     for pattern, pair in zip(main_patterns(cell["fingers"]), CROSSED):
         strips, gates = main_island(pattern)
-        row = [island("ndiff", cell["finger_um"], cell["l_um"], strips, gates, 2.0)]
+        row = [island("ndiff", cell["finger_um"], cell["l_um"], strips, gates, ISLAND_GAP)]
         for level, (finger_um, l_um, fingers, dummies) in enumerate(levels):
             order = pair if dummies else ("A", "B")
             for position, side in enumerate(order):
                 source, drain, gate = CHAIN[side][level]
                 strips, gates = chain_island(source, drain, gate, fingers, dummies)
-                gap = 1.0 if position == 0 else 2.0
+                gap = PAIR_GAP if position == 0 else ISLAND_GAP
                 row.append(island("ndiff", finger_um, l_um, strips, gates, gap))
         result.append({"pattern": pattern + " | " + " ".join(pair), "islands": row})
     return result

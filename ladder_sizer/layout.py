@@ -32,6 +32,8 @@ def context(sizing, sizing_path):
         "c": cell,
         "s": cell["switch"],
         "rows": floorplan.rows(cell),
+        "row_pitch": floorplan.ROW_PITCH,
+        "row_origin": floorplan.ROW_ORIGIN,
         "sd_slots": SD_SLOTS,
         "gate_slots": GATE_SLOTS,
     }

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -6,6 +7,7 @@ import sys
 import pytest
 
 from ladder_sizer import LadderError, floorplan, layout, netlist, sizingfile
+from ladder_sizer.render import TEMPLATES
 
 from conftest import ROOT, SIZING
 from test_netlist import FAILURES, bad_sizing
@@ -35,6 +37,49 @@ def test_fingers_reach_script(pdk_root, sizing_copy):
     rows = [line for line in text.splitlines() if line.startswith("# row ")]
     assert rows[0].startswith("# row 0: ABCABCCBACBA |")
     assert len(rows) == floorplan.ROWS
+
+
+# placement values, named once
+
+def rule_block(text):
+    """The rule block's lines and the lines after it."""
+    lines = text.splitlines()
+    start = lines.index("# placement and rule values, in um") + 1
+    end = lines.index("", start)
+    return lines[start:end], lines[end:]
+
+
+def test_rows_follow_floorplan(pdk_root, monkeypatch):
+    monkeypatch.setattr(floorplan, "ROW_PITCH", 17.2)
+    monkeypatch.setattr(floorplan, "ROW_ORIGIN", 3.0)
+    block, _ = rule_block(script_for(SIZING))
+    assert block[0].startswith("set row_pitch 17.2 ")
+    assert block[1].startswith("set row_origin 3.0 ")
+
+
+def test_pitch_only_in_rule_block(pdk_root):
+    text = script_for(SIZING)
+    block, _ = rule_block(text)
+    lines = [line for line in text.splitlines() if re.search(r"(?<![\d.])16\.4(?!\d)", line)]
+    assert lines == [line for line in block if line.startswith("set row_pitch ")]
+
+
+def test_rule_block_names_each_value_once(pdk_root):
+    block, body = rule_block(script_for(SIZING))
+    assert block and all(line.startswith("set ") and " ;# " in line for line in block)
+    names = [line.split()[1] for line in block]
+    assert len(names) == len(set(names))
+    for name in names:
+        assert not any(line.lstrip().startswith(f"set {name} ") for line in body), name
+        assert any(re.search(rf"\${name}\b", line) for line in body), name
+
+
+def test_template_numbers_sit_in_rule_block():
+    # halving is the one number allowed outside the block
+    _, body = rule_block((TEMPLATES / "cell_msb.tcl.j2").read_text())
+    bare = [line for line in body for number in re.finditer(r"(?<![\w.$])\d+\.\d+", line)
+            if not line[:number.start()].endswith("/ ")]
+    assert bare == []
 
 
 # arrays

@@ -2,11 +2,12 @@
 # their M2 tracks, M3 spines in routing channels, and the substrate ring.
 
 namespace eval cdn {
-    variable sd 0.6           ;# source/drain strip width
-    variable poly_ext 0.25    ;# poly beyond active, bottom
-    variable head 0.9         ;# poly head above active, top
-    variable track_w 0.5      ;# M2 track and M3 spine width
-    variable ring_w 0.6
+    variable sd 0.6             ;# source/drain strip width
+    variable poly_ext 0.25      ;# poly beyond active, bottom
+    variable head 0.9           ;# poly head above active, top
+    variable track_w 0.5        ;# M2 track and M3 spine width
+    variable ring_w 0.6         ;# substrate ring and tie width
+    variable contact_inset 0.15 ;# contact inside its diffusion or strip
     variable tracks [dict create]
     variable bbox {}
     variable group main
@@ -75,6 +76,7 @@ proc cdn::row {y0 islands sd_slots gate_slots} {
     variable sd
     variable poly_ext
     variable head
+    variable contact_inset
     foreach island $islands {
         lassign $island x0 w l kind strips gates
         set contact [dict get {ndiff ndiffc pdiff pdiffc ntap nsc ptap psc} $kind]
@@ -88,7 +90,8 @@ proc cdn::row {y0 islands sd_slots gate_slots} {
             set xs [expr {$x0 + $index * ($sd + $l)}]
             set xc [expr {$xs + $sd / 2.0}]
             set ty [expr {$y0 + [dict get $sd_slots $net]}]
-            rect $contact [expr {$xs + 0.15}] [expr {$y0 + 0.15}] [expr {$xs + 0.45}] [expr {$y0 + $w - 0.15}]
+            rect $contact [expr {$xs + $contact_inset}] [expr {$y0 + $contact_inset}] \
+                          [expr {$xs + $sd - $contact_inset}] [expr {$y0 + $w - $contact_inset}]
             rect m1 [expr {$xs + 0.1}] [expr {min($y0 + 0.1, $ty - 0.25)}] \
                     [expr {$xs + 0.5}] [expr {max($y0 + $w - 0.1, $ty + 0.25)}]
             via via1 $xc $ty
@@ -187,6 +190,7 @@ proc cdn::nwell {x1 y1 x2 y2} {
 proc cdn::ring {clearance} {
     variable bbox
     variable ring_w
+    variable contact_inset
     lassign $bbox a b c d
     set x1 [expr {$a - $clearance - $ring_w}]
     set y1 [expr {$b - $clearance - $ring_w}]
@@ -203,7 +207,8 @@ proc cdn::ring {clearance} {
                                $x1 [expr {$y2 - $ring_w}] $x2 $y2 \
                                $x1 $y1 [expr {$x1 + $ring_w}] $y2 \
                                [expr {$x2 - $ring_w}] $y1 $x2 $y2] {
-        rect psc [expr {$u1 + 0.15}] [expr {$v1 + 0.15}] [expr {$u2 - 0.15}] [expr {$v2 - 0.15}]
+        rect psc [expr {$u1 + $contact_inset}] [expr {$v1 + $contact_inset}] \
+                 [expr {$u2 - $contact_inset}] [expr {$v2 - $contact_inset}]
     }
     return [list $x1 $y1 $x2 $y2]
 }
