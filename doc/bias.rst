@@ -1,7 +1,7 @@
 Bias generator
 ==============
 
-The bias generator of cdn6_n makes the seven lines VB5 to VB0 and VB_C that hold the gates of the division cells. Each line is the gate of a diode-connected replica of its cell's pair device, standing on a level that is the cell's intended source voltage. The levels rise from VSS in steps that are fixed in units of U_T (the plan's voltage budget), so that each pair keeps the same few U_T across it at every corner and temperature.
+The bias generator of cdn6_n makes the seven lines VB5 to VB0 and VB_C that hold the gates of the division cells. Each line is the gate of a diode-connected replica of its cell's pair device, standing on a level that is the cell's intended source voltage. The levels rise from VSS in steps that are fixed in units of U_T, so that each pair keeps the same few U_T across it at every corner and temperature. The stack must fit under the bottom of OUT: S5 plus the steps plus 3 U_T must be at most 0.5 V at 85 C, with the levels' process spread included.
 
 The generator is ``cdn6_n_bias`` in ``cells/cdn6_n_bias.spice``, written by ``python -m ladder_sizer netlist sizing/cdn6_n.toml`` from the sizing file, and the same subcircuit stands in the whole divider's netlist ``cells/cdn6_n.spice``. It has no ideal element. The PMOS twin cdn6_p has the mirror image: IREF is pushed into an NMOS diode, an NMOS mirror feeds the branches, and PMOS replicas stand on levels that step down from VDD (its figures are in sizing/cdn6_p.toml).
 
@@ -41,7 +41,7 @@ VB0       6 x 5 / 7     12 x 4.71 / 7   d1      1.0
 VBC       6 x 5 / 7     6 x 4.71 / 7    d0      1.0
 ========  ============  ==============  ======  ==================
 
-On the tables every step meets its target at every corner. The smallest margin is the sizing's own 0.02 U_T, at ff 85 C, and the largest is 0.13 U_T, at ss 0 C. The stack top plus 3 U_T at 85 C is highest at ss 85 C, 406.4 + 92.7 = 499.1 mV, within the plan's 0.5 V by under 1 mV. The levels do not depend on the threshold to first order: R5 lies between 124.1 mV (ff) and 128.9 mV (ss) at 85 C, while the lines spread as the pairs' own V_GS does (VB5 from 227 to 292 mV).
+On the tables every step meets its target at every corner. The smallest margin is the sizing's own 0.02 U_T, at ff 85 C, and the largest is 0.13 U_T, at ss 0 C. The stack top plus 3 U_T at 85 C is highest at ss 85 C, 406.4 + 92.7 = 499.1 mV, within the 0.5 V of the voltage budget by under 1 mV. The levels do not depend on the threshold to first order: R5 lies between 124.1 mV (ff) and 128.9 mV (ss) at 85 C, while the lines spread as the pairs' own V_GS does (VB5 from 227 to 292 mV).
 
 Simulation
 ----------
@@ -50,7 +50,7 @@ Simulation
 
 - The largest difference between a simulated and a predicted line voltage is 1.22 mV (VB1 at ff 85 C). The aim is 5 mV and the specification's band (bias_prediction) is 15 mV. At every corner the line furthest from its prediction sits low.
 - Every simulated step meets its target. The smallest margin is 0.012 U_T at ff 85 C.
-- The current from VDD, IREF included, is 7.616 to 7.660 uA simulated and within 0.002 uA of the prediction at each corner. The plan budgets 8 uA for the generator, and the specification's limit for the whole block is 10 uA.
+- The current from VDD, IREF included, is 7.616 to 7.660 uA simulated and within 0.002 uA of the prediction at each corner. The generator is budgeted at 8 uA (1 uA for IREF and 1 uA for each of the seven branches), and the specification's limit for the whole block is 10 uA.
 - Start-up: a transient from every node at 0 V, with VDD and IREF on from the start, at ss 0 C and ff 85 C. Every line is within 1 mV of its final value after 7.7 us (ss 0 C) and 8.5 us (ff 85 C), and the end matches the operating point. No branch can rest at zero current, because IREF forces the mirror and each line's only path to VSS is through its own replica and lower device, which conduct as soon as the line rises.
 
 Hand checks

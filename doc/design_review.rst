@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan of the divider ("EstLadderSizer architecture") had one design review
-before any design work began ("Design review of the architecture"). The table
-below takes its ten findings in order. Each row gives the case that failed, the
-severity the review gave it, the change made to the plan or the reason for
-leaving it, and the test or run that holds the fix. Where that test is not built
-yet, the row names the step of the plan's order of work that builds it. The
+The divider's architecture had one design review before any design work began
+("Design review of the architecture"). The table below takes its ten findings in
+order. Each row gives the case that failed, the severity the review gave it, the
+change made to the design or its budgets or the reason for leaving it, and the
+test or run that holds the fix. Where that test is not built yet, the row says
+what it waits for, and the pending list carries the item. The
 numbers in the failing cases come from the review's hand calculations and
 schematic models and are marked as the review's. None of them comes from this
 project's runs. The items the review found sound (the output formula, the
@@ -45,10 +45,11 @@ the MA1-wider fault) have no row.
        the schematic (``make headroom``, doc/headroom.rst) gives a compliance
        voltage of 0.320 to 0.400 V and change_lsb of 0.080 to 0.109 LSB over
        OUT 0.5 to 1.0 V at ss 85 C, tt 85 C, ss 0 C and ff 85 C, within the
-       plan's 0.25 LSB, and cdn6_p 0.009 to 0.042 LSB (doc/headroom_p.rst).
-       The compliance and compliance_mc rows (the specification's
-       0.5 LSB over OUT 0.5 to 1.0 V) are built in step 5 and held on the
-       extracted netlist in step 6.
+       compliance budget of 0.25 LSB on the schematic, and cdn6_p 0.009 to
+       0.042 LSB (doc/headroom_p.rst). The compliance and compliance_mc rows
+       (the specification's 0.5 LSB over OUT 0.5 to 1.0 V) wait for the whole
+       divider's benches and its extracted netlist (cdn6_n:spec:* on the
+       pending list).
    * - 2
      - The cascodes and the next pair did not sit at one source voltage
      - With about 0.5 V across MA4, its source sat 11 mV above MA3's drain
@@ -60,23 +61,28 @@ the MA1-wider fault) have no row.
        the cascodes have a long channel. In cell 5 a single cascode did not
        hold (rows A and B below), so each side now reaches its output through
        a replica chain: MA4 and MA5 at exactly twice cell 4's pair, MA6 and
-       MA7 on VB3 trimmed at tt 27 C until MA4's source sits on MA3's drain
-       with OUT = DUMP = 0.75 V, and MA8 and MA9 on VB_C. The trim is solved
-       on the device tables, and an ngspice bisection on the cell bench
-       checks it.
+       MA7 on VB3 trimmed until MA4's source sits on MA3's drain, and MA8
+       and MA9 on VB_C. The trim was first made at tt 27 C on the cell bench
+       and is now made on the sizing's model of the whole divider (row C).
      - At the cell level, the cell bench
        (``python -m ladder_sizer cellbench``, ``tests/test_cellbench.py``)
        measures the MSB split errors r1 (MA1 against MA3) and r2 (MA2 against
        MA3) and the code-32 weight, the step of I_OUT from code 31 to code 32
        taken from the terminal currents (row 11), on the extracted cell 5 at
-       all 11 corners (``doc/cell5_split.rst``). The weight stays within
-       0.1 LSB at every corner, from -0.075 LSB (ss 0 C) to +0.035 LSB
-       (ss 85 C). The dnl row (the specification's 0.5 LSB) for the whole
-       divider is built in step 5 and held on the extracted netlist in
-       step 6.
+       all 11 corners (``doc/cell5_split.rst``). With MA6 and MA7 at the
+       whole divider's trim (20 x 6.76 um) the weight at OUT = DUMP = 0.75 V
+       runs from -0.367 LSB (sf 85 C) to -0.574 LSB (ss 0 C) and misses the
+       bench's aim of 0.1 LSB at every corner, a listed miss in
+       ``tests/test_cellbench.py``. The bench holds its levels ideal and the
+       cascodes above MA3 untrimmed, so that weight is not the divider's
+       DNL(32). On the whole divider's schematic the headroom study finds
+       the largest DNL at OUT = DUMP = 0.75 V to be -0.104 LSB (ss 0 C,
+       code 32) over its four corners (doc/headroom.rst). The dnl row (the
+       specification's 0.5 LSB) waits for the whole divider's benches and
+       its extracted netlist.
    * - 3
      - The matching budget was 1.3 times too low
-     - The plan took sigma(DNL) as 22 times the pair error, while the major
+     - The budget took sigma(DNL) as 22 times the pair error, while the major
        carry gives 16 sqrt(6), about 39, times one device's error. At 400 um2
        and gm/ID 28.6 (tt 0 C), sigma(DNL) is 0.21 LSB and at least one of 40
        samples fails in about half of all seed sets (the review's figures).
@@ -87,10 +93,11 @@ the MA1-wider fault) have no row.
        expected to be missed.
      - Partly by the sizing of cell 5 in ``sizing/cdn6_n.toml``, at 160/7 um
        (1,120 um2) per pair device. ratio_sigma_prediction (the
-       specification's band of 0.75 to 1.33) is built with the mismatch bench
-       in step 4. dnl_mc and dnl_mc_cold_hot (the specification's 0.5 LSB over
-       40 samples) are built in step 5 and held on the extracted netlist in
-       step 6.
+       specification's band of 0.75 to 1.33) waits for the ratio-sigma
+       prediction and its mismatch bench (sizer:ratio_sigma on the pending
+       list). dnl_mc and dnl_mc_cold_hot (the specification's 0.5 LSB over
+       40 samples) wait for the whole divider's benches and its extracted
+       netlist.
    * - 4
      - The bias current row counted the dump current
      - With DUMP tied to VDD and ibias_ua read at VDD, a correct block read
@@ -98,9 +105,8 @@ the MA1-wider fault) have no row.
      - High
      - OUT and DUMP have separate sources in the benches, and ibias_ua is the
        current of the block's VDD pin alone.
-     - bias_current and bias_current_mc (the specification's 10 uA) are built
-       with the bias bench in step 5 and held on the extracted netlist in
-       step 6.
+     - bias_current and bias_current_mc (the specification's 10 uA) wait for
+       the whole divider's bias bench and its extracted netlist.
    * - 5
      - The planted compliance fault could not fail
      - Raising VB_C by 0.1 V only pushed MC and the cascodes of cell 0 into
@@ -113,7 +119,8 @@ the MA1-wider fault) have no row.
        comes near 2.5 LSB in the review's model. The entry is added only after
        ``signoff sim`` shows the clean design passing and the faulted copy
        failing at all corners.
-     - The [[fault]] entry on spec:compliance is planted in step 6. Row E
+     - The [[fault]] entry on spec:compliance is planted once signoff runs
+       on the extracted divider (fault:bias_ladder on the pending list). Row E
        below moves it to a cell that keeps a single cascode. Equation (10)
        is derived in sympy and checked against the paper's form
        (``doc/equations.rst``), and ``make biasbench`` computes its ladder
@@ -128,10 +135,11 @@ the MA1-wider fault) have no row.
        would only measure the bench's mirror, so I_IN is still taken at the
        pin. The datasheet says that the row catches leakage and a faulty
        switch.
-     - gain_error and gain_error_mc are built in step 5 and held on the
-       extracted netlist in step 6. The datasheet text is written in step 8.
-       The cell bench measures 20.6 nA through cell 5's deselected MA2 alone
-       at ff 85 C (``doc/cell5_split.rst``), more than the review's sum.
+     - gain_error and gain_error_mc wait for the whole divider's benches and
+       its extracted netlist, and the datasheet text for the datasheet
+       (views:datasheet on the pending list). The cell bench measures
+       20.7 nA through cell 5's deselected MA2 alone at ff 85 C
+       (``doc/cell5_split.rst``), more than the review's sum.
    * - 7
      - The device tables had no width axis
      - At equal density and L = 4 um, V_GS is 25.5 mV higher at a 3.1 um
@@ -151,8 +159,8 @@ the MA1-wider fault) have no row.
        replicas keep their cells' finger widths, and its lines, predicted on
        the tables, lie within 1.22 mV of ngspice at all 11 corners on the
        schematic (``make biasbench``, doc/bias_check.rst). bias_prediction
-       (the specification's 15 mV) is built with the bias bench in step 5
-       and held on the extracted netlist in step 6.
+       (the specification's 15 mV) waits for the whole divider's bias bench
+       and its extracted netlist.
    * - 8
      - The CI time budget did not close
      - An operating point per code needed 335 runs for cdn6_n and as many for
@@ -162,18 +170,19 @@ the MA1-wider fault) have no row.
      - Medium
      - Linearity is one DC sweep of a code voltage and compliance steps OUT by
        50 mV. The fine sweep for the compliance voltage is a separate headroom
-       bench at the 11 corners only. The plan carries a time table of about
+       bench at the 11 corners only. The CI time table came to about
        25 minutes.
-     - Partly by the stage durations that ``.ci/run`` prints for the cell 5
-       run of step 1. The device tables build in 220 s on two cores
-       (``make table-benchmark``, README) and are part of the build stage.
+     - Partly by the stage durations that ``.ci/run`` prints, so far for a
+       run that signs off the MSB cell alone. The device tables build in
+       220 s on two cores (``make table-benchmark``, README) and are part of
+       the build stage.
        Sizing both designs afresh, which the staleness test of the sizing
        files does, takes about 2 and 3 minutes of one core.
-       The whole run is timed once step 6 runs signoff on the extracted
-       divider, and the plan is revisited if it passes 40 minutes.
+       The whole run is timed once signoff runs on the extracted divider,
+       and row 17 says what is cut if it passes 50 minutes.
    * - 9
      - The compliance prediction compared two different things
-     - The plan predicted the stack top plus 1.5 U_T while the bench measured
+     - The prediction was the stack top plus 1.5 U_T while the bench measured
        the 0.5 LSB point. The two differ by 13 to 19 %, at the edge of the
        15 % band (the review's figures).
      - Low
@@ -184,29 +193,30 @@ the MA1-wider fault) have no row.
        and checked against the paper's form (``doc/equations.rst``). The
        sizing predicts the compliance voltage on its table model of the
        whole stack (doc/sizing.rst), and the headroom study finds it within
-       0.5 to 1.2 % of the simulated one for cdn6_n and 0.2 to 1.4 % for
-       cdn6_p at four corners. ``tests/test_stack.py`` holds it within 2 % of
-       a weak-inversion hand form. compliance_prediction (the specification's 15 %) is built with the
-       headroom bench in step 5 and held on the extracted netlist in step 6.
+       1.2 % of the simulated one for cdn6_n and 1.9 % for cdn6_p at four
+       corners (doc/headroom.rst, doc/headroom_p.rst).
+       ``tests/test_stack.py`` holds it within 2 % of a weak-inversion hand
+       form. compliance_prediction (the specification's 15 %) waits for the
+       whole divider's headroom bench and its extracted netlist.
    * - 10
      - The settling numbers were off, though the budget closes
-     - The plan used 20 kOhm for a bias line that is about 80 kOhm, and the
+     - The estimate used 20 kOhm for a bias line that is about 80 kOhm, and the
        MSB gate is about 3 pF at the new size. A 0 to 63 step still settled in
        0.46 us at tt 27 C in one schematic model of the review (the review's
        figures).
      - Low
-     - The numbers in the plan were corrected. The settling budget stays as
-       it was.
-     - settling and settling_mc (the specification's 2 us) are built with the
-       settling bench in step 5 and held on the extracted netlist in step 6.
+     - The estimate now takes about 80 kOhm for a line and 3 pF for the MSB
+       gate. The settling budget stays as it was.
+     - settling and settling_mc (the specification's 2 us) wait for the whole
+       divider's settling bench and its extracted netlist.
 
-Second review of the plan
--------------------------
+Second review of the architecture
+---------------------------------
 
-A second review of the plan added two cases. They were worked from the plan
-alone, and nothing was simulated for them. Both concern the voltages at OUT and
-DUMP while the linearity bench holds both at 0.75 V. Both held: the cell bench
-showed them on the MSB cell with the plan's single cascode, before the change
+A second review of the architecture added two cases. They were worked on paper,
+and nothing was simulated for them. Both concern the voltages at OUT and DUMP
+while the linearity bench holds both at 0.75 V. Both held: the cell bench
+showed them on the MSB cell with its first single cascode, before the change
 of row A.
 
 .. list-table:: Cases of the second review
@@ -229,12 +239,16 @@ of row A.
        hold the divider's DNL and INL with OUT at 0.5 V and at 1.0 V.
      - The cell bench sweeps OUT and DUMP together at all 11 corners. With
        the chain the worst code-32 weight, leakage counted, over OUT and
-       DUMP from 0.5 to 1.0 V is -0.090 LSB (ss 0 C). The new rows wait for
-       the linearity bench of step 5 and stand under cdn6_n:spec:* on the
-       pending list.
+       DUMP from 0.5 to 1.0 V is -0.585 LSB (ss 0 C), against -0.574 LSB at
+       0.75 V (``doc/cell5_split.rst``), so the outputs move it by about
+       0.01 LSB. Its offset is the bench's own (row 2). On the whole
+       divider's schematic the largest DNL over both ends of OUT and DUMP
+       is -0.166 LSB (ss 0 C, code 32) at the headroom study's four corners
+       (doc/headroom.rst). The new rows wait for the whole divider's
+       linearity bench and stand under cdn6_n:spec:* on the pending list.
      - Fixed in cell 5. Open for the divider.
    * - No allowed range for DUMP
-     - The plan gives no DUMP range, and an unused DUMP is likely to be tied
+     - No DUMP range was given, and an unused DUMP is likely to be tied
        to VDD. MA5's drain-induced shift then pulls more current into DUMP at
        code 31, which raises DNL(32). With the single cascode the cell bench
        put the code-32 weight at +0.82 to +0.89 LSB with DUMP at 1.2 V.
@@ -242,18 +256,20 @@ of row A.
        inl_dump_ends in ``signoff/cdn6_n.toml`` hold both ends. The design
        file and the datasheet state the range.
      - The cell bench runs DUMP up to VDD at all 11 corners. With the chain
-       the worst weight with DUMP at VDD, leakage counted, is -0.074 LSB
-       (ss 0 C). The design files give DUMP from 0.5 V to VDD (cdn6_p from
-       0 to 0.7 V), and the headroom study of the whole divider runs DUMP at
-       both ends, with DNL within 0.17 LSB. The rows wait for step 5 and the
-       datasheet for step 8.
+       the worst weight with DUMP at VDD, leakage counted, is -0.572 LSB
+       (ss 0 C), against -0.574 LSB with DUMP at 0.75 V
+       (``doc/cell5_split.rst``). The design files give DUMP from 0.5 V to
+       VDD (cdn6_p from 0 to 0.7 V), and the headroom study of the whole
+       divider runs DUMP at both ends, with DNL within 0.17 LSB. The rows
+       wait for the whole divider's linearity bench and the range's
+       statement for the datasheet.
      - Fixed in cell 5. Open for the divider.
 
 Cascode chain of cell 5
 -----------------------
 
 The cell bench found rows A and B on the MSB cell. The change of row A was
-then given, with the plan and the specification only, to two fresh reviews,
+then written up and given, with the specification only, to two fresh reviews,
 one for the stacked cascode of row B and one for the replica chain, and rows
 C to K are what they found. Their figures come from their own schematic models
 of the whole divider with ideal levels and untrimmed cascodes in cells 4 to 0,
@@ -280,7 +296,7 @@ and are marked as the reviews'.
        VB3 holds its drain, and MA8 on VB_C keeps OUT away. No new line and
        no bias current are added.
      - Cell bench on the extracted cell: I(OUT) at code 32 spreads by at most
-       0.015 LSB over OUT 0.5 to 1.0 V.
+       0.012 LSB over OUT 0.5 to 1.0 V (ss 85 C, ``doc/cell5_split.rst``).
    * - B
      - A stacked device on VB_C alone drifts with temperature
      - With MA6 on VB_C above a trimmed MA4, MA4 keeps only about 5.6 U_T, and
@@ -289,9 +305,12 @@ and are marked as the reviews'.
      - Medium
      - Replaced by the replica chain, whose MA4 runs at the next pair's own
        V_DS.
-     - Cell bench: the on-device weight 16 (r1 + r2) at 0.75 V runs from
-       -0.075 to +0.102 LSB, and the weight with leakage counted from -0.075
-       to +0.035 LSB.
+     - Cell bench (``doc/cell5_split.rst``), at the whole divider's trim of
+       MA6: the on-device weight 16 (r1 + r2) at 0.75 V runs from
+       -0.577 LSB (ss 0 C) to -0.280 LSB (ff 85 C), and the weight with
+       leakage counted from -0.574 LSB (ss 0 C) to -0.367 LSB (sf 85 C).
+       The offset is the bench's own (row 2). The divider's figure is in
+       row H.
    * - C
      - The trim fitted the bench, not the divider
      - The first bench held cell 4's pair drains on the ideal R3. In the
@@ -304,9 +323,9 @@ and are marked as the reviews'.
        the whole divider now trims MA6 and MA7 of cells 5 to 2 on its table
        model of the whole stack, with the bias generator's own lines and the
        leakage counted, centring DNL(2^k) over tt 0 C to 85 C (6.76 um in
-       cell 5). The cell bench, which keeps ideal levels, now reads -0.37 to
-       -0.57 LSB with that width and is listed as a miss of its own aim
-       (doc/cell5_split.rst).
+       cell 5). The cell bench, which keeps ideal levels and untrimmed
+       cascodes above MA3, now reads -0.367 to -0.574 LSB with that width and
+       is listed as a miss of its own aim (doc/cell5_split.rst).
      - ``tests/test_trim.py``: the committed widths equal the tables' trim,
        and a bisection in ngspice on the whole divider lands within 0.1 um
        of it (6.78 against 6.76 um in cell 5; every cell of both dividers
@@ -324,8 +343,8 @@ and are marked as the reviews'.
        of MC on VB_C, and cell 0 MA4 on VB_C (doc/sizing.rst). Its model
        predicts change_lsb of at most 0.107 LSB, and the headroom study on
        the schematic finds 0.109 LSB at worst (ss 85 C, code 42).
-       compliance and compliance_mc
-       are built in step 5. Open.
+       compliance and compliance_mc wait for the whole divider's
+       compliance bench. Open.
    * - E
      - The planted compliance fault has no path into cell 5
      - With the chain, lowering d5 to 1.16 U_T or 0.7 U_T moves code 32 by
@@ -335,7 +354,8 @@ and are marked as the reviews'.
      - The fault sizes the level composite of a cell that keeps a single
        cascode (d3 once cell 4 has the chain), and is entered only after
        ``signoff sim`` shows it failing at all 11 corners.
-     - Step 6. fault:bias_ladder stays on the pending list.
+     - Planted once signoff runs on the extracted divider.
+       fault:bias_ladder stays on the pending list.
    * - F
      - The ratio-sigma prediction must model the cascode
      - At tt 0 C the weight moves 0.308 LSB per mV of MA1's threshold, while
@@ -345,7 +365,8 @@ and are marked as the reviews'.
      - Medium
      - The prediction includes the feedback through MA1's drain and the
        chain.
-     - ratio_sigma_prediction, step 4.
+     - ratio_sigma_prediction, which waits for the ratio-sigma prediction
+       and its mismatch bench (sizer:ratio_sigma on the pending list).
    * - G
      - The weight still moves with OUT and DUMP through cell 4
      - Cell 4's single cascodes move the drains that MA4 copies. The weight
@@ -354,38 +375,40 @@ and are marked as the reviews'.
      - Medium
      - The chain in cell 4 (row D), and the rows on both ends of OUT and DUMP.
      - dnl_out_ends, dnl_dump_ends and their INL rows in
-       ``signoff/cdn6_n.toml``, step 5.
+       ``signoff/cdn6_n.toml``, which wait for the whole divider's
+       linearity bench.
    * - H
      - The trim drifts with temperature
-     - Trimmed at tt 27 C, the on-device weight 16 (r1 + r2) at 0.75 V runs
-       from -0.047 LSB at tt 0 C to +0.085 LSB at tt 85 C, and reaches
-       +0.102 LSB at ff 85 C. That last figure was listed as a miss of the
-       cell's aim of 0.1 LSB until row 11 showed that it leaves the leakage
-       out.
+     - Trimmed at tt 27 C on the cell bench (7.76 um fingers), the on-device
+       weight 16 (r1 + r2) at 0.75 V ran from -0.047 LSB at tt 0 C to
+       +0.085 LSB at tt 85 C, and reached +0.102 LSB at ff 85 C. That last
+       figure was listed as a miss of the cell's aim of 0.1 LSB until row 11
+       showed that it leaves the leakage out.
      - Low
-     - None yet. With the leakage counted the weight runs from -0.075 LSB
-       (ss 0 C) to +0.035 LSB (ss 85 C) and meets the aim at every corner,
-       because the leakage pulls the hot corners down by 0.03 to 0.14 LSB.
-       The trim that centres the terminal step over 0 to 85 C moves to the
-       sizing of the whole divider.
+     - The trim moved to the sizing of the whole divider, which centres the
+       terminal step with the leakage counted over tt 0 C to 85 C (row C).
+       The leakage pulls the hot corners down, by 0.131 LSB at ff 85 C on
+       the cell bench (weight less split, ``doc/cell5_split.rst``), and so
+       partly cancels the drift.
      - The sizing centres DNL(2^k) of cells 5 to 2 over tt 0 C to 85 C on
        its model of the whole divider. On the schematic the largest DNL is
-       -0.159 LSB (ss 0 C, code 32, OUT 0.5 V, DUMP at VDD) over four
+       -0.166 LSB (ss 0 C, code 32, OUT 0.5 V, DUMP at VDD) over four
        corners and both ends of OUT and DUMP (doc/headroom.rst).
    * - I
      - Area
      - The two chains hold about 4,600 um2 of gate, and the drawn cell is
-       25,500 um2, against about 20,000 um2 planned for the whole block.
-       MA6 and MA7 add only 0.004 LSB of sigma each. MA8 and MA9 (L = 4 um)
-       sit on islands of their own without dummies.
+       25,500 um2, against the 20,000 um2 or so then estimated for the whole
+       block. MA6 and MA7 add only 0.004 LSB of sigma each. MA8 and MA9
+       (L = 4 um) sit on islands of their own without dummies.
      - Low
      - The area row is a stretch row. A smaller MA6 is to be weighed against
        row H. The matching check must tell MA8 and MA9 from matched rows, or
        they get dummies.
      - The sizing's search weighs area against matching and headroom and
        keeps 160/7 um for cdn6_n, with 15,716 um2 of gate in the whole
-       divider (doc/sizing.rst). The matching check in step 7, the area row in
-       step 10.
+       divider (doc/sizing.rst). The matching check waits for
+       layout:matching_check on the pending list, and the area row for the
+       whole block's layout.
    * - J
      - Settling with the chain
      - The gate load on VB3 grows about 2.7 times. The chain added 0.05 to
@@ -395,7 +418,7 @@ and are marked as the reviews'.
      - None needed so far. The tail is to be checked on the extracted
        divider at ff 85 C.
      - The headroom study's transients (doc/headroom.rst). settling and
-       settling_mc, step 5.
+       settling_mc wait for the whole divider's settling bench.
    * - K
      - The pairs sit below their levels
      - The bias replicas are diodes while the pairs run at 1 to 2 U_T, so each
@@ -413,16 +436,17 @@ and are marked as the reviews'.
 Review of the replica chain
 ---------------------------
 
-Once cell 5 had its chain, the plan was changed to give every cell one where
-the compliance budget needs it, and the changed plan had a review of its own
-("Design review of the architecture", section on the replica chain). It worked
+Once cell 5 had its chain, the design was changed to give every cell one where
+the compliance budget needs it (0.25 LSB of change over OUT 0.5 to 1.0 V on the
+schematic), and the changed design had a review of its own ("Design review of
+the architecture", section on the replica chain). It worked
 a schematic model of the whole divider with chains on the kit's models (ideal
 levels, W5 = 140/8 um, untrimmed MA6), and a second check simulated the drawn
 cell 5 on its extracted netlist in a deck of its own. Figures marked as the
 review's come from that model. The others come from this project's cell bench
 (``make cellbench``, ``doc/cell5_split.rst``) on the extracted cell 5.
 
-.. list-table:: Findings on the changed plan
+.. list-table:: Findings on the changed design
    :header-rows: 1
    :widths: 4 14 24 8 26 24
 
@@ -437,25 +461,30 @@ review's come from that model. The others come from this project's cell bench
        leakage
      - The weight 16 (r1 + r2) compared the selected devices only. With D5
        high MA2 (gate at VSS, source at IIN near 0.1 V) still carries
-       20.6 nA from DUMP into IIN at ff 85 C, 14.3 nA at fs 85 C and 9.9 nA at
-       tt 85 C, and with D5 low MA1 carries as much from OUT. The weight read
-       +0.102 LSB at ff 85 C, listed as a miss of the cell's aim, while the
-       31-to-32 step from the terminal currents is -0.034 LSB.
+       20.7 nA from DUMP into IIN at ff 85 C, 14.4 nA at fs 85 C and 9.9 nA at
+       tt 85 C, and with D5 low MA1 carries as much from OUT. At the trim of
+       the time (tt 27 C, 7.76 um fingers) the weight read +0.102 LSB at
+       ff 85 C, listed as a miss of the cell's aim, while the 31-to-32 step
+       from the terminal currents was -0.034 LSB.
      - Medium
      - The cell bench takes the weight from the terminal currents, as
        (I_OUT(32) - I_OUT(31))/LSB - 1 with I_OUT(31) = I(S4) + I(OUT) at
        D5 low and I_OUT(32) = I(OUT) + I(S4)/32 at D5 high, over a grid of
        OUT and DUMP. It reports both leakage currents at every corner, and
-       the on-device split beside the weight so that the trim, which still
-       sets V(DA1) on V(S4) at tt 27 C, cannot hide the leakage. The
-       switches section of the plan states the leakage.
-     - ``doc/cell5_split.rst``: weight -0.075 to +0.035 LSB, leakage 0.14 to
-       20.6 nA. ``tests/test_cellbench.py``: the weight against a second
+       the on-device split beside the weight, so that neither hides the
+       other. In the divider the leakage is a code-0 offset and a term in
+       DNL at the major carry and in the gain error, so every figure of the
+       divider is taken from the terminal currents.
+     - ``doc/cell5_split.rst``: at the whole divider's trim of MA6 the
+       weight runs from -0.367 to -0.574 LSB, the bench's own offset and a
+       listed miss (row 2), the leakage from 0.14 to 20.75 nA, and its
+       share of the weight is -0.131 LSB at ff 85 C.
+       ``tests/test_cellbench.py``: the weight against a second
        simulation (two operating points that read I_OUT on one ammeter) at
        ff 85 C within 0.001 LSB, the leakage's share against the hand form
        -(I_MA2 (1/2 + 1/64) + I_MA1/2)/LSB within 5 %, and r1, r2 and both
        leakage currents against operating points at tt 27 C and ff 85 C.
-       The divider's dnl and gain_error rows in step 5.
+       The divider's dnl and gain_error rows wait for its benches.
    * - 12
      - The planted compliance fault could not fail at every corner
      - The bias replicas are diodes, so a pair whose level is too low sinks
@@ -470,11 +499,11 @@ review's come from that model. The others come from this project's cell bench
        fails are recorded. The rule that it fail at every corner is dropped,
        and the design is not weakened for it. This replaces the every-corner
        condition of rows 5 and E.
-     - The [[fault]] entry on spec:compliance, step 6. fault:bias_ladder
-       stays on the pending list.
+     - The [[fault]] entry on spec:compliance, planted once signoff runs on
+       the extracted divider. fault:bias_ladder stays on the pending list.
    * - 13
      - The settling budget stood on the wrong mechanism
-     - The plan budgeted a small-signal recovery of the line. When MA1's gate
+     - The budget assumed a small-signal recovery of the line. When MA1's gate
        is switched onto VB5 it takes its charge from the line, which falls
        from 0.266 to 0.153 V at tt 85 C. S5 collapses to about 20 mV, and the
        line recovers at its 1 uA branch current. The 0-to-63 step took 1.31
@@ -496,7 +525,8 @@ review's come from that model. The others come from this project's cell bench
        is needed before the layout, and this stays open. cdn6_p
        settles in 0.80 to 0.98 us with the mirror and 0.52 to 0.61 us with
        the ideal source (doc/headroom_p.rst). The settling and settling_mc
-       rows, step 5. Row J covers the chain's share.
+       rows wait for the whole divider's settling bench. Row J covers the
+       chain's share.
    * - 14
      - MA6 is not saturated below cell 5, so its starting width was short
      - V_DS6 = S_C - S_(k-2) is 4.75, 3.25, 2.0 and 1.0 U_T in cells 5 to 2,
@@ -506,35 +536,37 @@ review's come from that model. The others come from this project's cell bench
      - Low
      - The starting width carries MA6's own factor
        1/(1 - exp(-V_DS6/U_T)), taken from the tables' V_DS axis, and the
-       trim covers that range. In cell 5 the factor is 1.01, and MA6 is
-       trimmed on the cell bench.
+       trim covers that range. In cell 5 the factor is 1.01.
      - The sizing starts MA6 at that form and trims it on the whole
        divider. Cell 2 ends at 4 x 4.70 um against 20 um at the start in
-       cdn6_n. The dnl rows, step 5.
+       cdn6_n. The dnl rows wait for the whole divider's linearity bench.
    * - 15
      - The matching numbers disagreed with the kit
-     - The plan took gm/ID as 28.6 at tt 0 C. The pair runs at 2 U_T, where
-       160/7 um at 5 uA gives 26.6 and 140/8 um gives 25.0 (28.7 only when
-       saturated), and 16 times 28.6 is 0.458 LSB per mV, not 0.424 (the
-       review's figures, rerun as single-device ngspice sweeps when the plan
-       was changed).
+     - The matching budget took gm/ID as 28.6 at tt 0 C. The pair runs at
+       2 U_T, where 160/7 um at 5 uA gives 26.6 and 140/8 um gives 25.0
+       (28.7 only when saturated), and 16 times 28.6 is 0.458 LSB per mV,
+       not 0.424 (the review's figures, rerun as single-device ngspice
+       sweeps when the budget was changed).
      - Low
-     - The plan quotes the pair's own gm/ID, the area need becomes about 850
-       to 1,000 um2 per MSB device, and the prediction takes every
-       sensitivity from the tables. Cell 5 keeps 160/7 um (1,120 um2).
-     - ratio_sigma_prediction with the mismatch bench, step 4, and dnl_mc
-       and dnl_mc_cold_hot, step 5.
+     - The matching budget takes the pair's own gm/ID at its V_DS of 2 U_T,
+       which puts the area need at about 850 to 1,000 um2 per MSB device,
+       and the prediction takes every sensitivity from the tables. Cell 5
+       keeps 160/7 um (1,120 um2).
+     - ratio_sigma_prediction waits for the ratio-sigma prediction and its
+       mismatch bench (sizer:ratio_sigma), and dnl_mc and dnl_mc_cold_hot
+       for the whole divider's linearity bench.
 
 Review of the whole-block layout
 --------------------------------
 
-The plan gained a section on the whole block, and one fresh review read it with
-the requirements, the kit's rule and model files and a timed ngspice deck of
-about 550 devices ("Design review of the architecture", section on the
-whole-block layout). It drew, extracted and simulated nothing of the divider, so
-every figure in its failing cases is the review's. None of these rows is built
-yet, since the whole block is not laid out (layout:whole_block on the pending
-list), except row 20, which holds in the landed cell.
+The layout of the whole block was described before any of it was drawn, and one
+fresh review read that description with the requirements, the kit's rule and
+model files and a timed ngspice deck of about 550 devices ("Design review of the
+architecture", section on the whole-block layout). It drew, extracted and
+simulated nothing of the divider, so every figure in its failing cases is the
+review's. None of these rows is built yet, since the whole block is not laid out
+(layout:whole_block on the pending list), except row 20, which holds in the
+landed cell.
 
 .. list-table:: Findings on the whole-block layout
    :header-rows: 1
@@ -556,19 +588,21 @@ list), except row 20, which holds in the landed cell.
      - Every strip of two rows or more has a tie strip between each pair of
        rows, as the landed MSB cell already has.
      - The project's LU.b check with cases just inside and just outside
-       20 um, step 8 (layout:latchup_check on the pending list).
+       20 um, which waits for layout:latchup_check on the pending list.
    * - 17
      - The CI time table left out runs
      - The linearity count left out the OUT- and DUMP-end rows and their
        samples (306 runs in all), the compliance bench took 15.4 s a run,
        not 6 s, and a settling run printed every 1 ns took 40 s. About 70 CPU
-       minutes in all against the plan's 25 minutes (the review's figures).
+       minutes in all against the time table's 25 minutes (the review's
+       figures).
      - High
      - The time table counts every row's runs and cdn6_p, the settling bench
        prints every 10 ns with a bounded time step, and runs are cut before
        rows where CI passes 50 minutes.
-     - The stage times that ``make check`` prints. The benches of steps 5 and
-       7 are not built, so the table is not yet held by a run.
+     - The stage times that ``make check`` prints. The whole divider's
+       benches and its signoff on the extracted netlist are not built, so the
+       table is not yet held by a run.
    * - 18
      - A neighbour's ring can hide the opened-ring fault
      - About 94 % of a one-row strip's ring is shared with its neighbours. With
@@ -578,8 +612,8 @@ list), except row 20, which holds in the landed cell.
      - The matching check reads each division cell's ring and dummies in that
        cell's own structure, checks the enclosure in the flattened block, and
        the planted fault opens a shared edge.
-     - The matching check's tests and fault:guard_ring_removed, step 8, both
-       on the pending list.
+     - The matching check's tests and fault:guard_ring_removed, both on the
+       pending list (layout:matching_check).
    * - 19
      - The area estimate was low
      - The one-row cells 3 and 2 set the strip width at about 384 um against
@@ -588,7 +622,8 @@ list), except row 20, which holds in the landed cell.
      - Low
      - The chains of cells 3 and 2 take a second row, each strip is estimated
        from finger count and pitch, and the estimate is about 80,000 um2.
-     - The area row that signoff prints, step 7.
+     - The area row that signoff prints once the whole block is laid out
+       (layout:whole_block on the pending list).
    * - 20
      - Trimmed widths and whole fingers
      - The review held that a trimmed width such as 12.64 fingers of 2.5 um
