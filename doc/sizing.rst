@@ -1,7 +1,7 @@
 Sizing of the whole divider
 ===========================
 
-``make sizing`` turns each design file (designs/cdn6_n.toml, designs/cdn6_p.toml) into the sizing file that every writer reads (sizing/cdn6_n.toml, sizing/cdn6_p.toml). The design file holds what a user of the block chooses, and the sizing file holds every device, the bias generator, the predictions at all 11 corners and the pairs that the search weighed. The sizing file is generated and committed. A test sizes both designs afresh and compares the text, so a stale sizing file fails ``make check``. The figures below come from ``make sizing`` on 2026-12-24.
+``make sizing`` turns each design file (designs/cdn6_n.toml, designs/cdn6_p.toml) into the sizing file that every writer reads (sizing/cdn6_n.toml, sizing/cdn6_p.toml). The design file holds what a user of the block chooses, and the sizing file holds every device, the bias generator, the predictions at all 11 corners and the pairs that the search weighed. Its ``[source]`` section names the kit models that the tables were built from, as a digest of the model files, and every report made from the sizing file repeats that name. The sizing file is generated and committed. A test sizes both designs afresh and compares the text, so a stale sizing file fails ``make check``. The figures below come from ``make sizing`` on 2026-12-24.
 
 =========  =================================================================  ====================
 Key        Meaning                                                            cdn6_n / cdn6_p
@@ -10,7 +10,7 @@ bits       cells in the stack; only 6 is sized (seven bias lines)             6
 iin_ua     full-scale input current                                           10
 iref_ua    reference current at IREF                                          1
 vdd        supply; must be the limits file's corner supply                    1.2
-out_v      OUT range over which the block complies                           0.5 to 1.0 / 0.2 to 0.7
+out_v      OUT range over which the block complies                            0.5 to 1.0 / 0.2 to 0.7
 dump_v     DUMP range                                                         0.5 to 1.2 / 0 to 0.7
 polarity   n: NMOS cells on VSS; p: PMOS cells on VDD                         n / p
 cells      scaled (cell k at W5 / 2^(5-k)) or uniform (every cell like 5)     scaled
@@ -33,7 +33,7 @@ The MSB pair is searched over L of 2, 4, 7 and 10 um, finger widths of the table
 - Matching. sigma(DNL) at the major carry is 16 sqrt(6) times one device's relative error, sqrt((gm/ID A_VT)^2 + A_beta^2) / sqrt(W L), with gm/ID taken from the tables at tt 0 C at the pair's own V_DS of 2 U_T and A_VT and A_beta read from the kit's mismatch library (3.9 mV um and 0.5 % um for sg13_lv_nmos, 2.2 mV um and 0.33 % um for sg13_lv_pmos). It must be at most 0.13 LSB.
 - Headroom. The pair at its V_DS of 2 U_T sits lower under its line than its diode replica does. That sag comes straight off S5, which must keep 3 U_T of its 4 U_T for the feeding mirror, so we allow the pair half of that margin, 0.5 U_T at the worst corner. The rest is for the levels' spread, the tables' reading and the mirror.
 
-Among the pairs that pass both, the one with the least gate area in the whole divider is taken, and then the one with the fewer fingers. Every pair searched is written into the sizing file as a ``[[candidate]]``. The search shows the trade-off of the plan. Toward strong inversion gm/ID falls and the area that matching needs falls with it, but the sag grows past the headroom.
+Among the pairs that pass both, the one with the least gate area in the whole divider is taken, and then the one with the fewer fingers. Every pair searched is written into the sizing file as a ``[[candidate]]``. The search shows the trade-off between matching and headroom. Toward strong inversion gm/ID falls and the area that matching needs falls with it, but the sag grows past the headroom.
 
 .. list-table:: Some of cdn6_n's candidates (sizing/cdn6_n.toml, sag at ss 0 C)
    :header-rows: 1
@@ -87,7 +87,7 @@ Device        Gate           Size
 ============  =============  ================================================================
 MA4, MA5      VB_(k-1)       exact replica of cell k-1's pair at the current it carries, twice
                              its width; on VB_C and equal to MC in cell 0
-MA6, MA7      VB_(k-2)       cells 5 to 2; starts at the plan's form
+MA6, MA7      VB_(k-2)       cells 5 to 2; starts at the weak-inversion form
                              W_k (1 - exp(-d_(k-2)/U_T)) / (1 - exp(-V_DS6/U_T)) and is trimmed
 MA8, MA9      VB_C           cells 5 to 2 at L = 4 um, as wide as puts their source on S_C at
                              the V_GS of VB_C's replica (tt 27 C); in cell 1 a copy of MC
@@ -156,10 +156,10 @@ With OUT and DUMP at one voltage the divider is symmetric, so mirror codes carry
    * - bias generator current
      - 7.62 to 7.66 uA
      - 8.65 to 9.56 uA
-     - 8 uA planned, 10 uA specified
+     - 8 uA for the generator, 10 uA specified
 
-cdn6_p's bias generator runs over the plan's 8 uA because its NMOS mirror branches, at a V_DS well above the diode's, carry more than their ratio. It stays under the specification's 10 uA.
+cdn6_p's bias generator runs over its budget of 8 uA because its NMOS mirror branches, at a V_DS well above the diode's, carry more than their ratio. It stays under the specification's 10 uA.
 
 The table model holds the channel current alone. In cdn6_p at 85 C the PMOS card's junction generation current and the gate tunnelling from VB_C flow into OUT and into the inner nodes of the deselected chains, and both grow as OUT moves away from VDD. They add 0.014 LSB (ss 85 C) to 0.022 LSB (ff 85 C) to the change at code 10, so the schematic with an ideal 10 uA at IIN gives 0.041 LSB at ff 85 C where 0.019 is predicted (0.042 in the headroom study, fed by its mirror), and code 63 moves 0.010 to 0.016 LSB where the model gives none. In cdn6_n the same currents stay under 0.0002 LSB, because the NMOS card's gate-edge generation is 15 times smaller and its devices on OUT are 175 um wide against 620 um, so its prediction of 0.107 LSB at ss 85 C holds. The split into junction and gate currents was read from the PSP model's internal currents in a scratch run that is not kept. tests/test_stack.py runs a deck of its own (tests/cases/cdn6_p_change.spice.j2), holds the model against the channel part of the schematic's change within 5 %, and keeps the figure at the pin as a listed miss. The tables would need a junction quantity to mend it, and the figure is a sixth of the budget.
 
-The predictions are held to ngspice by the headroom study (doc/headroom.rst, doc/headroom_p.rst) and, from step 5, by signoff's compliance_prediction and bias_prediction rows. A design whose predictions miss a budget is still written, and ``make sizing`` prints each miss.
+The predictions are held to ngspice by the headroom study (doc/headroom.rst, doc/headroom_p.rst), and will be held by signoff's compliance_prediction and bias_prediction rows once the whole divider's benches are built. A design whose predictions miss a budget is still written, and ``make sizing`` prints each miss.

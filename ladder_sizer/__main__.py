@@ -1,9 +1,9 @@
 import argparse
-import os
 import shlex
 import sys
 
 from . import LadderError
+from .spice import usable_cores
 
 
 def main(argv=None):
@@ -12,7 +12,7 @@ def main(argv=None):
 
     command = commands.add_parser("netlist", help="write the divider's netlists from a sizing file")
     command.add_argument("sizing")
-    command.add_argument("-o", "--out", default="cells")
+    command.add_argument("-o", "--out", default="build/cells")
 
     command = commands.add_parser("layout", help="draw the cell in Magic and write its GDS")
     command.add_argument("sizing")
@@ -26,14 +26,14 @@ def main(argv=None):
     command.add_argument("--corner", action="append", help="run only this corner (repeatable)")
     command.add_argument("--build", default="build/cellbench")
     command.add_argument("--report", help="write the reStructuredText report here")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count(),
-                         help="ngspice runs at once (default: the number of cores)")
+    command.add_argument("-j", "--jobs", type=int, default=usable_cores(),
+                         help="ngspice runs at once (default: the cores this process may use)")
 
     command = commands.add_parser("tables", help="build the device tables that are missing or stale")
     command.add_argument("-o", "--out", default="build/tables")
     command.add_argument("--kit", default="ihp-sg13g2")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count(),
-                         help="ngspice runs at once (default: the number of cores)")
+    command.add_argument("-j", "--jobs", type=int, default=usable_cores(),
+                         help="ngspice runs at once (default: the cores this process may use)")
     command.add_argument("--benchmark", action="store_true",
                          help="empty the folder first, then print the build time and the size on disk")
 
@@ -53,12 +53,13 @@ def main(argv=None):
     command.add_argument("--kit", default="ihp-sg13g2")
     command.add_argument("--build", default="build/tablecheck")
     command.add_argument("--report", help="write the reStructuredText report here")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    command.add_argument("-j", "--jobs", type=int, default=usable_cores(),
+                         help="ngspice runs at once (default: the cores this process may use)")
 
     command = commands.add_parser("charts", help="draw gm/ID and current density against V_GS and L")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--kit", default="ihp-sg13g2")
-    command.add_argument("-o", "--out", default="doc")
+    command.add_argument("-o", "--out", default="build/charts")
 
     command = commands.add_parser("equations", help="derive equations (8), (10) and (11) in sympy and check them")
 
@@ -75,7 +76,8 @@ def main(argv=None):
     command.add_argument("--limits", help="limits file with the corners (default signoff/<design>.limits.toml)")
     command.add_argument("--build", default="build/biasbench")
     command.add_argument("--report", help="write the reStructuredText report here")
-    command.add_argument("-j", "--jobs", type=int, default=os.cpu_count())
+    command.add_argument("-j", "--jobs", type=int, default=usable_cores(),
+                         help="ngspice runs at once (default: the cores this process may use)")
 
     command = commands.add_parser("headroom", help="simulate the whole divider's compliance, its linearity at the "
                                                    "ends of OUT and DUMP, and its settling")
@@ -116,7 +118,8 @@ def main(argv=None):
             sizing, rows, starts = simulate(arguments.sizing, arguments.limits, arguments.build, arguments.jobs,
                                             line)
             tables = Tables(arguments.tables, sizing["design"]["kit"])
-            print(report(sizing, rows, starts, tables, arguments.report, line))
+            print(report(sizing, rows, starts, tables, arguments.report, line, arguments.sizing,
+                         arguments.limits))
         elif arguments.command == "layout":
             from .layout import write_cell
             print(write_cell(arguments.sizing, arguments.out, arguments.work))
@@ -155,7 +158,8 @@ def main(argv=None):
                 write_report(arguments.report, results, hand, quantities, line)
             print(summary(results, hand, quantities))
         elif arguments.command == "headroom":
-            from .headroom import study, summary, write_report
+            from .headroom import study
+            from .headroom_report import summary, write_report
             result = study(arguments.sizing, arguments.netlist, arguments.limits, arguments.build, arguments.jobs,
                            line, arguments.no_prediction)
             if arguments.report:

@@ -18,8 +18,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import LadderError, equations, sizingfile
-from .netlist import um
-from .render import write_atomic
+from .render import um, write_atomic
 from .tables import TableError
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
@@ -29,11 +28,11 @@ LINES = (("5", 5, "s5"), ("4", 4, "d5"), ("3", 3, "d4"), ("2", 2, "d3"),
          ("1", 1, "d2"), ("0", 0, "d1"), ("c", 0, "d0"))
 LINE_NAMES = tuple(name for name, _, _ in LINES)
 
-# the plan's voltage budget: the stack and 3 U_T under the bottom of OUT at 85 C
+# voltage budget: the stack and 3 U_T under the bottom of OUT at 85 C
 FLOOR_V = 0.5
 OUT_MARGIN_UT = 3.0
 BUDGET_TEMP_C = 85.0
-# the plan's budget for the generator's current from VDD
+# budget for the generator's current from VDD
 CURRENT_BUDGET_UA = 8.0
 
 # Each step is sized this far over its target on the tables, which read levels up to about

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from . import LadderError, bias, kit
-from .cellbench import load_corners
+from .limits import default_path, load, load_corners
 from .netlist import bias_name, bias_netlist
-from .render import render, rst_table, write_atomic
+from .render import render, write_atomic
 from .spice import MARKER, Run, execute_all
 from .tables import Tables, thermal_voltage
 
@@ -30,6 +30,8 @@ HAND_LINE_BAND_V = 0.002
 # the weak-inversion composite of the step check: its replica density and lower width
 HAND_STEP_CORNER = ("ss", 0.0)
 HAND_STEP_DENSITY = 1e-10
+HAND_STEP_REPLICA = bias.Device(10.0, 6, 7.0)
+HAND_STEP_LOWER = bias.Device(10.0, 1, 7.0)
 HAND_STEP_BAND = 0.05
 
 
@@ -199,8 +201,7 @@ def hand_line(sizing, tables, rows):
 def hand_step(tables):
     """A weak-inversion composite solved on the tables against U_T ln(1 + r)."""
     table = tables.get(bias.NMOS, *HAND_STEP_CORNER)
-    replica = bias.Device(10.0, 6, 7.0)
-    lower = bias.Device(10.0, 1, 7.0)
+    replica, lower = HAND_STEP_REPLICA, HAND_STEP_LOWER
     current = HAND_STEP_DENSITY * replica.width_um
     # equal currents, so r is the width ratio alone
     level, _ = bias.composite(table, 0.0, replica, lower, current, current)
@@ -257,16 +258,16 @@ def worst_line(rows):
     return (corner, *largest[corner])
 
 
-def report(sizing, rows, starts, tables, path, command):
-    gen = bias.sized_generator(sizing)
-    worst_corner, worst_name, worst_value = worst_line(rows)
-    worst_row = next(row for row in rows if row.corner.name == worst_corner)
+def size_rows(gen):
+    return [(f"VB{line.name.upper()}", f"{line.replica.fingers} x {line.replica.finger_um:g} / {line.replica.l_um:g}",
+             f"{line.lower.fingers} x {line.lower.finger_um:.2f} / {line.lower.l_um:g}",
+             f"{line.mirror_fingers} of {gen.reference.fingers}", line.level, f"{line.target_ut:g}")
+            for line in gen.lines]
 
-    sizes = [(f"VB{line.name.upper()}", f"{line.replica.fingers} x {line.replica.finger_um:g} / {line.replica.l_um:g}",
-              f"{line.lower.fingers} x {line.lower.finger_um:.2f} / {line.lower.l_um:g}",
-              f"{line.mirror_fingers} of {gen.reference.fingers}", line.level, f"{line.target_ut:g}")
-             for line in gen.lines]
-    corner_rows = []
+
+def corner_rows(rows, gen):
+    """Each corner's worst line, level error, least step margin in U_T and current from VDD."""
+    out = []
     for row in rows:
         line, value = row.largest
         steps = []
@@ -275,100 +276,80 @@ def report(sizing, rows, starts, tables, path, command):
             steps.append((level - below) / thermal_voltage(row.corner.temp))
             below = level
         margin = min(step - target.target_ut for step, target in zip(steps, gen.lines))
-        corner_rows.append((row.corner.name, f"VB{line.upper()}", figure(value, digits=2),
-                            figure(max(abs(d) for d in row.differences("level")), digits=2),
-                            f"{margin:+.3f}",
-                            figure(row.predicted["vdd_current"], 1e6, 3), figure(row.simulated["vdd_current"], 1e6, 3)))
-    detail = [(f"VB{line.upper()}", figure(predicted, digits=2), figure(simulated, digits=2),
-               figure(simulated - predicted, digits=2), figure(level_p, digits=2), figure(level_s, digits=2))
-              for line, predicted, simulated, level_p, level_s in
-              zip(bias.LINE_NAMES, worst_row.predicted["line"], worst_row.simulated["line"],
-                  worst_row.predicted["level"], worst_row.simulated["level"])]
-    start_rows = [(start.corner.replace("startup_", ""), figure(start.settle_s, 1e6, 2),
-                   figure(start.end_error_v, digits=3), figure(start.end_current, 1e6, 3)) for start in starts]
+        out.append((row.corner.name, f"VB{line.upper()}", figure(value, digits=2),
+                    figure(max(abs(d) for d in row.differences("level")), digits=2), f"{margin:+.3f}",
+                    figure(row.predicted["vdd_current"], 1e6, 3), figure(row.simulated["vdd_current"], 1e6, 3)))
+    return out
 
-    hand_vb, simulated_vb = hand_line(sizing, tables, rows)
-    table_step, hand_ut = hand_step(tables)
-    mu_cox, vt, ladder = square_law_ladder(sizing, tables, [row.corner for row in rows
-                                                            if row.corner.name in SQUARE_LAW_CORNERS])
-    ladder_rows = [(f"VB{line.upper()}", f"{ratio:.2f}", figure(gate)) + tuple(figure(value) for value in simulated)
-                   for line, ratio, gate, simulated in ladder]
+
+def detail_rows(row):
+    return [(f"VB{line.upper()}", figure(predicted, digits=2), figure(simulated, digits=2),
+             figure(simulated - predicted, digits=2), figure(level_p, digits=2), figure(level_s, digits=2))
+            for line, predicted, simulated, level_p, level_s in
+            zip(bias.LINE_NAMES, row.predicted["line"], row.simulated["line"], row.predicted["level"],
+                row.simulated["level"])]
+
+
+def start_rows(starts):
+    return [(start.corner.replace("startup_", ""), figure(start.settle_s, 1e6, 2),
+             figure(start.end_error_v, digits=3), figure(start.end_current, 1e6, 3)) for start in starts]
+
+
+def ladder_rows(ladder):
+    return [(f"VB{line.upper()}", f"{ratio:.2f}", figure(gate)) + tuple(figure(value) for value in simulated)
+            for line, ratio, gate, simulated in ladder]
+
+
+def own_rows(rows):
     own = {row.corner.name: row.simulated["line"] for row in rows}
+    return [(f"VB{line.upper()}",) + tuple(figure(own[name][index]) for name in SQUARE_LAW_CORNERS)
+            for index, line in enumerate(bias.LINE_NAMES)]
 
-    text = "\n".join([
-        f".. Generated by `{command}`; do not edit.",
-        "",
-        "Bias generator: simulated against predicted",
-        "============================================",
-        "",
-        f"Every figure here comes from one run of `{command}` on the schematic netlist that "
-        "`python -m ladder_sizer netlist` writes from the sizing file. Each operating point has the cells' pair "
-        "devices on their lines as loads. The predictions are the ones that `python -m ladder_sizer bias` wrote "
-        "into the sizing file from the device tables.",
-        "",
-        "Sizes",
-        "-----",
-        "",
-        "Widths are fingers times finger width over length, in um. The replica is MB and the lower device ML.",
-        "",
-        rst_table(("Line", "Replica", "Lower", "Mirror", "Level", "Step target (U_T)"), sizes),
-        "",
-        "Line voltages at every corner",
-        "-----------------------------",
-        "",
-        f"The largest difference between a simulated and a predicted line voltage is {abs(worst_value) * 1000:.2f} "
-        f"mV (VB{worst_name.upper()} at {worst_corner}). The aim is {AIM_V * 1000:.0f} mV and the "
-        "specification's band (bias_prediction) is 15 mV. The step margin is the smallest simulated step less "
-        "its target, in U_T, and the current is the generator's current from VDD, with IREF.",
-        "",
-        rst_table(("Corner", "Worst line", "Line error (mV)", "Largest level error (mV)", "Step margin (U_T)",
-                   "Predicted current (uA)", "Simulated current (uA)"), corner_rows),
-        "",
-        f"At {worst_corner}, in mV:",
-        "",
-        rst_table(("Line", "Predicted", "Simulated", "Difference", "Level predicted", "Level simulated"), detail),
-        "",
-        "Start-up",
-        "--------",
-        "",
-        "A transient starts from every node at 0 V, with the supply and IREF on from the start. Settling is "
-        f"the last time a line leaves a band of {SETTLED_V * 1000:.0f} mV around its value in the operating "
-        "point, and the end error is the largest difference from that value at the end of the run.",
-        "",
-        rst_table(("Corner", "Settled after (us)", "End against op (mV)", "Current from VDD at the end (uA)"),
-                  start_rows),
-        "",
-        "Hand checks",
-        "-----------",
-        "",
-        f"A weak-inversion self-cascode (replica of 6 x 10 / 7 um at {HAND_STEP_DENSITY:g} A/um over a lower "
-        f"device of 10 / 7 um with the same current, r = 6) at {HAND_STEP_CORNER[0]} {HAND_STEP_CORNER[1]:g} C "
-        f"steps {table_step:.3f} U_T on the tables, against U_T ln(1 + r) = {hand_ut:.3f} U_T. "
-        f"VB{HAND_LINE} at {HAND_CORNER} is the simulated R{HAND_LINE} plus the V_GS that the tables give a diode "
-        f"at the simulated replica current, {hand_vb * 1000:.2f} mV, against {simulated_vb * 1000:.2f} mV "
-        "simulated.",
-        "",
-        "The paper's ladder of grounded diodes",
-        "-------------------------------------",
-        "",
-        "Equation (10) sizes each line's diode so that the line above adds one overdrive of a pair device, "
-        "here the MSB pair (the first diode is that pair at twice its width, at the full input current). "
-        f"The square-law column uses mu Cox = {mu_cox * 1e6:.1f} uA/V2 and V_T = {vt * 1000:.0f} mV, fitted "
-        f"to the tables at tt 27 C between V_GS of {SQUARE_LAW_FIT_V[0]:g} and {SQUARE_LAW_FIT_V[1]:g} V. "
-        "The other columns are the same diodes on the tables, in mV.",
-        "",
-        rst_table(("Line", "W/L", "Square law") + tuple(SQUARE_LAW_CORNERS), ladder_rows),
-        "",
-        "The generator's own lines at the same corners, simulated, in mV:",
-        "",
-        rst_table(("Line",) + tuple(SQUARE_LAW_CORNERS),
-                  [(f"VB{line.upper()}",) + tuple(figure(own[name][index]) for name in SQUARE_LAW_CORNERS)
-                   for index, line in enumerate(bias.LINE_NAMES)]),
-        "",
-    ])
-    printed = summary(rows, starts, (table_step, hand_ut), (hand_vb, simulated_vb))
+
+def hand_models(sizing, tables, sizing_path):
+    """The models of the tables that the hand checks read, which must be those the sizing was made on."""
+    sized_on = sizing["source"]["tables"]
+    if tables.version != sized_on:
+        raise BiasBenchError(f"the hand checks read tables of the {tables.version} in {tables.folder}, but "
+                             f"{sizing_path} was sized on tables of the {sized_on}")
+    return sized_on
+
+
+def report_context(sizing, rows, starts, command, sizing_path, models, step, line, ladder):
+    worst_corner, worst_name, worst_value = worst_line(rows)
+    gen = bias.sized_generator(sizing)
+    mu_cox, vt, ladder = ladder
+    return {
+        "command": command, "sizing_path": str(sizing_path), "models": models,
+        "worst": {"corner": worst_corner, "line": worst_name, "error_mv": abs(worst_value) * 1000},
+        "aim_mv": AIM_V * 1000, "settled_mv": SETTLED_V * 1000,
+        "size_rows": size_rows(gen), "corner_rows": corner_rows(rows, gen),
+        "detail_rows": detail_rows(next(row for row in rows if row.corner.name == worst_corner)),
+        "start_rows": start_rows(starts),
+        "step": {"replica": HAND_STEP_REPLICA, "lower": HAND_STEP_LOWER, "density": HAND_STEP_DENSITY,
+                 "ratio": HAND_STEP_REPLICA.width_um / HAND_STEP_LOWER.width_um,
+                 "process": HAND_STEP_CORNER[0], "temp": HAND_STEP_CORNER[1], "tables_ut": step[0],
+                 "hand_ut": step[1]},
+        "line": {"name": HAND_LINE, "corner": HAND_CORNER, "hand_mv": line[0] * 1000,
+                 "simulated_mv": line[1] * 1000},
+        "fit": {"mu_cox_ua": mu_cox * 1e6, "vt_mv": vt * 1000, "low": SQUARE_LAW_FIT_V[0],
+                "high": SQUARE_LAW_FIT_V[1], "corners": tuple(SQUARE_LAW_CORNERS)},
+        "ladder_rows": ladder_rows(ladder), "own_rows": own_rows(rows),
+    }
+
+
+def report(sizing, rows, starts, tables, path, command, sizing_path, limits_path=None):
+    """Write the report to path, when given, and return the printed summary."""
+    band_mv = load(limits_path or default_path(sizing["design"]["name"])).most("bias_prediction", "mV")
+    line = hand_line(sizing, tables, rows)
+    step = hand_step(tables)
+    ladder = square_law_ladder(sizing, tables, [row.corner for row in rows if row.corner.name in SQUARE_LAW_CORNERS])
+    models = hand_models(sizing, tables, sizing_path)
+    printed = summary(rows, starts, step, line)
     if path:
-        write_atomic(path, text)
+        write_atomic(path, render("bias_check.rst.j2", **report_context(sizing, rows, starts, command, sizing_path,
+                                                                        models, step, line, ladder),
+                                              band_mv=band_mv))
     return printed
 
 

@@ -2,7 +2,8 @@ from collections import namedtuple
 from pathlib import Path
 
 from . import floorplan, sizingfile
-from .render import render, write_atomic
+from .bias import LINE_NAMES, Device, sized_generator
+from .render import render, um, write_atomic
 
 # model and rail of the divider's own devices, and of the bias generator's mirror
 Polarity = namedtuple("Polarity", "model rail opposite_model opposite_rail mirror kind")
@@ -14,11 +15,6 @@ POLARITIES = {
 # devices on each side of a cell's chain, by sizing prefix
 CHAIN_DEVICES = {"cascode_": ("MA4", "MA5"), "upper_": ("MA6", "MA7"), "stack_": ("MA8", "MA9")}
 CHAIN_NODES = ("", "C", "D")
-
-
-def um(value):
-    """A length in um as SPICE text, rounded to the 5 nm grid."""
-    return f"{round(value / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def polarity(sizing):
@@ -111,7 +107,6 @@ def bias_name(sizing):
 
 
 def bias_netlist(sizing, sizing_path):
-    from .bias import Device, sized_generator
     gen = sized_generator(sizing)
     lines = gen.lines
     rails = polarity(sizing)
@@ -127,7 +122,6 @@ def bias_netlist(sizing, sizing_path):
 
 
 def bias_pins(sizing):
-    from .bias import LINE_NAMES
     return ["IREF", *(f"VB{name.upper()}" for name in LINE_NAMES), "VDD", "VSS"]
 
 

@@ -44,6 +44,11 @@ def write_atomic(path, text):
     return Path(path)
 
 
+def um(value):
+    """A length in um as SPICE text, rounded to the 5 nm grid."""
+    return f"{round(value / 0.005) * 0.005:.3f}".rstrip("0").rstrip(".") + "u"
+
+
 def rst_table(header, rows):
     """A reStructuredText simple table."""
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
@@ -52,3 +57,7 @@ def rst_table(header, rows):
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines.append(rule)
     return "\n".join(lines)
+
+
+environment.globals["rst_table"] = rst_table
+environment.filters["g"] = lambda value: f"{value:g}"

@@ -16,17 +16,18 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import LadderError, bias, design, equations, kit, sizingfile, stack
-from .linearity import worst_code
+from . import LadderError, bias, design, equations, kit, progress, sizingfile, stack
 from .bias import Device
-from .cellbench import load_corners
+from .limits import load as load_limits
+from .linearity import worst_code
 from .render import write_atomic
+from .sizingfile import candidate_text, prediction_text, section_text
 from .tables import AXES, TableError
 
 BITS = design.BITS
 LEVEL_NAMES = ("s5", "d5", "d4", "d3", "d2", "d1", "d0")
 
-# the plan's levels: S5 at 4 U_T, the steps from 2 U_T down by a quarter to 1 U_T
+# levels: S5 at 4 U_T, the steps from 2 U_T down by a quarter to 1 U_T
 S5_UT = 4.0
 FIRST_STEP_UT = 2.0
 STEP_FALL_UT = 0.25
@@ -65,11 +66,12 @@ SWITCH = {"l_um": 0.13, "nmos_w_um": 1.0, "pmos_w_um": 2.0, "inverter_nmos_w_um"
           "inverter_pmos_w_um": 1.0}
 BIAS = {"mirror_finger_um": 1.0, "mirror_l_um": 4.0, "reference_fingers": 16}
 
-# compliance: OUT stepped down from the top of its range until a code moves by more than this
-COMPLIANCE_MOVE_LSB = 0.5
+# compliance: OUT stepped down from the top of its range until a code moves by more than the
+# compliance row's limit
 COMPLIANCE_STEP_V = 0.02
 COMPLIANCE_RESOLUTION_V = 1e-4
-# the plan's compliance budget on the schematic, half the specification's 0.5 LSB
+# our target for change_lsb on the schematic, which leaves the rest of the compliance row's
+# limit to mismatch and extraction
 CHANGE_BUDGET_LSB = 0.25
 # OUT steps of the compliance bench
 CHANGE_STEP_V = 0.05
@@ -176,7 +178,7 @@ def top_device(current, fingers_step, density_a_um):
 
 def upper_start(current, line_density, levels_ut, index, l_um):
     """MA6 or MA7 of cell index before the trim: the pair of cell index-2 that its line copies, for
-    the current, corrected for that pair's own V_DS and for MA6's (the plan's weak-inversion form)."""
+    the current, corrected for that pair's own V_DS and for MA6's (the weak-inversion form)."""
     below = levels_ut[f"d{index - 2}"]
     across = math.fsum(levels_ut[f"d{position}"] for position in range(index - 1))
     width = current / line_density * (1 - math.exp(-below)) / (1 - math.exp(-across))
@@ -194,7 +196,7 @@ class Divider:
 
 def divider(design_data, pair, levels_ut, tables):
     """Cells, chains and MC from cell 5's pair: MA4 and MA5 are exact replicas of the next pair at the
-    current they carry, MA6 and MA7 start from the plan's form, the top devices sit on VB_C, and
+    current they carry, MA6 and MA7 start from the weak-inversion form, the top devices sit on VB_C, and
     cells 1 and 0 end their chains early, since they run out of lines."""
     iin = design_data.iin_ua * 1e-6
     pairs = cell_devices(pair.finger_um, pair.fingers, pair.l_um, design_data.cells)
@@ -487,7 +489,7 @@ class Prediction:
     saturation_v: float
 
 
-def predict(model, sizing, out_range, nominal=NOMINAL_V):
+def predict(model, sizing, out_range, move_lsb, nominal=NOMINAL_V):
     """Nodes, linearity and compliance of the divider at one corner, on the tables."""
     divider_stack = model.stack(sizing)
     codes = np.arange(2 ** BITS)
@@ -517,14 +519,14 @@ def predict(model, sizing, out_range, nominal=NOMINAL_V):
 
     def excess(voltage, start):
         operating = divider_stack.solve(codes, voltage, nominal, start)
-        return float(np.max(np.abs(operating.out - top) / top_lsb)) - COMPLIANCE_MOVE_LSB, operating.voltages
+        return float(np.max(np.abs(operating.out - top) / top_lsb)) - move_lsb, operating.voltages
 
     passing, start = high, reference.voltages
     voltage = high
     while True:
         voltage = round(voltage - COMPLIANCE_STEP_V, 6)
         if voltage <= 0:
-            raise SizingError(f"{model.corner.name}: no code moves by {COMPLIANCE_MOVE_LSB} LSB before OUT "
+            raise SizingError(f"{model.corner.name}: no code moves by {move_lsb:g} LSB before OUT "
                               "reaches 0 V")
         value, voltages = excess(voltage, start)
         if value > 0:
@@ -574,30 +576,38 @@ def check_supply(design_data, corners, source="the design", limits="the limits f
                           f"{limits} ({shown} V), at which the divider is sized")
 
 
-def size(design_data, tables, corners, source="the design", limits="the limits file"):
+def size(design_data, tables, limits, source="the design"):
     """Size the divider and predict it at every corner; raises before anything is written."""
+    corners = list(limits.corners)
     check_corners(corners)
-    check_supply(design_data, corners, source, limits)
+    check_supply(design_data, corners, source, limits.path.as_posix())
     equations.require()
     levels_ut = levels(design_data.bits)
+    progress(f"{design_data.name}: searching the pairs on the tables")
     candidates, chosen = search(design_data, tables, design_data.kit, corners)
     built = divider(design_data, chosen.pair, levels_ut, tables)
     sizing = sizing_data(design_data, built, levels_ut)
+    progress(f"{design_data.name}: sizing the bias generator at {len(corners)} corners")
     try:
         gen, solutions = bias.size(sizing, tables, corners)
     except bias.BiasError as error:
         raise SizingError(f"bias generator: {error}") from None
     models = corner_models(sizing, gen, solutions, tables)
+    progress(f"{design_data.name}: trimming MA6 and MA7 on the whole divider's model")
     sizing = trim(sizing, models)
     out_range = magnitudes(design_data, design_data.out_v)
-    predictions = {name: predict(model, sizing, out_range) for name, model in models.items()}
+    move_lsb = limits.most("compliance", "LSB")
+    predictions = {}
+    for name, model in models.items():
+        progress(f"{design_data.name}: predicting the whole divider at {name}")
+        predictions[name] = predict(model, sizing, out_range, move_lsb)
     result = Result(design_data, sizing, candidates, chosen, gen, solutions, predictions)
     result.misses = misses(result, out_range)
     return result
 
 
 def misses(result, out_range):
-    """The plan's budgets that the predictions miss, each a line."""
+    """The design targets that the predictions miss, each a line."""
     found = []
     for name, prediction in result.predictions.items():
         if prediction.change_lsb > CHANGE_BUDGET_LSB:
@@ -612,64 +622,7 @@ def misses(result, out_range):
 
 # sizing file
 
-def number(value):
-    return f"{value:g}" if isinstance(value, float) else str(value)
-
-
-def toml_value(value):
-    if isinstance(value, str):
-        return f'"{value}"'
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    if isinstance(value, float):
-        return repr(round(value, 6))
-    return str(value)
-
-
-def section_text(name, values):
-    lines = [f"[{name}]"]
-    lines += [f"{key} = {toml_value(value)}" for key, value in values.items() if not isinstance(value, dict)]
-    return lines
-
-
-def prediction_text(name, prediction):
-    nodes = ", ".join(f"{value * 1000:.2f}" for value in prediction.nodes.values())
-    return [
-        "[[prediction]]",
-        f'corner = "{name}"',
-        f"node_mv = [{nodes}]",
-        f"compliance_v = {prediction.compliance_v:.4f}",
-        f"saturation_v = {prediction.saturation_v:.4f}",
-        f"change_lsb = {prediction.change_lsb:.4f}",
-        f"change_code = {prediction.change_code}",
-        f"dnl_lsb = {prediction.dnl:.4f}",
-        f"dnl_code = {prediction.dnl_code}",
-        f"inl_lsb = {prediction.inl:.4f}",
-        f"inl_code = {prediction.inl_code}",
-        "",
-    ]
-
-
-def candidate_text(candidate):
-    pair = candidate.pair
-    return [
-        "[[candidate]]",
-        f"l_um = {number(pair.l_um)}",
-        f"finger_um = {number(pair.finger_um)}",
-        f"fingers = {pair.fingers}",
-        f"gm_id = {candidate.gm_id:.2f}",
-        f"sigma_dnl_lsb = {candidate.sigma_dnl:.4f}",
-        f"pair_area_um2 = {candidate.pair_area:.0f}",
-        f"gate_area_um2 = {candidate.gate_area:.0f}",
-        f"saturation_v = {candidate.saturation_v:.4f}",
-        f"sag_ut = {candidate.sag_ut:.3f}",
-        f'sag_corner = "{candidate.sag_corner}"',
-        f"chosen = {'true' if candidate.chosen else 'false'}",
-        "",
-    ]
-
-
-def sizing_text(result, design_path):
+def sizing_text(result, design_path, tables_version):
     sizing = result.sizing
     out = [f"# Generated by `python -m ladder_sizer size {design_path}` from the design file; do not edit.", ""]
     out += section_text("design", sizing["design"]) + [""]
@@ -679,6 +632,7 @@ def sizing_text(result, design_path):
         out += section_text(f"cell{index}", sizing[f"cell{index}"]) + [""]
         out += section_text(f"cell{index}.switch", sizing[f"cell{index}"]["switch"]) + [""]
     out += section_text("terminal", sizing["terminal"]) + [""]
+    out += section_text("source", {"tables": tables_version}) + [""]
     out.append(bias.entries_text(result.gen, result.solutions))
     out.append("# predictions of the whole divider on the tables, at OUT = DUMP = 0.75 V unless swept;")
     out.append("# nodes S5 to S0 and SC at code 63 in mV, and the compliance voltage, as magnitudes from the rail")
@@ -694,9 +648,8 @@ def sizing_text(result, design_path):
 def write(design_path, sizing_path, tables, limits_path):
     """Size from the design file and write the sizing file; nothing is written on an error."""
     design_data = design.load(design_path)
-    _, corners = load_corners(limits_path)
-    result = size(design_data, tables, corners, f"design file {Path(design_path)}", Path(limits_path).as_posix())
-    text = sizing_text(result, Path(design_path).as_posix())
+    result = size(design_data, tables, load_limits(limits_path), f"design file {Path(design_path)}")
+    text = sizing_text(result, Path(design_path).as_posix(), tables.version)
     try:
         sizingfile.check(tomllib.loads(text), str(sizing_path))
     except tomllib.TOMLDecodeError as error:

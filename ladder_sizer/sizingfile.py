@@ -1,4 +1,4 @@
-"""Reading and checking the sizing file that every writer reads."""
+"""Reading, checking and writing the sizing file that every writer reads."""
 
 import tomllib
 from pathlib import Path
@@ -115,4 +115,68 @@ def load(path):
         data = tomllib.loads(text.decode("utf-8"))
     except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"sizing file {path} is not valid TOML: {error}") from None
-    return check(data, str(path))
+    check(data, str(path))
+    # the kit models that the sizing's device tables were built from, which every report names
+    tables = _section(data, "source.tables")
+    if not isinstance(tables, str) or not tables:
+        raise SizingError(f"{path}: [source] has no tables, the kit models that it was sized on")
+    return data
+
+
+# writing
+
+def number(value):
+    return f"{value:g}" if isinstance(value, float) else str(value)
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    return str(value)
+
+
+def section_text(name, values):
+    lines = [f"[{name}]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in values.items() if not isinstance(value, dict)]
+    return lines
+
+
+def prediction_text(name, prediction):
+    nodes = ", ".join(f"{value * 1000:.2f}" for value in prediction.nodes.values())
+    return [
+        "[[prediction]]",
+        f'corner = "{name}"',
+        f"node_mv = [{nodes}]",
+        f"compliance_v = {prediction.compliance_v:.4f}",
+        f"saturation_v = {prediction.saturation_v:.4f}",
+        f"change_lsb = {prediction.change_lsb:.4f}",
+        f"change_code = {prediction.change_code}",
+        f"dnl_lsb = {prediction.dnl:.4f}",
+        f"dnl_code = {prediction.dnl_code}",
+        f"inl_lsb = {prediction.inl:.4f}",
+        f"inl_code = {prediction.inl_code}",
+        "",
+    ]
+
+
+def candidate_text(candidate):
+    pair = candidate.pair
+    return [
+        "[[candidate]]",
+        f"l_um = {number(pair.l_um)}",
+        f"finger_um = {number(pair.finger_um)}",
+        f"fingers = {pair.fingers}",
+        f"gm_id = {candidate.gm_id:.2f}",
+        f"sigma_dnl_lsb = {candidate.sigma_dnl:.4f}",
+        f"pair_area_um2 = {candidate.pair_area:.0f}",
+        f"gate_area_um2 = {candidate.gate_area:.0f}",
+        f"saturation_v = {candidate.saturation_v:.4f}",
+        f"sag_ut = {candidate.sag_ut:.3f}",
+        f'sag_corner = "{candidate.sag_corner}"',
+        f"chosen = {'true' if candidate.chosen else 'false'}",
+        "",
+    ]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LadderError, kit
+from . import LadderError, kit, progress
 from .render import write_atomic
 
 MARKER = "ngspice run complete"
@@ -149,13 +149,21 @@ def execute(run, kit_name):
             for output, columns in run.outputs}
 
 
+def usable_cores():
+    """The cores this process may run on, which taskset or a container can hold below the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def execute_all(runs, kit_name, jobs, finish=None, timed=False):
     """Run every deck, at most jobs at once, and fail naming each run that failed.
 
     finish(run, result) is called in the worker as each run ends, and its return value
     replaces the run's result. With timed, each result comes as (result, wall time in s).
     """
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(runs)))
+    jobs = max(1, min(jobs or usable_cores(), len(runs)))
 
     def work(run):
         start = time.monotonic()
@@ -164,13 +172,16 @@ def execute_all(runs, kit_name, jobs, finish=None, timed=False):
         return (result, time.monotonic() - start) if timed else result
 
     results, failures = {}, {}
+    progress(f"{len(runs)} ngspice run{'s' if len(runs) > 1 else ''}, {jobs} at once")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(work, run): run.name for run in runs}
-        for future in as_completed(futures):
+        for done, future in enumerate(as_completed(futures), 1):
             try:
                 results[futures[future]] = future.result()
             except LadderError as error:
                 failures[futures[future]] = str(error)
+            progress(f"run {done} of {len(runs)} ended: {futures[future]}"
+                     + (" (failed)" if futures[future] in failures else ""))
     if failures:
         ordered = [failures[run.name] for run in runs if run.name in failures]
         raise SpiceError(f"{len(failures)} of {len(runs)} runs failed:\n  " + "\n  ".join(ordered))

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import LadderError, kit
-from .render import render, rst_table, write_atomic
+from .render import render, write_atomic
 from .spice import MARKER, Run, execute_all
 from .tables import AXES, Tables, thermal_voltage
 
@@ -181,6 +181,7 @@ class Result:
     vgs_table: float
     gm_id_sim: float
     gm_id_table: float
+    kit_version: str
 
     @property
     def errors(self):
@@ -348,7 +349,7 @@ def compare(point, table, density_sim, gm_id_sim):
     bias = (point.finger_um, point.l_um, point.vgs, point.vds, point.vsb)
     return Result(point, density_sim, table.density(*bias),
                   table.vgs_for(density_sim, point.finger_um, point.l_um, point.vds, point.vsb),
-                  gm_id_sim, table.gm_id(*bias))
+                  gm_id_sim, table.gm_id(*bias), table.kit_version)
 
 
 def check(folder, kit_name, build, jobs=None, points=ALL_POINTS, command="python -m ladder_sizer tablecheck"):
@@ -404,8 +405,9 @@ def quantity_cell(quantity, value):
     return text.format(value * scale)
 
 
-PLACEMENT_TITLES = {(True, True): "On the axes", (False, True): "Fingers between two widths",
-                    (True, False): "Lengths between two of the axis", (False, False): "Held out"}
+# where finger and L lie against their axes, in the report's order; its template gives each a title
+PLACEMENTS = {(True, True): "on_axes", (False, True): "between_widths", (True, False): "between_lengths",
+              (False, False): "held_out"}
 
 
 def result_row(result):
@@ -419,35 +421,43 @@ def result_row(result):
 
 def sections(results):
     """The results grouped by where finger and L lie against their axes, each with its largest errors."""
-    header = ("Device", "Corner", "Finger", "L", "V_GS", "V_DS", "V_SB", "I_D/W", "Current", "V_GS error",
-              "gm/ID", "gm/ID error", "Result")
     groups = []
-    for key, title in PLACEMENT_TITLES.items():
+    for key, placement_name in PLACEMENTS.items():
         members = [result for result in results if placement(result.point) == key]
         if members:
             largest_text = {figure: spec.text(largest(members, figure).errors[figure])
                             for figure, spec in FIGURES.items()}
-            groups.append({"title": title, "results": members, "largest": largest_text,
-                           "table": rst_table(header, [result_row(result) for result in members])})
+            groups.append({"placement": placement_name, "largest": largest_text,
+                           "rows": [result_row(result) for result in members]})
     return groups
+
+
+def quantity_row(check):
+    return (check.quantity, quantity_cell(check.quantity, check.table), quantity_cell(check.quantity, check.reference),
+            check.how, f"{check.difference * 100:+.2f} %", f"{QUANTITY_BANDS[check.quantity] * 100:g} %",
+            "met" if check.passed else "miss")
+
+
+def models(results):
+    """The kit models that every result's table was built from."""
+    versions = {result.kit_version for result in results}
+    if len(versions) != 1:
+        raise CheckError(f"the results come from tables of {len(versions)} model versions, not one: "
+                         f"{', '.join(sorted(versions))}")
+    return versions.pop()
 
 
 def report(results, hand, quantities, command):
     device, process, temp, finger, length, vds, vsb = HAND_DEVICE
-    hand_device = Point(device, process, temp, finger, length, 0.0, vds, vsb)
-    quantity_rows = [(check.quantity, quantity_cell(check.quantity, check.table),
-                      quantity_cell(check.quantity, check.reference), check.how,
-                      f"{check.difference * 100:+.2f} %", f"{QUANTITY_BANDS[check.quantity] * 100:g} %",
-                      "met" if check.passed else "miss") for check in quantities]
-    quantity_header = ("Quantity", "Table", "Reference", "Reference from", "Difference", "Band", "Result")
-    return render("tables_check.rst.j2", command=command, results=results, figures=FIGURES,
-                  met={figure: sum(result.met(figure) for result in results) for figure in FIGURES},
+    return render("tables_check.rst.j2", command=command, models=models(results), results=results,
+                  figures=FIGURES, met={figure: sum(result.met(figure) for result in results) for figure in FIGURES},
                   misses=[result for result in results if not result.passed], sections=sections(results),
-                  hand=hand, hand_device=hand_device, densities=HAND_DENSITIES, hand_band=HAND_BAND,
+                  hand=hand, hand_device=Point(device, process, temp, finger, length, 0.0, vds, vsb),
+                  densities=HAND_DENSITIES, hand_band=HAND_BAND,
                   slope_factor=1.0 / (thermal_voltage(temp) * hand.gm_id_hand),
                   quantity_point=QUANTITY_POINT, quantities=quantities,
                   quantity_misses=[check for check in quantities if not check.passed],
-                  quantity_table=rst_table(quantity_header, quantity_rows))
+                  quantity_rows=[quantity_row(check) for check in quantities])
 
 
 def write_report(path, results, hand, quantities, command):

@@ -307,6 +307,14 @@ class Tables:
             self.loaded[key] = load(self.folder, device, process, temp, self.kit_name)
         return self.loaded[key]
 
+    @property
+    def version(self):
+        """The kit models that the loaded tables were built from, which load() has held to the installed ones."""
+        versions = {table.kit_version for table in self.loaded.values()}
+        if len(versions) != 1:
+            raise TableError(f"tables in {self.folder}: {len(versions)} model versions are loaded, not one")
+        return versions.pop()
+
 
 class Table:
     """Lookup by quantity and axis name, multilinear in ln finger width, ln L, V_GS, V_DS and V_SB.

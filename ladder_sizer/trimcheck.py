@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import LadderError, bias, kit
 from . import sizing as sizer
-from .cellbench import Corner
+from .limits import Corner
 from .netlist import divider_netlist
 from .render import render
 from .spice import MARKER, Run, execute_all

@@ -85,15 +85,19 @@ def device_tables():
 
 
 @pytest.fixture(scope="session")
-def fresh_sizing(tmp_path_factory):
+def fresh_sizing(tmp_path_factory, pytestconfig):
     """Both dividers sized afresh by the command line, side by side, as {name: (run, sizing path)}.
 
     The two runs take about two and three minutes on one core each, so they are started
-    together. BLAS is held to one thread so that the pair stays on two cores.
+    together, and their progress lines are passed on to the terminal. BLAS is held to one
+    thread so that the pair stays on two cores.
     """
     import os
     import subprocess
     import sys
+    import threading
+
+    terminal = pytestconfig.pluginmanager.get_plugin("terminalreporter")
 
     folder = tmp_path_factory.mktemp("fresh_sizing")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
@@ -104,10 +108,25 @@ def fresh_sizing(tmp_path_factory):
         command = [sys.executable, "-m", "ladder_sizer", "size", f"designs/{name}.toml", "-o", str(path)]
         started[name] = (subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE,
                                           stderr=subprocess.PIPE, text=True), command, path)
+    def pass_on(stream, lines):
+        for line in stream:
+            lines.append(line)
+            if terminal is not None:
+                terminal.write_line(f"fresh_sizing {line.rstrip()}")
+
+    readers = {}
+    for name, (process, command, path) in started.items():
+        lines = []
+        reader = threading.Thread(target=pass_on, args=(process.stderr, lines))
+        reader.start()
+        readers[name] = (reader, lines)
     runs = {}
     for name, (process, command, path) in started.items():
-        stdout, stderr = process.communicate()
-        runs[name] = (subprocess.CompletedProcess(command, process.returncode, stdout, stderr), path)
+        stdout = process.stdout.read()
+        process.wait()
+        reader, lines = readers[name]
+        reader.join()
+        runs[name] = (subprocess.CompletedProcess(command, process.returncode, stdout, "".join(lines)), path)
     return runs
 
 
@@ -123,7 +142,7 @@ def divider_model(device_tables):
     import tomllib
 
     from ladder_sizer import bias, sizing
-    from ladder_sizer.cellbench import load_corners
+    from ladder_sizer.limits import load_corners
 
     built = {}
 
@@ -146,12 +165,15 @@ def divider_prediction(divider_model):
     """sizing.predict of the committed sizing at one corner over OUT from 0.5 to 1 V (as magnitudes),
     with the model's stack, each run once."""
     from ladder_sizer import sizing
+    from ladder_sizer.limits import load
 
     done = {}
 
     def make(name, corner_name):
         if (name, corner_name) not in done:
             data, model = divider_model(name, corner_name)
-            done[name, corner_name] = sizing.predict(model, data, (0.5, 1.0)), model.stack(data)
+            done[name, corner_name] = sizing.predict(
+                model, data, (0.5, 1.0),
+                load(ROOT / "signoff" / f"{name}.limits.toml").most("compliance", "LSB")), model.stack(data)
         return done[name, corner_name]
     return make

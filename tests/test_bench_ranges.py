@@ -4,7 +4,8 @@ from itertools import groupby
 import pytest
 
 from ladder_sizer import biasbench, cellbench, headroom, sizingfile, tablecheck, tables, trimcheck
-from ladder_sizer.cellbench import load_corners
+from ladder_sizer.benches import cell5, divider
+from ladder_sizer.limits import load_corners
 
 from conftest import ROOT
 
@@ -105,13 +106,13 @@ def headroom_decks(name):
     netlist = ROOT / "cells" / f"{name}.spice"
     decks = {}
     for corner in (corner for corner in corners if corner.name in headroom.CORNERS):
-        side = headroom.Polarity(sizing["design"]["polarity"], corner.vdd)
+        side = divider.Polarity(sizing["design"]["polarity"], corner.vdd)
         for dump_v in side.dump_points:
-            decks[f"{name} dc {corner.name} {dump_v:g}"] = headroom.sweep_deck(sizing, corner, netlist, COMMAND,
+            decks[f"{name} dc {corner.name} {dump_v:g}"] = divider.sweep_deck(sizing, corner, netlist, COMMAND,
                                                                                dump_v)
-        for feed in headroom.FEEDS:
-            decks[f"{name} tran {corner.name} {feed}"] = headroom.tran_deck(sizing, corner, netlist, COMMAND, feed)
-        decks[f"{name} mirror {corner.name}"] = headroom.mirror_deck(sizing, corner, COMMAND)
+        for feed in divider.FEEDS:
+            decks[f"{name} tran {corner.name} {feed}"] = divider.tran_deck(sizing, corner, netlist, COMMAND, feed)
+        decks[f"{name} mirror {corner.name}"] = divider.mirror_deck(sizing, corner, COMMAND)
     return decks
 
 
@@ -123,11 +124,11 @@ def run_texts(runs):
 def cell_bench_decks(tmp_path):
     sizing, corners = design("cdn6_n")
     netlist = ROOT / "cells" / "cdn6_n_cell5.spice"
-    decks = {f"cell sweep {corner.name}": cellbench.deck_text(sizing, corner, netlist, "sweep", COMMAND)
+    decks = {f"cell sweep {corner.name}": cell5.deck_text(sizing, corner, netlist, "sweep", COMMAND)
              for corner in corners}
-    runs = cellbench.code_runs(sizing, corners[0], netlist, tmp_path, COMMAND)
+    runs = cell5.code_runs(sizing, corners[0], netlist, tmp_path, COMMAND)
     runs += cellbench.hand_runs(sizing, tmp_path, COMMAND)
-    runs.append(cellbench.op_run(sizing, "op", tmp_path / "op", cellbench.first_guess(sizing), COMMAND))
+    runs.append(cell5.op_run(sizing, "op", tmp_path / "op", cellbench.first_guess(sizing), COMMAND))
     return decks | run_texts(runs)
 
 

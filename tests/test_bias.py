@@ -9,16 +9,16 @@ import tomllib
 import numpy as np
 import pytest
 
-from ladder_sizer import bias, biasbench, cellbench, tables
+from ladder_sizer import bias, biasbench, tables
 from ladder_sizer.bias import LINE_NAMES, BiasError, Device, Solution
-from ladder_sizer.cellbench import Corner
+from ladder_sizer.limits import Corner, load_corners
 from ladder_sizer.tables import Tables, TableError, thermal_voltage
 
 from conftest import ROOT, SIZING, TABLES
 
 KIT = "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "cdn6_n.limits.toml"
-_, CORNERS = cellbench.load_corners(LIMITS)
+_, CORNERS = load_corners(LIMITS)
 TT_27 = Corner("tt_27", "tt", 1.2, 27.0)
 SS_0 = Corner("ss_0", "ss", 1.2, 0.0)
 SS_85 = Corner("ss_85", "ss", 1.2, 85.0)

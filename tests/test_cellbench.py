@@ -5,9 +5,14 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ladder_sizer import cellbench
-from ladder_sizer.cellbench import BenchError, Corner, CornerSplit, HandCheck, SecondCheck
+from ladder_sizer import cellbench, sizingfile
+from ladder_sizer.benches import cell5
+from ladder_sizer.cellbench import BenchError, CornerSplit, HandCheck, SecondCheck
+from ladder_sizer.limits import Corner, load_corners
+from ladder_sizer.render import um
+from ladder_sizer.sizingfile import SizingError
 from ladder_sizer.spice import SpiceError
+from ladder_sizer.tables import thermal_voltage
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "sizing" / "cdn6_n.toml"
@@ -16,8 +21,8 @@ SCHEMATIC = ROOT / "cells" / "cdn6_n_cell5.spice"
 
 TT_27 = Corner("tt_27", "tt", 1.2, 27.0)
 IIN = 10e-6
-OUT_AXIS = cellbench.sweep_axis(0.5, 1.0)
-DUMP_AXIS = cellbench.sweep_axis(0.5, 1.2)
+OUT_AXIS = cell5.sweep_axis(0.5, 1.0)
+DUMP_AXIS = cell5.sweep_axis(0.5, 1.2)
 
 
 def write(path, text):
@@ -57,7 +62,7 @@ def nested_table(out_axis, dump_axis):
 
 
 def test_grid_is_indexed_out_then_dump():
-    currents = cellbench.grid_currents("tt_27", nested_table(OUT_AXIS, DUMP_AXIS), OUT_AXIS, DUMP_AXIS)
+    currents = cell5.grid_currents("tt_27", nested_table(OUT_AXIS, DUMP_AXIS), OUT_AXIS, DUMP_AXIS)
     assert currents["out"].shape == (11, 15)
     assert currents["out"][2, 3] == pytest.approx(OUT_AXIS[2] + 10 * DUMP_AXIS[3])
     assert currents["s4"][10, 14] == pytest.approx(3 * 1.0 + 30 * 1.2)
@@ -67,7 +72,7 @@ def test_grid_with_sweeps_swapped_fails():
     table = nested_table(DUMP_AXIS[:11], OUT_AXIS.tolist() + [1.05, 1.1, 1.15, 1.2])
     table["v(out)"], table["v(dump)"] = table["v(dump)"], table["v(out)"]
     with pytest.raises(BenchError, match="not the expected OUT and DUMP grid"):
-        cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+        cell5.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
 
 
 @pytest.mark.parametrize("column", ["v(out)", "v(dump)"])
@@ -77,19 +82,19 @@ def test_grid_point_just_off_fails(column, offset):
     table[column] = table[column].copy()
     table[column][17] += offset
     with pytest.raises(BenchError, match="not the expected OUT and DUMP grid"):
-        cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+        cell5.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
 
 
 def test_grid_point_within_tolerance_passes():
     table = nested_table(OUT_AXIS, DUMP_AXIS)
     table["v(out)"] = table["v(out)"] + 0.5e-6
-    cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+    cell5.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
 
 
 def test_short_grid_fails():
     table = {name: values[:-1] for name, values in nested_table(OUT_AXIS, DUMP_AXIS).items()}
     with pytest.raises(BenchError, match="has 164 points, not the 11 x 15 expected"):
-        cellbench.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
+        cell5.grid_currents("tt_27", table, OUT_AXIS, DUMP_AXIS)
 
 
 # split errors and their guards
@@ -259,7 +264,7 @@ def test_weights_follow_the_bit_count():
 
 def test_level_sums():
     levels = tomllib.loads(SIZING.read_text())["levels"]
-    assert cellbench.level_sums(levels) == pytest.approx([4.0, 6.0, 7.75, 9.25, 10.5, 11.5, 12.5])
+    assert cell5.level_sums(levels) == pytest.approx([4.0, 6.0, 7.75, 9.25, 10.5, 11.5, 12.5])
 
 
 @pytest.mark.parametrize("difference, agrees", [(0.00099, True), (-0.00099, True),
@@ -272,29 +277,29 @@ def test_second_simulation_band(difference, agrees):
 
 def test_bias_lines_copy_each_cells_pair():
     sizing = tomllib.loads(SIZING.read_text())
-    ut = cellbench.thermal_voltage(27.0)
-    lines = cellbench.bias_lines(sizing, ut)
+    ut = thermal_voltage(27.0)
+    lines = cell5.bias_lines(sizing, ut)
     assert [line["name"] for line in lines] == ["5", "4", "3", "2", "1", "0", "c"]
     for line, cell_index, level in zip(lines, (5, 4, 3, 2, 1, 0, 0), (4, 6, 7.75, 9.25, 10.5, 11.5, 12.5)):
         cell = sizing[f"cell{cell_index}"]
         # cell k carries I_IN / 2^(5 - k), half of it in each pair device
         assert line["current"] == pytest.approx(IIN / 2 ** (6 - cell_index))
-        assert line["device"] == cellbench.replica(cell["finger_um"], cell["fingers"], cell["l_um"])
+        assert line["device"] == cell5.replica(cell["finger_um"], cell["fingers"], cell["l_um"])
         assert line["level"] == pytest.approx(level * ut)
 
 
 @pytest.mark.parametrize("width, fingers", [(5.0, 1), (10.0, 1), (10.01, 2), (62.15, 7), (80.0, 8)])
 def test_side_device_fingers(width, fingers):
-    assert cellbench.side_device(width, 7.0)["fingers"] == fingers
+    assert cell5.side_device(width, 7.0)["fingers"] == fingers
 
 
 def test_upper_stack_devices():
     sizing = tomllib.loads(SIZING.read_text())
     sizing["cell0"]["finger_um"], sizing["cell0"]["fingers"] = 2.5, 2
-    stack = {level["cell"]: level for level in cellbench.upper_stack(sizing)}
+    stack = {level["cell"]: level for level in cell5.upper_stack(sizing)}
     assert list(stack) == ["4", "3", "2", "1", "0"]
     assert stack["4"]["pair"] == {"w": "160u", "l": "7u", "ng": 16}
-    assert stack["4"]["side"]["w"] == cellbench.um(2 * 40 * (1 - np.exp(-1.5)))
+    assert stack["4"]["side"]["w"] == um(2 * 40 * (1 - np.exp(-1.5)))
     assert (stack["4"]["drain"], stack["4"]["side_gate"]) == ("n3", "3")
     assert stack["0"]["pair"] == {"w": "10u", "l": "7u", "ng": 4}
     assert stack["0"]["side"]["w"] == "10u"
@@ -356,28 +361,7 @@ def test_hand_band(hand, within):
 
 # inputs
 
-def test_corners_come_from_limits_file():
-    _, corners = cellbench.load_corners(LIMITS)
-    names = tomllib.loads(LIMITS.read_text())["corner"]
-    assert [corner.name for corner in corners] == [entry["name"] for entry in names]
-    assert len(corners) == 11
-
-
 CORNER = 'name = "tt_27"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n'
-
-
-@pytest.mark.parametrize("text, message", [
-    ('kit = "nokit"\ncorner = []\n', "has no \\[\\[corner\\]\\] entries"),
-    ('kit = "nokit"\ncorner = "tt_27"\n', "has no \\[\\[corner\\]\\] entries"),
-    ("[[corner]]\n" + CORNER + "[[corner]]\n" + CORNER.replace('"tt_27"', '"tt 0"'), "corner 2 has no usable name"),
-    ("[[corner]]\n" + CORNER + "[[corner]]\n" + CORNER.replace("vdd = 1.2", "vdd = true"),
-     "corner 2 \\(tt_27\\) has no numeric vdd"),
-    ("[[corner]]\n" + CORNER.replace("temp = 27", 'temp = "27"'), "corner 1 \\(tt_27\\) has no numeric temp"),
-    ("[[corner]]\n" + CORNER + "[[corner]]\n" + CORNER, "names a corner twice"),
-])
-def test_bad_corner_fails(tmp_path, text, message):
-    with pytest.raises(BenchError, match=message):
-        cellbench.load_corners(write(tmp_path / "limits.toml", text))
 
 
 def test_limits_for_another_kit_fail(pdk_root, tmp_path):
@@ -385,13 +369,6 @@ def test_limits_for_another_kit_fail(pdk_root, tmp_path):
     with pytest.raises(BenchError, match="is for kit 'nokit', the sizing file for 'ihp-sg13g2'"):
         cellbench.cellbench(SIZING, SCHEMATIC, limits, tmp_path / "build")
     assert not (tmp_path / "build").exists()
-
-
-def test_limits_with_unknown_process_fails(tmp_path):
-    path = write(tmp_path / "limits.toml",
-                 'kit = "nokit"\n[[corner]]\nname = "xx_27"\nprocess = "xx"\nvdd = 1.2\ntemp = 27\n')
-    with pytest.raises(BenchError, match="process 'xx'"):
-        cellbench.load_corners(path)
 
 
 def test_missing_netlist_fails_clearly(pdk_root, tmp_path):
@@ -412,14 +389,14 @@ def test_netlist_with_other_port_order_fails(tmp_path):
     text = SCHEMATIC.read_text().replace("IIN S4 OUT DUMP", "IIN OUT S4 DUMP", 1)
     path = write(tmp_path / "swapped.spice", text)
     with pytest.raises(BenchError, match="has ports IIN OUT S4 DUMP"):
-        cellbench.check_netlist(path, "cdn6_n_cell5")
+        cell5.check_netlist(path, "cdn6_n_cell5")
 
 
 def test_netlist_kinds(tmp_path):
     body = SCHEMATIC.read_text().split("\n", 1)[1]
     extracted = write(tmp_path / "extracted.spice", "* cdn6_n_cell5, extracted by Magic\n" + body)
-    assert cellbench.netlist_kind(SCHEMATIC, "cdn6_n_cell5") == "schematic"
-    assert cellbench.netlist_kind(extracted, "cdn6_n_cell5") == "extracted"
+    assert cell5.netlist_kind(SCHEMATIC, "cdn6_n_cell5") == "schematic"
+    assert cell5.netlist_kind(extracted, "cdn6_n_cell5") == "extracted"
 
 
 @pytest.mark.parametrize("first", ["* cdn6_n_cell5 drawn in xschem", "* other_cell, extracted by Magic", ""])
@@ -431,17 +408,25 @@ def test_unknown_netlist_fails(pdk_root, tmp_path, first):
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("value", [None, '""'])
+def test_sizing_without_its_tables_fails(pdk_root, sizing_copy, tmp_path, value):
+    path = sizing_copy("source", "tables", value)
+    with pytest.raises(SizingError, match=r"\[source\] has no tables"):
+        cellbench.cellbench(path, SCHEMATIC, LIMITS, tmp_path / "build")
+    assert not (tmp_path / "build").exists()
+
+
 def test_deck_follows_corner():
     sizing = tomllib.loads(SIZING.read_text())
     corner = Corner("ss_85", "ss", 1.2, 85.0)
-    deck = cellbench.deck_text(sizing, corner, SCHEMATIC, "sweep", "python -m ladder_sizer cellbench x")
+    deck = cell5.deck_text(sizing, corner, SCHEMATIC, "sweep", "python -m ladder_sizer cellbench x")
     lines = deck.splitlines()
     assert lines[0].startswith("cdn6_n_cell5 split bench at ss_85, generated by `python -m ladder_sizer")
     assert lines[1].endswith("cornerMOSlv.lib mos_ss")
     assert ".temp 85.0" in lines
     assert "set num_threads=1" in lines
     assert not any(line.startswith("FSHARE") for line in lines)
-    ut = cellbench.thermal_voltage(85.0)
+    ut = thermal_voltage(85.0)
     assert float(next(line for line in lines if line.startswith("VR3")).split()[-1]) == \
         pytest.approx(7.75 * ut, rel=1e-6)
 
@@ -449,18 +434,40 @@ def test_deck_follows_corner():
 def test_deck_of_unknown_mode_fails():
     sizing = tomllib.loads(SIZING.read_text())
     with pytest.raises(BenchError, match="no mode 'tran'"):
-        cellbench.deck_text(sizing, TT_27, SCHEMATIC, "tran", "test")
+        cell5.deck_text(sizing, TT_27, SCHEMATIC, "tran", "test")
 
 
 def test_code_decks_take_the_share_from_out():
     sizing = tomllib.loads(SIZING.read_text())
-    below, above = cellbench.code_runs(sizing, TT_27, SCHEMATIC, Path("build"), "test")
+    below, above = cell5.code_runs(sizing, TT_27, SCHEMATIC, Path("build"), "test")
     assert (below.name, above.name) == ("tt_27_code31", "tt_27_code32")
     for run, share, d5 in ((below, "-1.000000000e+00", "VD5 d5 0 0"), (above, "-3.125000000e-02", "VD5 d5 0 1.2")):
         lines = run.deck.splitlines()
         assert f"FSHARE out 0 VS4 {share}" in lines
         assert d5 in lines
         assert "wrdata code.dat i(VOUT)" in lines
+
+
+# report
+
+def synthetic_result():
+    """Two corners, the second check and four hand points, with no ngspice run."""
+    splits = [grid_split(r1=0.001, corner=TT_27),
+              grid_split(r1=-0.002, leak_dump=5e-9, leak_out=5e-9, corner=Corner("ff_85", "ff", 1.2, 85.0))]
+    second = SecondCheck("ff_85", splits[1].weight, splits[1].weight)
+    hands = [HandCheck(side, finger, offset, 44e-6, 5e-6, 44e-6, 5e-6, 44e-6 / 5e-6 * offset)
+             for side in (1, 2) for finger, offset in ((8.0, 0.5e-3), (6.21, -2.7e-3))]
+    return cellbench.BenchResult(splits, second, hands, "schematic")
+
+
+def test_report_names_sizing_file_and_its_tables(pdk_root, sizing_copy, tmp_path):
+    path = sizing_copy("source", "tables", '"nokit MOS models sha256:0123456789abcdef"')
+    text = cellbench.report_text(sizingfile.load(path), path, synthetic_result(), SCHEMATIC,
+                                 "python -m ladder_sizer cellbench x", tmp_path / "build")
+    assert text.splitlines()[0] == ".. Generated by `python -m ladder_sizer cellbench x`; do not edit."
+    assert (f"from the sizing file {path.as_posix()}, which was sized on device tables of the "
+            "nokit MOS models sha256:0123456789abcdef.") in text
+    assert "made on the schematic netlist" in text
 
 
 # ngspice runs on the schematic, at tt 27 C and at ff 85 C
@@ -483,8 +490,8 @@ def operating_points(tmp_path_factory):
     """The cell at both corners as plain operating points, once with D5 high and once low."""
     folder = tmp_path_factory.mktemp("op")
     sizing = tomllib.loads(SIZING.read_text())
-    _, corners = cellbench.load_corners(LIMITS)
-    runs = [cellbench.op_run(sizing, f"{corner.name}_{a5}", folder / f"{corner.name}_{a5}",
+    _, corners = load_corners(LIMITS)
+    runs = [cell5.op_run(sizing, f"{corner.name}_{a5}", folder / f"{corner.name}_{a5}",
                              sizing["cell5"]["upper_finger_um"], "test", a5=a5, corner=corner)
             for corner in corners if corner.name in CORNERS for a5 in (True, False)]
     results = cellbench.execute_all(runs, sizing["design"]["kit"], 2)
@@ -503,6 +510,8 @@ def test_bench_runs_every_corner_asked(bench):
     text = report.read_text()
     assert text.splitlines()[0] == ".. Generated by `python -m ladder_sizer cellbench test`; do not edit."
     assert "made on the schematic netlist" in text
+    tables = tomllib.loads(SIZING.read_text())["source"]["tables"]
+    assert f"from the sizing file {SIZING.as_posix()}, which was sized on device tables of the {tables}." in text
 
 
 @pytest.mark.ngspice

@@ -4,10 +4,14 @@ import re
 import numpy as np
 import pytest
 
-from ladder_sizer import headroom, sizing as sizer, sizingfile, spice
+from ladder_sizer import figures as arrays
+from ladder_sizer import headroom, headroom_report as report, sizing as sizer, sizingfile, spice
 from ladder_sizer.__main__ import main
-from ladder_sizer.cellbench import Corner
-from ladder_sizer.headroom import HeadroomError, Polarity
+from ladder_sizer.benches import BenchError, divider
+from ladder_sizer.benches.divider import Polarity
+from ladder_sizer.figures import FigureError
+from ladder_sizer.headroom import HeadroomError
+from ladder_sizer.limits import Corner, LimitsError, load, load_corners
 from ladder_sizer.linearity import LinearityError
 from ladder_sizer.tables import thermal_voltage
 
@@ -22,7 +26,9 @@ PMOS = Polarity("p", 1.2)
 FULL = 63
 CODES = np.arange(FULL + 1)
 UNIT = 1e-6 / 64
-OUT_AXIS = headroom.sweep_axis(1.0, 0.2)
+MOVE_LSB = 0.5
+BUDGETS = headroom.Budgets(move_lsb=0.5, dnl_lsb=0.5, inl_lsb=0.5, settle_s=2e-6, prediction_pct=15.0)
+OUT_AXIS = divider.sweep_axis(1.0, 0.2)
 
 
 def ladder(dnl=None):
@@ -46,18 +52,18 @@ def grid(moves=None, out_axis=OUT_AXIS, reference=1.0):
 # LSB, DNL and INL
 
 def test_exact_ladder_has_no_dnl_or_inl():
-    assert headroom.lsb_current("x", CODES, ladder()) == pytest.approx(UNIT)
-    assert np.max(np.abs(headroom.dnl("x", CODES, ladder()))) < 1e-9
-    assert np.max(np.abs(headroom.inl("x", CODES, ladder()))) < 1e-9
+    assert arrays.lsb_current("x", CODES, ladder()) == pytest.approx(UNIT)
+    assert np.max(np.abs(arrays.dnl("x", CODES, ladder()))) < 1e-9
+    assert np.max(np.abs(arrays.inl("x", CODES, ladder()))) < 1e-9
 
 
 def test_dnl_and_inl_of_known_steps():
     currents = ladder({10: 0.3, 40: -0.4, 50: 0.1})
-    values = headroom.dnl("x", CODES, currents)
+    values = arrays.dnl("x", CODES, currents)
     assert values.size == FULL
     assert values[9] == pytest.approx(0.3) and values[39] == pytest.approx(-0.4)
     assert values[49] == pytest.approx(0.1)
-    integral = headroom.inl("x", CODES, currents)
+    integral = arrays.inl("x", CODES, currents)
     assert integral[0] == pytest.approx(0.0, abs=1e-12) and integral[-1] == pytest.approx(0.0, abs=1e-12)
     assert integral[10] == pytest.approx(0.3) and integral[40] == pytest.approx(-0.1)
     assert integral[50] == pytest.approx(0.0, abs=1e-12)
@@ -67,7 +73,7 @@ def test_dnl_and_inl_of_known_steps():
     ({10: 0.3, 40: -0.4, 50: 0.1}, 40, -0.4), ({10: -0.4, 40: 0.3, 50: 0.1}, 10, -0.4),
     ({10: 0.45, 40: -0.2, 50: -0.25}, 10, 0.45), ({10: -0.2, 40: 0.45, 50: -0.25}, 40, 0.45)])
 def test_worst_dnl_keeps_its_code_and_sign(dnl, code, value):
-    worst = headroom.worst_code(CODES[1:], headroom.dnl("x", CODES, ladder(dnl)))
+    worst = headroom.worst_code(CODES[1:], arrays.dnl("x", CODES, ladder(dnl)))
     assert worst[0] == code and worst[1] == pytest.approx(value)
 
 
@@ -77,14 +83,14 @@ def test_worst_dnl_keeps_its_code_and_sign(dnl, code, value):
 def test_worst_inl_keeps_its_code_and_sign(high, low, code, value):
     # a code that sits high by p has DNL +p and the next one -p
     dnl = {high[0]: high[1], high[0] + 1: -high[1], low[0]: -low[1], low[0] + 1: low[1]}
-    worst = headroom.worst_code(CODES, headroom.inl("x", CODES, ladder(dnl)))
+    worst = headroom.worst_code(CODES, arrays.inl("x", CODES, ladder(dnl)))
     assert worst[0] == code and worst[1] == pytest.approx(value)
 
 
 def test_a_step_over_several_codes_is_shared_out():
     codes = np.array([0, 21, 42, 63])
     currents = ladder({21: 0.21, 42: -0.21})[codes]
-    assert headroom.dnl("x", codes, currents) == pytest.approx([0.01, -0.01, 0.0], abs=1e-12)
+    assert arrays.dnl("x", codes, currents) == pytest.approx([0.01, -0.01, 0.0], abs=1e-12)
 
 
 # Mirror codes tie when OUT and DUMP sit at one voltage (INL +-0.0616 LSB at codes 15 and 48 at ss_0),
@@ -95,8 +101,8 @@ def test_mirror_codes_that_tie_once_written_give_the_lower_code(high, low, code)
     # code 15 sits high by high and code 48 low by low; DNL ties at 15, 16, 48 and 49 the same way
     currents = ladder({15: high, 16: -high, 48: -low, 49: low})
     column = np.tile(currents[:, None], (1, OUT_AXIS.size))
-    sweep = headroom.sweep_grid("dc_x", sweep_data(currents=column), CODES, OUT_AXIS, NMOS)
-    figures = headroom.sweep_figures(SS_85, 0.75, sweep, NMOS)
+    sweep = divider.sweep_grid("dc_x", sweep_data(currents=column), CODES, OUT_AXIS, NMOS)
+    figures = headroom.sweep_figures(SS_85, 0.75, sweep, NMOS, MOVE_LSB)
     for entry in figures.linearity:
         assert entry.inl[0] == code and entry.inl[1] == pytest.approx(high if code == 15 else -low)
         assert entry.dnl[0] == code and entry.dnl[1] == pytest.approx(high if code == 15 else -low)
@@ -108,7 +114,7 @@ def test_mirror_codes_that_tie_once_written_give_the_lower_code(high, low, code)
 def test_change_lsb_on_a_tie_gives_the_lower_code(first, second, code):
     moves = {20: lambda volts: first * (1.0 - volts) / 0.5, 50: lambda volts: second * (1.0 - volts) / 0.5}
     for step in (None, 0.05):
-        assert headroom.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0), step)[0] == code
+        assert arrays.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0), step)[0] == code
 
 
 @pytest.mark.parametrize("values, out_v", [
@@ -136,8 +142,8 @@ def test_the_worst_of_no_out_point_fails():
     (CODES, np.where(CODES == 17, np.nan, ladder()), "I_OUT holds a NaN"),
     (CODES, np.array([]), "I_OUT is empty")])
 def test_a_broken_ladder_fails(codes, currents, message):
-    with pytest.raises(HeadroomError, match=message):
-        headroom.dnl("x", codes, currents)
+    with pytest.raises(FigureError, match=message):
+        arrays.dnl("x", codes, currents)
 
 
 # change_lsb
@@ -148,7 +154,7 @@ def test_change_lsb_from_known_slopes():
     Below 0.45 V every code collapses, which must stay out of the figure."""
     moves = {code: (lambda volts, code=code: code / 250 * (volts - 1.0)
                     - (50.0 if volts < 0.45 - 1e-9 else 0.0)) for code in CODES}
-    code, spread = headroom.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0))
+    code, spread = arrays.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0))
     assert (code, spread) == (63, pytest.approx(63 / 250 * 0.5))
 
 
@@ -156,18 +162,18 @@ def test_change_lsb_from_known_slopes():
     (0.3, 0.2, 20, 0.3), (0.2, 0.3, 50, 0.3), (0.25, -0.35, 50, 0.35), (-0.35, 0.25, 20, 0.35)])
 def test_change_lsb_picks_the_code_that_moves_most(first, second, code, spread):
     moves = {20: lambda volts: first * (1.0 - volts) / 0.5, 50: lambda volts: second * (1.0 - volts) / 0.5}
-    assert headroom.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0)) == (code, pytest.approx(spread))
+    assert arrays.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0)) == (code, pytest.approx(spread))
 
 
 def test_change_lsb_counts_a_bump_inside_the_window():
     moves = {33: lambda volts: 0.2 if abs(volts - 0.7) < 1e-9 else 0.0,
              12: lambda volts: -0.1 if abs(volts - 0.55) < 1e-9 else 0.0}
-    assert headroom.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0)) == (33, pytest.approx(0.2))
+    assert arrays.change_lsb("x", CODES, OUT_AXIS, grid(moves), (0.5, 1.0)) == (33, pytest.approx(0.2))
 
 
 def test_change_lsb_needs_both_ends_of_the_window():
-    with pytest.raises(HeadroomError, match="no point at OUT = 0.5 V"):
-        headroom.change_lsb("x", CODES, OUT_AXIS[:90], grid(out_axis=OUT_AXIS[:90]), (0.5, 1.0))
+    with pytest.raises(FigureError, match="no point at OUT = 0.5 V"):
+        arrays.change_lsb("x", CODES, OUT_AXIS[:90], grid(out_axis=OUT_AXIS[:90]), (0.5, 1.0))
 
 
 @pytest.mark.parametrize("between, on, fine, coarse", [
@@ -177,31 +183,31 @@ def test_the_coarse_grid_misses_a_peak_between_its_points(between, on, fine, coa
     moves = {20: lambda volts: between if abs(volts - 0.725) < 1e-9 else 0.0,
              50: lambda volts: on if abs(volts - 0.7) < 1e-9 else 0.0}
     currents = grid(moves)
-    code, spread = headroom.change_lsb("x", CODES, OUT_AXIS, currents, (0.5, 1.0))
+    code, spread = arrays.change_lsb("x", CODES, OUT_AXIS, currents, (0.5, 1.0))
     assert (code, spread) == (fine[0], pytest.approx(fine[1]))
-    code, spread = headroom.change_lsb("x", CODES, OUT_AXIS, currents, (0.5, 1.0), 0.05)
+    code, spread = arrays.change_lsb("x", CODES, OUT_AXIS, currents, (0.5, 1.0), 0.05)
     assert (code, spread) == (coarse[0], pytest.approx(coarse[1]))
 
 
 def test_the_coarse_grid_keeps_its_eleven_points():
-    keep = headroom.grid_mask("x", OUT_AXIS, (0.5, 1.0), 0.05)
+    keep = arrays.grid_mask("x", OUT_AXIS, (0.5, 1.0), 0.05)
     assert OUT_AXIS[keep] == pytest.approx(np.linspace(1.0, 0.5, 11))
-    pmos_axis = headroom.sweep_axis(0.2, 1.0)
-    assert pmos_axis[headroom.grid_mask("x", pmos_axis, (0.2, 0.7), 0.05)] == pytest.approx(np.linspace(0.2, 0.7, 11))
+    pmos_axis = divider.sweep_axis(0.2, 1.0)
+    assert pmos_axis[arrays.grid_mask("x", pmos_axis, (0.2, 0.7), 0.05)] == pytest.approx(np.linspace(0.2, 0.7, 11))
 
 
 @pytest.mark.parametrize("axis, message", [
-    (headroom.sweep_axis(1.0, 0.2, 0.02), "holds 6 of the 11 points of the 50 mV grid"),
-    (headroom.sweep_axis(1.0, 0.2, 0.03), "no point at OUT = 0.5 V"),
+    (divider.sweep_axis(1.0, 0.2, 0.02), "holds 6 of the 11 points of the 50 mV grid"),
+    (divider.sweep_axis(1.0, 0.2, 0.03), "no point at OUT = 0.5 V"),
     (np.where(np.abs(OUT_AXIS - 0.75) < 1e-9, 0.75 + 2e-6, OUT_AXIS), "holds 10 of the 11 points")])
 def test_a_sweep_off_the_coarse_grid_fails(axis, message):
-    with pytest.raises(HeadroomError, match=message):
-        headroom.change_lsb("x", CODES, axis, grid(out_axis=axis), (0.5, 1.0), 0.05)
+    with pytest.raises(FigureError, match=message):
+        arrays.change_lsb("x", CODES, axis, grid(out_axis=axis), (0.5, 1.0), 0.05)
 
 
 def test_a_point_just_inside_the_grid_tolerance_counts():
     axis = np.where(np.abs(OUT_AXIS - 0.75) < 1e-9, 0.75 + 0.9e-6, OUT_AXIS)
-    assert np.count_nonzero(headroom.grid_mask("x", axis, (0.5, 1.0), 0.05)) == 11
+    assert np.count_nonzero(arrays.grid_mask("x", axis, (0.5, 1.0), 0.05)) == 11
 
 
 # compliance voltage
@@ -214,43 +220,43 @@ def drop(code_volts, size):
 def test_compliance_just_past_the_threshold():
     # every code collapses from 0.3 V, so the figure cannot fall below 0.305 V
     moves = {code: drop(0.3, 5.0) for code in CODES}
-    assert headroom.compliance("x", CODES, OUT_AXIS, grid(moves)) == (pytest.approx(0.305), False)
+    assert arrays.compliance("x", CODES, OUT_AXIS, grid(moves), MOVE_LSB) == (pytest.approx(0.305), False)
     moves[40] = lambda volts: -0.5001 if volts < 0.4 + 1e-9 else 0.0
-    assert headroom.compliance("x", CODES, OUT_AXIS, grid(moves)) == (pytest.approx(0.405), False)
+    assert arrays.compliance("x", CODES, OUT_AXIS, grid(moves), MOVE_LSB) == (pytest.approx(0.405), False)
     moves[40] = lambda volts: -0.4999 if 0.3 + 1e-9 < volts < 0.4 + 1e-9 else (-5.0 if volts < 0.3 + 1e-9 else 0.0)
-    assert headroom.compliance("x", CODES, OUT_AXIS, grid(moves)) == (pytest.approx(0.305), False)
+    assert arrays.compliance("x", CODES, OUT_AXIS, grid(moves), MOVE_LSB) == (pytest.approx(0.305), False)
 
 
 @pytest.mark.parametrize("early, late", [(10, 50), (50, 10)])
 def test_compliance_follows_the_first_code_to_move(early, late):
     moves = {early: drop(0.42, 0.6), late: drop(0.36, 0.9)}
-    assert headroom.compliance("x", CODES, OUT_AXIS, grid(moves)) == (pytest.approx(0.425), False)
+    assert arrays.compliance("x", CODES, OUT_AXIS, grid(moves), MOVE_LSB) == (pytest.approx(0.425), False)
 
 
 def test_compliance_stops_at_the_first_move_even_if_it_comes_back():
     moves = {30: lambda volts: 0.6 if 0.39 < volts < 0.41 else 0.0}
-    assert headroom.compliance("x", CODES, OUT_AXIS, grid(moves)) == (pytest.approx(0.41), False)
+    assert arrays.compliance("x", CODES, OUT_AXIS, grid(moves), MOVE_LSB) == (pytest.approx(0.41), False)
 
 
 def test_compliance_over_the_whole_sweep_says_so():
-    assert headroom.compliance("x", CODES, OUT_AXIS, grid()) == (pytest.approx(0.2), True)
+    assert arrays.compliance("x", CODES, OUT_AXIS, grid(), MOVE_LSB) == (pytest.approx(0.2), True)
 
 
 def test_compliance_of_the_pmos_twin_counts_up_from_0_2_volts():
-    axis = headroom.sweep_axis(0.2, 1.0)
+    axis = divider.sweep_axis(0.2, 1.0)
     moves = {code: (lambda volts: -1.0 if volts > 0.9 - 1e-9 else 0.0) for code in CODES}
     moves[5] = lambda volts: 0.51 if volts > 0.8 - 1e-9 else 0.0
-    assert headroom.compliance("x", CODES, axis, grid(moves, axis, 0.2)) == (pytest.approx(0.795), False)
+    assert arrays.compliance("x", CODES, axis, grid(moves, axis, 0.2), MOVE_LSB) == (pytest.approx(0.795), False)
 
 
 # feeding mirror
 
-MIRROR_AXIS = headroom.sweep_axis(0.05, 0.4, 0.001)
+MIRROR_AXIS = divider.sweep_axis(0.05, 0.4, 0.001)
 
 
 def test_mirror_share_on_a_known_curve():
     current = 10e-6 * (1 - np.exp(-MIRROR_AXIS / 0.025)) * (1 + 0.2 * MIRROR_AXIS)
-    there, share = headroom.mirror_share("x", MIRROR_AXIS, current, 0.1)
+    there, share = arrays.mirror_share("x", MIRROR_AXIS, current, 0.1, divider.MIRROR_REFERENCE_V)
     expected = (1 - math.exp(-4)) * 1.02 / ((1 - math.exp(-12)) * 1.06)
     assert there == pytest.approx(10e-6 * (1 - math.exp(-4)) * 1.02, rel=1e-6)
     assert share == pytest.approx(expected, rel=1e-6)
@@ -260,10 +266,10 @@ def test_mirror_share_on_a_known_curve():
 def test_mirror_share_at_the_ends_of_its_sweep(at, fails):
     current = np.full(MIRROR_AXIS.size, 10e-6)
     if fails:
-        with pytest.raises(HeadroomError, match=f"covers 0.05 to 0.4 V, not {at:g} V"):
-            headroom.mirror_share("x", MIRROR_AXIS, current, at)
+        with pytest.raises(FigureError, match=f"covers 0.05 to 0.4 V, not {at:g} V"):
+            arrays.mirror_share("x", MIRROR_AXIS, current, at, divider.MIRROR_REFERENCE_V)
     else:
-        assert headroom.mirror_share("x", MIRROR_AXIS, current, at) == (pytest.approx(10e-6), pytest.approx(1.0))
+        assert arrays.mirror_share("x", MIRROR_AXIS, current, at, divider.MIRROR_REFERENCE_V) == (pytest.approx(10e-6), pytest.approx(1.0))
 
 
 @pytest.mark.parametrize("volts, current, message", [
@@ -273,14 +279,14 @@ def test_mirror_share_at_the_ends_of_its_sweep(at, fails):
     (MIRROR_AXIS, np.zeros(MIRROR_AXIS.size), "carries no current at 0.3 V"),
     (MIRROR_AXIS[:0], np.zeros(0), "voltage axis is empty")])
 def test_a_broken_mirror_sweep_fails(volts, current, message):
-    with pytest.raises(HeadroomError, match=message):
-        headroom.mirror_share("x", volts, current, 0.1)
+    with pytest.raises(FigureError, match=message):
+        arrays.mirror_share("x", volts, current, 0.1, divider.MIRROR_REFERENCE_V)
 
 
 @pytest.mark.parametrize("polarity", [NMOS, PMOS])
 def test_the_mirror_curve_counts_from_the_rail(polarity):
     data = {"v(fed)": polarity.volts(MIRROR_AXIS), "i(vfed)": np.full(MIRROR_AXIS.size, -9.9e-6)}
-    volts, current = headroom.mirror_curve("mirror_x", data, polarity)
+    volts, current = divider.mirror_curve("mirror_x", data, polarity)
     assert volts == pytest.approx(MIRROR_AXIS) and current == pytest.approx(9.9e-6)
 
 
@@ -292,8 +298,8 @@ def test_the_mirror_curve_counts_from_the_rail(polarity):
 def test_a_garbled_mirror_sweep_fails(change, message):
     data = {"v(fed)": MIRROR_AXIS.copy(), "i(vfed)": np.full(MIRROR_AXIS.size, -9.9e-6)}
     change(data)
-    with pytest.raises(HeadroomError, match=message):
-        headroom.mirror_curve("mirror_x", data, NMOS)
+    with pytest.raises(BenchError, match=message):
+        divider.mirror_curve("mirror_x", data, NMOS)
 
 
 def test_the_weak_inversion_share_of_the_mirror_check():
@@ -303,10 +309,10 @@ def test_the_weak_inversion_share_of_the_mirror_check():
 
 
 def test_prediction_error_in_both_directions():
-    assert headroom.prediction_error_pct(0.345, 0.3) == pytest.approx(15.0)
-    assert headroom.prediction_error_pct(0.3, 0.345) == pytest.approx(-13.043478)
-    with pytest.raises(HeadroomError, match="cannot be compared"):
-        headroom.prediction_error_pct(0.3, 0.0)
+    assert arrays.prediction_error_pct(0.345, 0.3) == pytest.approx(15.0)
+    assert arrays.prediction_error_pct(0.3, 0.345) == pytest.approx(-13.043478)
+    with pytest.raises(FigureError, match="cannot be compared"):
+        arrays.prediction_error_pct(0.3, 0.0)
 
 
 # settle time
@@ -316,7 +322,7 @@ LSB_A = 10e-6 / 64
 
 
 def first_order(times, tau_up=TAU_UP, tau_down=TAU_DOWN, low=LSB_A, high=64 * LSB_A):
-    first, second = headroom.edges()
+    first, second = divider.edges()
     current = np.full(times.size, low)
     rising = (times >= first) & (times < second)
     current[rising] = high - (high - low) * np.exp(-(times[rising] - first) / tau_up)
@@ -327,11 +333,11 @@ def first_order(times, tau_up=TAU_UP, tau_down=TAU_DOWN, low=LSB_A, high=64 * LS
 
 
 def wave(current, times):
-    return headroom.Waveform("tran_x", times, current, current, np.zeros(times.size))
+    return divider.Waveform("tran_x", times, current, current, np.zeros(times.size))
 
 
 def sample_times(step=1e-9):
-    return np.linspace(0.0, headroom.stop_time(), round(headroom.stop_time() / step) + 1)
+    return np.linspace(0.0, divider.stop_time(), round(divider.stop_time() / step) + 1)
 
 
 def test_settle_time_of_a_first_order_step():
@@ -352,63 +358,63 @@ def test_settle_times_follow_their_own_edges():
 
 def test_settle_time_on_a_coarse_grid_is_interpolated():
     fine, coarse = sample_times(0.05e-9), sample_times(2e-9)
-    first, second = headroom.edges()
+    first, second = divider.edges()
     band = 0.5 * LSB_A
-    exact = headroom.settle_time("fine", fine, first_order(fine), first, second, band)
-    assert headroom.settle_time("coarse", coarse, first_order(coarse), first, second, band) == \
+    exact = arrays.settle_time("fine", fine, first_order(fine), first, second, band, divider.SETTLED_BY)
+    assert arrays.settle_time("coarse", coarse, first_order(coarse), first, second, band, divider.SETTLED_BY) == \
         pytest.approx(exact, abs=0.05e-9)
 
 
 def test_settle_time_of_a_ringing_step():
-    first, second = headroom.edges()
+    first, second = divider.edges()
     times = sample_times(0.5e-9)
     after = np.clip(times - first, 0.0, None)
     current = 1e-6 * (1 - np.exp(-after / 300e-9) * np.cos(2 * np.pi * after / 400e-9))
     current[times < first] = 0.0
     band = 5e-9
-    settle = headroom.settle_time("x", times, current, first, second, band)
+    settle = arrays.settle_time("x", times, current, first, second, band, divider.SETTLED_BY)
     outside = np.nonzero(np.abs(current[times <= second] - current[times <= second][-1]) > band)[0][-1]
     assert times[outside] - first <= settle <= times[outside + 1] - first
 
 
 @pytest.mark.parametrize("blip, settled_at", [(0.5001, 3e-6), (0.4999, TAU_UP * math.log(126))])
 def test_a_late_blip_just_past_the_band_sets_the_settle_time(blip, settled_at):
-    first, second = headroom.edges()
+    first, second = divider.edges()
     times = sample_times(1e-9)
     current = first_order(times)
     current[np.argmin(np.abs(times - (first + 3e-6 - 1e-9)))] += blip * LSB_A
-    settle = headroom.settle_time("x", times, current, first, second, 0.5 * LSB_A)
+    settle = arrays.settle_time("x", times, current, first, second, 0.5 * LSB_A, divider.SETTLED_BY)
     assert settle == pytest.approx(settled_at, abs=1.5e-9)
 
 
 @pytest.mark.parametrize("band, fails", [(0.0, True), (-1e-12, True), (1e-15, False)])
 def test_the_band_must_be_positive(band, fails):
     times = sample_times(10e-9)
-    first, second = headroom.edges()
+    first, second = divider.edges()
     if fails:
-        with pytest.raises(HeadroomError, match="band must be positive"):
-            headroom.settle_time("x", times, first_order(times), first, second, band)
+        with pytest.raises(FigureError, match="band must be positive"):
+            arrays.settle_time("x", times, first_order(times), first, second, band, divider.SETTLED_BY)
     else:
-        assert headroom.settle_time("x", times, first_order(times), first, second, band) > 0
+        assert arrays.settle_time("x", times, first_order(times), first, second, band, divider.SETTLED_BY) > 0
 
 
 def test_a_step_that_never_leaves_the_band_settles_at_once():
     times = sample_times(10e-9)
-    first, second = headroom.edges()
-    assert headroom.settle_time("x", times, np.full(times.size, 1e-6), first, second, 1e-9) == 0.0
+    first, second = divider.edges()
+    assert arrays.settle_time("x", times, np.full(times.size, 1e-6), first, second, 1e-9, divider.SETTLED_BY) == 0.0
 
 
 def test_a_step_still_moving_halfway_is_listed_as_late():
     times = sample_times(5e-9)
     settle = headroom.settling("ss_85", wave(first_order(times, tau_up=5e-6), times), FULL)
-    assert settle.rise_s == math.inf and settle.fall_s < headroom.SETTLE_BUDGET_S
-    assert headroom.settle_us(settle.rise_s) == "> 5"
-    found = headroom.misses(made_study([figures()], [settle]))
+    assert settle.rise_s == math.inf and settle.fall_s < BUDGETS.settle_s
+    assert report.settle_us(settle.rise_s) == "> 5"
+    found = report.misses(made_study([figures()], [settle]))
     assert found == ["ss_85: I_OUT has not settled 5 us after the step up, against a budget of 2 us."]
 
 
 def test_a_step_that_leaves_the_band_just_before_halfway_is_measured():
-    first, second = headroom.edges()
+    first, second = divider.edges()
     times = sample_times(5e-9)
     tau = 0.499 * (second - first) / math.log(126)
     settle = headroom.settling("x", wave(first_order(times, tau_up=tau), times), FULL)
@@ -430,9 +436,9 @@ def test_a_step_that_leaves_the_band_just_before_halfway_is_measured():
 def test_a_broken_waveform_fails(change, message):
     times = sample_times()
     times, current = change(times, first_order(times))
-    first, second = headroom.edges()
-    with pytest.raises(HeadroomError, match=message):
-        headroom.settle_time("x", times, current, first, second, 0.5 * LSB_A)
+    first, second = divider.edges()
+    with pytest.raises(FigureError, match=message):
+        arrays.settle_time("x", times, current, first, second, 0.5 * LSB_A, divider.SETTLED_BY)
 
 
 def test_a_waveform_that_does_not_step_fails():
@@ -457,32 +463,32 @@ def sweep_data(codes=CODES, axis=OUT_AXIS, polarity=NMOS, currents=None):
 
 
 def test_sweep_grid_reads_code_outer_and_out_inner():
-    sweep = headroom.sweep_grid("dc_x", sweep_data(), CODES, OUT_AXIS, NMOS)
+    sweep = divider.sweep_grid("dc_x", sweep_data(), CODES, OUT_AXIS, NMOS)
     assert sweep.out_current.shape == (64, OUT_AXIS.size)
     assert np.allclose(sweep.out_current, grid())
 
 
 def test_sweep_grid_of_the_pmos_twin_takes_the_current_as_pushed():
-    axis = headroom.sweep_axis(0.2, 1.0)
+    axis = divider.sweep_axis(0.2, 1.0)
     currents = grid(out_axis=axis, reference=0.2)
     data = sweep_data(axis=axis, polarity=PMOS, currents=currents)
     assert np.all(data["i(vout)"] > 0)
-    assert np.allclose(headroom.sweep_grid("dc_x", data, CODES, axis, PMOS).out_current, currents)
+    assert np.allclose(divider.sweep_grid("dc_x", data, CODES, axis, PMOS).out_current, currents)
 
 
 @pytest.mark.parametrize("polarity", [NMOS, PMOS])
 def test_the_lead_in_point_is_dropped(pdk_root, polarity):
-    axis = headroom.sweep_axis(*headroom.sweep_ends(polarity))
+    axis = divider.sweep_axis(*divider.sweep_ends(polarity))
     assert axis.size == OUT_AXIS.size + 1
     assert axis[1] == pytest.approx(polarity.volts(1.0)) and axis[-1] == pytest.approx(polarity.volts(0.2))
-    currents = grid(out_axis=OUT_AXIS if polarity is NMOS else headroom.sweep_axis(0.2, 1.0),
+    currents = grid(out_axis=OUT_AXIS if polarity is NMOS else divider.sweep_axis(0.2, 1.0),
                     reference=polarity.volts(1.0))
     # a lead-in point a whole LSB off must not reach the figures
     with_lead = np.concatenate((currents[:, :1] + UNIT, currents), axis=1)
     data = sweep_data(axis=axis, polarity=polarity, currents=with_lead)
     sizing = {"design": {"polarity": polarity.name, "bits": 6}}
     run = spice.Run("dc_x", None, "", ())
-    sweep = headroom.read_sweep(sizing, SS_85, run, {"sweep.raw": data})
+    sweep = divider.read_sweep(sizing, SS_85, run, {"sweep.raw": data})
     assert sweep.out_volts == pytest.approx(axis[1:]) and np.allclose(sweep.out_current, currents)
     assert sweep.in_volts.shape == sweep.vdd_current.shape == sweep.in_current.shape == currents.shape
 
@@ -491,14 +497,14 @@ def test_sweep_with_out_outer_fails():
     data = sweep_data()
     data["v(out)"] = np.repeat(OUT_AXIS, 64)
     data["v(code)"] = np.tile(CODES.astype(float), OUT_AXIS.size)
-    with pytest.raises(HeadroomError, match="not in the expected order"):
-        headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
+    with pytest.raises(BenchError, match="not in the expected order"):
+        divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
 
 
 def test_sweep_in_the_other_direction_fails():
     data = sweep_data(axis=OUT_AXIS[::-1])
-    with pytest.raises(HeadroomError, match=r"not in the expected order \(OUT inner from 1 to 0.2 V"):
-        headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
+    with pytest.raises(BenchError, match=r"not in the expected order \(OUT inner from 1 to 0.2 V"):
+        divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -511,8 +517,8 @@ def test_sweep_in_the_other_direction_fails():
 def test_a_broken_sweep_fails(change, message):
     data = sweep_data()
     change(data)
-    with pytest.raises(HeadroomError, match=message):
-        headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
+    with pytest.raises(BenchError, match=message):
+        divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
 
 
 def rawfile(path, data, cut=0):
@@ -528,7 +534,7 @@ def rawfile(path, data, cut=0):
 
 def test_a_rawfile_round_trip_gives_the_sweep(tmp_path):
     data = spice.read_raw("dc_x", rawfile(tmp_path / "sweep.raw", sweep_data()))
-    assert np.allclose(headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS).out_current, grid())
+    assert np.allclose(divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS).out_current, grid())
 
 
 def test_a_truncated_rawfile_fails(tmp_path):
@@ -557,8 +563,8 @@ def test_a_broken_transient_fails(change, message):
     data = {"time": times, "v(out)": np.zeros(times.size), "i(vout)": -first_order(times),
             "i(vmir)": first_order(times)}
     change(data)
-    with pytest.raises(HeadroomError, match=message):
-        headroom.waveform("tran_x", data, NMOS)
+    with pytest.raises(BenchError, match=message):
+        divider.waveform("tran_x", data, NMOS)
 
 
 # figures of one sweep
@@ -568,8 +574,8 @@ def test_sweep_figures_on_a_ladder_with_known_errors():
     currents = grid(moves)
     currents[32] += 0.2 * UNIT
     currents[33] += 0.05 * UNIT
-    sweep = headroom.sweep_grid("dc_x", sweep_data(currents=currents), CODES, OUT_AXIS, NMOS)
-    figures = headroom.sweep_figures(SS_85, 0.5, sweep, NMOS)
+    sweep = divider.sweep_grid("dc_x", sweep_data(currents=currents), CODES, OUT_AXIS, NMOS)
+    figures = headroom.sweep_figures(SS_85, 0.5, sweep, NMOS, MOVE_LSB)
     assert figures.change == (63, pytest.approx(0.1))
     assert figures.change_coarse == (63, pytest.approx(0.1))
     assert figures.change_full == pytest.approx(0.1)
@@ -587,13 +593,13 @@ def test_sweep_figures_on_a_ladder_with_known_errors():
 def test_the_input_margin_and_current_range_take_the_extremes(deep, shallow):
     data = sweep_data()
     volts, current = data["v(iin)"].reshape(64, -1), data["i(viin)"].reshape(64, -1)
-    column = headroom.point_index("x", OUT_AXIS, 0.6)
+    column = arrays.point_index("x", OUT_AXIS, 0.6)
     volts[deep, column], volts[shallow, column] = 0.090, 0.095
     current[deep, column], current[shallow, column] = 0.99e-6, 1.02e-6
     # a deeper dip below the window does not count
-    volts[deep, headroom.point_index("x", OUT_AXIS, 0.3)] = 0.05
-    sweep = headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
-    figures = headroom.sweep_figures(SS_85, 0.5, sweep, NMOS)
+    volts[deep, arrays.point_index("x", OUT_AXIS, 0.3)] = 0.05
+    sweep = divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
+    figures = headroom.sweep_figures(SS_85, 0.5, sweep, NMOS, MOVE_LSB)
     assert figures.input_margin_v == pytest.approx(0.090)
     assert figures.input_current == (pytest.approx(0.99e-6), pytest.approx(1.02e-6))
 
@@ -603,8 +609,8 @@ def test_sweep_figures_take_change_lsb_again_on_the_sizings_50_mv_grid():
     # grid but off a 100 mV one
     moves = {12: lambda volts: 0.3 if abs(volts - 0.725) < 1e-9 else 0.0,
              33: lambda volts: 0.2 if abs(volts - 0.75) < 1e-9 else 0.0}
-    sweep = headroom.sweep_grid("dc_x", sweep_data(currents=grid(moves)), CODES, OUT_AXIS, NMOS)
-    figures = headroom.sweep_figures(SS_85, 0.75, sweep, NMOS)
+    sweep = divider.sweep_grid("dc_x", sweep_data(currents=grid(moves)), CODES, OUT_AXIS, NMOS)
+    figures = headroom.sweep_figures(SS_85, 0.75, sweep, NMOS, MOVE_LSB)
     assert figures.change == (12, pytest.approx(0.3))
     assert figures.change_coarse == (33, pytest.approx(0.2))
 
@@ -612,20 +618,20 @@ def test_sweep_figures_take_change_lsb_again_on_the_sizings_50_mv_grid():
 def test_the_input_node_at_full_scale_is_read_at_the_middle_of_the_window():
     data = sweep_data()
     volts = data["v(iin)"].reshape(64, -1)
-    volts[63, headroom.point_index("x", OUT_AXIS, 0.75)] = 0.1181
-    volts[62, headroom.point_index("x", OUT_AXIS, 0.75)] = 0.1
-    volts[63, headroom.point_index("x", OUT_AXIS, 0.7)] = 0.11
-    figures = headroom.sweep_figures(SS_85, 0.75, headroom.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS), NMOS)
+    volts[63, arrays.point_index("x", OUT_AXIS, 0.75)] = 0.1181
+    volts[62, arrays.point_index("x", OUT_AXIS, 0.75)] = 0.1
+    volts[63, arrays.point_index("x", OUT_AXIS, 0.7)] = 0.11
+    figures = headroom.sweep_figures(SS_85, 0.75, divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS), NMOS, MOVE_LSB)
     assert figures.input_full_v == pytest.approx(0.1181)
     assert figures.input_margin_v == pytest.approx(0.1)
 
 
 def test_sweep_figures_of_the_pmos_twin_use_mirrored_points():
-    axis = headroom.sweep_axis(0.2, 1.0)
+    axis = divider.sweep_axis(0.2, 1.0)
     data = sweep_data(axis=axis, polarity=PMOS, currents=grid(out_axis=axis, reference=0.2))
     data["v(iin)"] = np.full(data["v(iin)"].size, 1.2 - 0.11)
-    sweep = headroom.sweep_grid("dc_x", data, CODES, axis, PMOS)
-    figures = headroom.sweep_figures(SS_85, 0.7, sweep, PMOS)
+    sweep = divider.sweep_grid("dc_x", data, CODES, axis, PMOS)
+    figures = headroom.sweep_figures(SS_85, 0.7, sweep, PMOS, MOVE_LSB)
     assert [entry.out_v for entry in figures.linearity] == pytest.approx([0.7, 0.45, 0.2])
     assert figures.input_margin_v == pytest.approx(0.11)
     assert figures.input_full_v == pytest.approx(0.11)
@@ -646,10 +652,15 @@ def prediction(compliance=0.35, change=0.1, dnl=(32, 0.05), inl=(15, -0.03), nod
     return headroom.Prediction(compliance, change, 42, dnl[1], dnl[0], inl[1], inl[0], node)
 
 
+def study_sizing():
+    return {"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0},
+            "source": {"tables": "ihp-sg13g2 MOS models sha256:0123456789abcdef"}}
+
+
 def made_study(sweeps, settles=(), predicted=None, mirrors=()):
-    sizing = {"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0}}
+    sizing = study_sizing()
     return headroom.Study(sizing, NETLIST, [SS_85], list(sweeps), list(settles), list(mirrors),
-                          {"ss_85": prediction()} if predicted is None else predicted, False)
+                          {"ss_85": prediction()} if predicted is None else predicted, False, BUDGETS, SIZING)
 
 
 def settle(rise, fall=0.5e-6):
@@ -665,7 +676,7 @@ def settle(rise, fall=0.5e-6):
     (figures(margin=3 * thermal_voltage(85.0) - 1e-5), "less than 3 U_T"),
     (figures(margin=3 * thermal_voltage(85.0) + 1e-5), None)])
 def test_a_figure_just_past_its_budget_is_listed(case, listed):
-    found = headroom.misses(made_study([case]))
+    found = report.misses(made_study([case]))
     if listed is None:
         assert found == []
     else:
@@ -680,7 +691,7 @@ def test_the_worst_over_the_out_points_keeps_its_point_and_sign(values, out_v, v
     case.linearity = [headroom.Linearity(volts, (20, dnl), (40, -dnl)) for volts, dnl in zip((0.5, 0.75, 1.0), values)]
     assert case.worst("dnl") == (out_v, 20, value)
     assert case.worst("inl") == (out_v, 40, -value)
-    found = headroom.misses(made_study([case]))
+    found = report.misses(made_study([case]))
     over = sum(abs(dnl) > 0.5 for dnl in values)
     assert len(found) == (2 if over else 0)
     if over:
@@ -690,7 +701,7 @@ def test_the_worst_over_the_out_points_keeps_its_point_and_sign(values, out_v, v
 
 def test_a_late_step_with_an_ideal_source_names_the_source():
     late = headroom.Settling("ss_85", LSB_A, 2.1e-6, 0.5e-6, 2.1e-6, 0.5e-6, 0.75, 0.95, "ideal")
-    found = headroom.misses(made_study([figures()], [settle(1.0e-6), late]))
+    found = report.misses(made_study([figures()], [settle(1.0e-6), late]))
     assert found == ["ss_85 with an ideal source at IIN: I_OUT settles 2.100 us after the step up, "
                      "against a budget of 2 us."]
 
@@ -699,7 +710,7 @@ def test_a_late_step_with_an_ideal_source_names_the_source():
     (2.0001e-6, 0.5e-6, "after the step up"), (1.9999e-6, 0.5e-6, None),
     (0.5e-6, 2.0001e-6, "after the step down"), (0.5e-6, 1.9999e-6, None)])
 def test_a_settle_time_just_past_its_budget_is_listed(rise, fall, listed):
-    found = headroom.misses(made_study([figures()], [settle(rise, fall)]))
+    found = report.misses(made_study([figures()], [settle(rise, fall)]))
     if listed is None:
         assert found == []
     else:
@@ -707,7 +718,7 @@ def test_a_settle_time_just_past_its_budget_is_listed(rise, fall, listed):
 
 
 def test_a_corner_without_a_prediction_lists_no_error():
-    assert headroom.misses(made_study([figures(compliance=0.9)], predicted={})) == []
+    assert report.misses(made_study([figures(compliance=0.9)], predicted={})) == []
 
 
 # report
@@ -718,11 +729,11 @@ def test_the_report_names_its_command_and_lists_every_miss(tmp_path):
               for corner in corners for dump in NMOS.dump_points]
     mirrors = [headroom.MirrorCheck(corner, 0.2, 9.4e-6, 0.95) for corner in corners]
     ideal = headroom.Settling("ss_85", LSB_A, 1.45e-6, 0.5e-6, 1.45e-6, 0.5e-6, 0.75, 0.95, "ideal")
-    result = headroom.Study({"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0}}, NETLIST,
+    result = headroom.Study(study_sizing(), NETLIST,
                             corners, sweeps, [settle(1.5e-6), settle(math.inf), ideal], mirrors,
-                            {"ss_85": prediction(0.3)}, True, {"dc_ss_85_dump_0v50": 35.2})
+                            {"ss_85": prediction(0.3)}, True, BUDGETS, SIZING, {"dc_ss_85_dump_0v50": 35.2})
     command = "python -m ladder_sizer headroom sizing/cdn6_n.toml --report doc/headroom.rst --no-prediction"
-    path = headroom.write_report(result, tmp_path / "headroom.rst", command)
+    path = report.write_report(result, tmp_path / "headroom.rst", command)
     text = path.read_text()
     assert text.splitlines()[0] == f".. Generated by `{command}`; do not edit."
     assert "no prediction for tt_85, ss_0, ff_85" in text and "--no-prediction" in text
@@ -738,7 +749,7 @@ def test_the_report_names_its_command_and_lists_every_miss(tmp_path):
     assert "makes 19 ngspice runs" in text and "35" not in text.split("Reproducing")[1]
     assert re.search(r"^ss_85 +0\.100 \(63\) +0\.100 \(42\) +\+0\.100 \(20\) +\+0\.050 \(32\)", text, re.MULTILINE)
     assert re.search(r"^tt_85 +200\.0 +6\.48 +0\.9500 +0\.9985 +9\.400", text, re.MULTILINE)
-    summary = headroom.summary(result)
+    summary = report.summary(result)
     assert "7 misses" in summary and "dc_ss_85_dump_0v50 35 s" in summary
 
 
@@ -755,7 +766,7 @@ def test_the_input_row_takes_the_extremes_over_the_corners_sweeps(first, second)
     with pytest.raises(HeadroomError, match="no sweep at ss_0"):
         headroom.least_input(sweeps, Corner("ss_0", "ss", 1.2, 0.0))
     study = made_study(sweeps, mirrors=[headroom.MirrorCheck(SS_85, 0.11, 9.7e-6, 0.9)])
-    (row,) = headroom.input_rows(study)
+    (row,) = report.input_rows(study)
     assert row[0] == "ss_85" and row[1] == "110.0" and row[5:7] == ("9.900", "10.100")
 
 
@@ -765,17 +776,17 @@ def test_the_prediction_row_uses_the_middle_sweep():
     study = made_study([figures(dump=0.5, dnl=0.3), middle, figures(dump=1.2, dnl=0.4)])
     assert study.middle(SS_85) is middle
     assert study.middle(TT_85) is None
-    (row,) = headroom.prediction_rows(study)
+    (row,) = report.prediction_rows(study)
     assert row == ("ss_85", "0.120 (41)", "0.100 (42)", "-0.070 (20)", "+0.050 (32)", "+0.040 (40)", "-0.030 (15)")
 
 
 def test_a_corner_without_a_middle_sweep_or_prediction_has_no_prediction_row():
-    assert headroom.prediction_rows(made_study([figures(dump=0.5)])) == []
-    assert headroom.prediction_rows(made_study([figures(dump=0.75)], predicted={})) == []
+    assert report.prediction_rows(made_study([figures(dump=0.5)])) == []
+    assert report.prediction_rows(made_study([figures(dump=0.75)], predicted={})) == []
 
 
 def test_one_miss_reads_as_one():
-    text = headroom.report_text(made_study([figures(change=0.3)], mirrors=[headroom.MirrorCheck(SS_85, 0.2, 1e-5,
+    text = report.report_text(made_study([figures(change=0.3)], mirrors=[headroom.MirrorCheck(SS_85, 0.2, 1e-5,
                                                                                                   0.95)]), "x")
     assert "1 figure misses:" in text
 
@@ -786,9 +797,9 @@ def test_the_input_node_section_takes_its_ranges_over_the_corners(first, second)
     mirrors = [headroom.MirrorCheck(corner, volts, 8.8e-6, share) for corner, (volts, share) in zip(corners, (first, second))]
     sweeps = [figures(corner, dump=0.75, current=current) for corner, current in zip(corners, (8.7e-6, 8.9e-6))]
     predicted = {"tt_27": prediction(node=0.1007), "ss_85": prediction(node=0.1193), "ss_0": prediction(node=0.0941)}
-    study = headroom.Study({"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0}}, NETLIST,
-                           corners, sweeps, [], mirrors, predicted, False)
-    span = headroom.input_node_span(study)
+    study = headroom.Study(study_sizing(), NETLIST,
+                           corners, sweeps, [], mirrors, predicted, False, BUDGETS, SIZING)
+    span = report.input_node_span(study)
     assert span["mv"] == pytest.approx((95.0, 119.0))
     assert span["ut"] == pytest.approx(tuple(sorted((first[0] / thermal_voltage(85.0),
                                                      second[0] / thermal_voltage(0.0)))))
@@ -798,7 +809,7 @@ def test_the_input_node_section_takes_its_ranges_over_the_corners(first, second)
     assert span["offset_mv"] == pytest.approx(204.0 - 94.1)
     weak = sorted(100 * (1 - check.weak_share) for check in mirrors)
     assert span["weak_short"] == pytest.approx(tuple(weak))
-    rows = headroom.input_node_rows(study)
+    rows = report.input_node_rows(study)
     assert [row[0] for row in rows] == ["tt_27", "ss_85", "ss_0"]
     assert rows[0] == ("tt_27", "100.7", "not run", "not run", "not run", "not run")
     by_name = {row[0]: row for row in rows}
@@ -814,24 +825,24 @@ def test_the_input_node_offset_is_the_largest_over_the_corners(nodes):
     mirrors = [headroom.MirrorCheck(corner, 0.115, 9.8e-6, 0.9) for corner in corners]
     sweeps = [figures(corner, dump=0.75, margin=0.115) for corner in corners]
     predicted = {corner.name: prediction(node=node) for corner, node in zip(corners, nodes)}
-    study = headroom.Study({"design": {"name": "cdn6_n", "polarity": "n", "bits": 6, "iin_ua": 10.0}}, NETLIST,
-                           corners, sweeps, [], mirrors, predicted, False)
-    assert headroom.input_node_span(study)["offset_mv"] == pytest.approx(20.0)
+    study = headroom.Study(study_sizing(), NETLIST,
+                           corners, sweeps, [], mirrors, predicted, False, BUDGETS, SIZING)
+    assert report.input_node_span(study)["offset_mv"] == pytest.approx(20.0)
 
 
 def test_an_input_node_without_a_prediction_or_middle_sweep_says_so():
     study = made_study([figures(dump=0.5)], predicted={}, mirrors=[headroom.MirrorCheck(SS_85, 0.12, 9e-6, 0.9)])
-    assert headroom.input_node_rows(study) == [("ss_85", "none", "none", "120.0", f"{0.12 / thermal_voltage(85.0):.2f}",
+    assert report.input_node_rows(study) == [("ss_85", "none", "none", "120.0", f"{0.12 / thermal_voltage(85.0):.2f}",
                                                 "10.0")]
-    assert headroom.input_node_span(study)["predicted_mv"] is None
-    assert headroom.input_node_span(study)["offset_mv"] is None
+    assert report.input_node_span(study)["predicted_mv"] is None
+    assert report.input_node_span(study)["offset_mv"] is None
     with pytest.raises(HeadroomError, match="no corner's input node was simulated"):
-        headroom.input_node_span(made_study([figures()]))
+        report.input_node_span(made_study([figures()]))
 
 
 def test_the_report_gives_the_input_node_for_the_datasheet():
     mirrors = [headroom.MirrorCheck(SS_85, 0.118, 8.8e-6, 0.878)]
-    text = headroom.report_text(made_study([figures(dump=0.75, margin=0.118, current=8.82e-6)], mirrors=mirrors), "x")
+    text = report.report_text(made_study([figures(dump=0.75, margin=0.118, current=8.82e-6)], mirrors=mirrors), "x")
     section = text.split("Input node compliance\n", 1)[1].split("\nMisses\n")[0]
     assert "comes down to 118.0 to 118.0 mV from VSS" in section
     assert "at 119.0 to 119.0 mV over the 1 corners" in section
@@ -844,7 +855,7 @@ def test_the_report_gives_the_input_node_for_the_datasheet():
 
 # the whole study without ngspice
 
-MIRROR_AXIS_FULL = headroom.sweep_axis(*headroom.MIRROR_SWEEP_V, headroom.MIRROR_STEP_V)
+MIRROR_AXIS_FULL = divider.sweep_axis(*divider.MIRROR_SWEEP_V, divider.MIRROR_STEP_V)
 
 
 def fake_results(run):
@@ -853,7 +864,7 @@ def fake_results(run):
         return {"mirror.raw": {"v(fed)": MIRROR_AXIS_FULL,
                                "i(vfed)": -10e-6 * (1 - np.exp(-MIRROR_AXIS_FULL / 0.03))}}
     if run.name.startswith("dc_"):
-        axis = headroom.sweep_axis(*headroom.sweep_ends(NMOS))
+        axis = divider.sweep_axis(*divider.sweep_ends(NMOS))
         moves = {code: drop(0.38, 5.0) for code in CODES}
         return {"sweep.raw": sweep_data(axis=axis, currents=grid(moves, axis))}
     times = sample_times(10e-9)
@@ -880,13 +891,13 @@ def test_the_study_runs_through_to_its_report(sizing, tmp_path, monkeypatch):
     assert [(settle.corner, settle.feed) for settle in result.settles] == \
         [(name, feed) for name in headroom.CORNERS for feed in ("mirror", "ideal")]
     assert all(figures.compliance_v == pytest.approx(0.385) for figures in result.sweeps)
-    text = headroom.write_report(result, tmp_path / "headroom.rst", "pytest study").read_text()
+    text = report.write_report(result, tmp_path / "headroom.rst", "pytest study").read_text()
     assert "makes 24 ngspice runs" in text and f"under {(tmp_path / 'build' / 'cdn6_n').as_posix()}/" in text
     assert "(cells/cdn6_n.spice)" in text
     assert re.search(r"^ss_0 +0\.5 +0\.000 \(0\) +0\.000 \(0\) +0\.000 +0\.385 +0\.316 +\+21\.7", text, re.MULTILINE)
     assert re.search(r"^fs_85 +\d+\.\d +not run", text, re.MULTILINE)
     assert "3 figures miss" in text
-    assert "run times: mirror_ss_85 3 s" in headroom.summary(result)
+    assert "run times: mirror_ss_85 3 s" in report.summary(result)
 
 
 # predictions in the sizing file
@@ -996,18 +1007,44 @@ def test_the_command_without_predictions_fails_before_any_run(tmp_path, pdk_root
     assert not (tmp_path / "build").exists()
 
 
+def test_the_budgets_are_the_rows_of_the_limits_file():
+    budgets = headroom.budgets(load(ROOT / "signoff" / "cdn6_n.limits.toml"))
+    assert budgets == BUDGETS
+    assert (budgets.change_lsb, budgets.settle_aim_s) == (0.25, 1.4e-6)
+
+
+@pytest.mark.parametrize("row, message", [
+    ("settling", "has no row settling"), ("compliance_prediction", "has no row compliance_prediction")])
+def test_a_limits_file_without_a_row_fails_before_any_run(tmp_path, pdk_root, capsys, row, message):
+    text = (ROOT / "signoff" / "cdn6_n.limits.toml").read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace(f'name = "{row}"\n', f'name = "{row}_renamed"\n'))
+    status = main(["headroom", str(SIZING), "--limits", str(limits), "--build", str(tmp_path / "build")])
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_settling_row_in_other_units_fails(tmp_path):
+    text = (ROOT / "signoff" / "cdn6_n.limits.toml").read_text()
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace('max = 2\nunit = "us"', 'max = 2000\nunit = "ns"'))
+    with pytest.raises(LimitsError, match="row settling is in 'ns', not 'us'"):
+        headroom.budgets(load(limits))
+
+
 def test_a_missing_netlist_fails(tmp_path, pdk_root):
-    with pytest.raises(HeadroomError, match="does not exist"):
-        headroom.check_netlist(tmp_path / "cdn6_n.spice", "cdn6_n")
+    with pytest.raises(BenchError, match="does not exist"):
+        divider.check_netlist(tmp_path / "cdn6_n.spice", "cdn6_n")
 
 
 def test_a_netlist_with_other_pins_fails(tmp_path):
     path = tmp_path / "cdn6_n.spice"
     path.write_text(".subckt cdn6_n IIN OUT DUMP IREF D0 D1 D2 D3 D4 D5 VDD VSS\n.ends\n")
-    with pytest.raises(HeadroomError, match="has pins IIN OUT DUMP IREF D0 D1"):
-        headroom.check_netlist(path, "cdn6_n")
+    with pytest.raises(BenchError, match="has pins IIN OUT DUMP IREF D0 D1"):
+        divider.check_netlist(path, "cdn6_n")
     path.write_text(".subckt cdn6_n IIN OUT DUMP IREF D5 D4 D3\n+ D2 D1 D0 VDD VSS\n.ends\n")
-    assert headroom.check_netlist(path, "cdn6_n") == path.resolve()
+    assert divider.check_netlist(path, "cdn6_n") == path.resolve()
 
 
 # decks
@@ -1029,7 +1066,7 @@ def decoded(deck, code):
 
 
 def test_the_sweep_deck(sizing):
-    deck = headroom.sweep_deck(sizing, SS_85, NETLIST, "python -m ladder_sizer headroom x", 0.5)
+    deck = divider.sweep_deck(sizing, SS_85, NETLIST, "python -m ladder_sizer headroom x", 0.5)
     lines = deck.splitlines()
     assert lines[0].startswith("cdn6_n DC sweep") and "ss_85" in lines[0] and "headroom x" in lines[0]
     assert "set num_threads=1" in lines
@@ -1045,7 +1082,7 @@ def test_the_sweep_deck(sizing):
 
 def test_the_sweep_deck_of_the_pmos_twin(sizing):
     sizing["design"] = dict(sizing["design"], name="cdn6_p", polarity="p")
-    deck = headroom.sweep_deck(sizing, SS_85, NETLIST, "x", 0.0)
+    deck = divider.sweep_deck(sizing, SS_85, NETLIST, "x", 0.0)
     lines = deck.splitlines()
     assert "dc VOUT 0.195 1 0.005 VCODE 0 63 1" in lines
     assert "XMF1 feed feed vdd vdd sg13_lv_pmos w=400u l=10u ng=40" in lines
@@ -1060,7 +1097,7 @@ def test_the_sweep_deck_of_the_pmos_twin(sizing):
            "XMF2 fed feed vdd vdd sg13_lv_pmos w=400u l=10u ng=40", "VFED vdd fed 0.05"])])
 def test_the_mirror_deck(sizing, polarity, lines):
     sizing["design"] = dict(sizing["design"], polarity=polarity)
-    deck = headroom.mirror_deck(sizing, SS_85, "python -m ladder_sizer headroom x").splitlines()
+    deck = divider.mirror_deck(sizing, SS_85, "python -m ladder_sizer headroom x").splitlines()
     assert deck[0].startswith("cdn6_n feeding mirror alone at ss_85") and "headroom x" in deck[0]
     assert ".temp 85.0" in deck and "set num_threads=1" in deck
     assert "dc VFED 0.05 0.4 0.001" in deck and "write mirror.raw" in deck
@@ -1071,24 +1108,24 @@ def test_the_mirror_deck(sizing, polarity, lines):
 @pytest.mark.parametrize("polarity, source", [("n", "IFEED fed 0 1.000000e-05"), ("p", "IFEED vdd fed 1.000000e-05")])
 def test_the_transient_deck_with_an_ideal_source(sizing, polarity, source):
     sizing["design"] = dict(sizing["design"], polarity=polarity)
-    lines = headroom.tran_deck(sizing, SS_85, NETLIST, "x", "ideal").splitlines()
+    lines = divider.tran_deck(sizing, SS_85, NETLIST, "x", "ideal").splitlines()
     assert source in lines and not any(line.startswith("XMF") for line in lines)
     assert "VIIN iin fed 0" in lines if polarity == "n" else "VIIN fed iin 0" in lines
-    mirrored = headroom.tran_deck(sizing, SS_85, NETLIST, "x").splitlines()
+    mirrored = divider.tran_deck(sizing, SS_85, NETLIST, "x").splitlines()
     assert sum(line.startswith("XMF") for line in mirrored) == 2
-    assert headroom.tran_run(sizing, SS_85, NETLIST, "build", "x", "ideal").name == "tran_ss_85_ideal"
-    with pytest.raises(HeadroomError, match="no feed 'ideel'"):
-        headroom.tran_deck(sizing, SS_85, NETLIST, "x", "ideel")
+    assert divider.tran_run(sizing, SS_85, NETLIST, "build", "x", "ideal").name == "tran_ss_85_ideal"
+    with pytest.raises(BenchError, match="no feed 'ideel'"):
+        divider.tran_deck(sizing, SS_85, NETLIST, "x", "ideel")
 
 
 def test_the_few_code_sweep_must_end_on_full_scale(sizing):
-    assert "VCODE 0 63 21" in headroom.sweep_deck(sizing, SS_85, NETLIST, "x", 0.5, every=21)
-    with pytest.raises(HeadroomError, match="does not end on code 63"):
-        headroom.sweep_deck(sizing, SS_85, NETLIST, "x", 0.5, every=10)
+    assert "VCODE 0 63 21" in divider.sweep_deck(sizing, SS_85, NETLIST, "x", 0.5, every=21)
+    with pytest.raises(BenchError, match="does not end on code 63"):
+        divider.sweep_deck(sizing, SS_85, NETLIST, "x", 0.5, every=10)
 
 
 def test_the_transient_deck(sizing):
-    deck = headroom.tran_deck(sizing, SS_85, NETLIST, "x")
+    deck = divider.tran_deck(sizing, SS_85, NETLIST, "x")
     lines = deck.splitlines()
     assert lines[0].startswith("cdn6_n code steps 0 to 63 and back")
     assert ".param vdump=0.75" in lines
@@ -1104,24 +1141,24 @@ def test_the_transient_deck(sizing):
 @pytest.mark.ngspice
 def test_the_sweep_on_the_schematic_at_a_few_codes(tmp_path):
     sizing = sizingfile.load(SIZING)
-    netlist = headroom.check_netlist(NETLIST, "cdn6_n")
-    run = headroom.sweep_run(sizing, TT_27, netlist, tmp_path, "pytest", 0.75, every=21)
+    netlist = divider.check_netlist(NETLIST, "cdn6_n")
+    run = divider.sweep_run(sizing, TT_27, netlist, tmp_path, "pytest", 0.75, every=21)
     result = spice.execute(run, "ihp-sg13g2")
-    sweep = headroom.read_sweep(sizing, TT_27, run, result, every=21)
-    middle = headroom.point_index("x", sweep.out_volts, 0.75)
+    sweep = divider.read_sweep(sizing, TT_27, run, result, every=21)
+    middle = arrays.point_index("x", sweep.out_volts, 0.75)
     full, zero, iin = sweep.out_current[-1, middle], sweep.out_current[0, middle], sweep.in_current[-1, middle]
     assert full == pytest.approx(iin, rel=0.01)
     assert zero == pytest.approx(iin / 64, rel=0.25)
-    figures = headroom.sweep_figures(TT_27, 0.75, sweep, NMOS)
+    figures = headroom.sweep_figures(TT_27, 0.75, sweep, NMOS, MOVE_LSB)
     values = [figures.change[1], figures.change_full, figures.compliance_v, figures.input_margin_v, figures.gain]
     values += [value for entry in figures.linearity for value in (entry.dnl[1], entry.inl[1])]
     assert np.all(np.isfinite(values))
     assert 0.2 <= figures.compliance_v <= 0.5
 
     # the mirror alone must give the current that the divider drew from it at the same voltage
-    run = headroom.mirror_run(sizing, TT_27, tmp_path, "pytest")
-    volts, current = headroom.mirror_curve(run.name, spice.execute(run, "ihp-sg13g2")["mirror.raw"], NMOS)
-    there, share = headroom.mirror_share(run.name, volts, current, sweep.in_volts[-1, middle])
+    run = divider.mirror_run(sizing, TT_27, tmp_path, "pytest")
+    volts, current = divider.mirror_curve(run.name, spice.execute(run, "ihp-sg13g2")["mirror.raw"], NMOS)
+    there, share = arrays.mirror_share(run.name, volts, current, sweep.in_volts[-1, middle], divider.MIRROR_REFERENCE_V)
     assert there == pytest.approx(iin, rel=1e-3)
     assert iin == pytest.approx(10e-6, rel=0.05) and 0.85 < share < 1.0
 

@@ -9,9 +9,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from ladder_sizer import LadderError, bias, cellbench, sizing, sizingfile
+from ladder_sizer import LadderError, bias, sizing, sizingfile
 from ladder_sizer.bias import Device
-from ladder_sizer.cellbench import Corner
+from ladder_sizer.limits import Corner, load_corners
 from ladder_sizer.design import Design, DesignError
 from ladder_sizer.sizing import Candidate, SizingError
 from ladder_sizer.tables import Tables, TableError
@@ -59,7 +59,9 @@ def test_size_prints_the_chosen_pair(fresh_sizing, name):
     [chosen] = [candidate for candidate in tomllib.loads(path.read_text())["candidate"] if candidate["chosen"]]
     first = run.stdout.splitlines()[0]
     assert first.startswith(f"pair {chosen['fingers']} x {chosen['finger_um']:g}/{chosen['l_um']:g} um, ")
-    assert run.stderr == ""
+    steps = run.stderr.splitlines()
+    assert steps[0] == f"ladder_sizer: {name}: searching the pairs on the tables"
+    assert all(line.startswith(f"ladder_sizer: {name}: ") for line in steps)
 
 
 # design rules
@@ -246,7 +248,7 @@ def test_no_pair_can_be_built(monkeypatch):
 
 @pytest.mark.ngspice
 def test_search_on_the_tables_breaks_the_area_tie(device_tables):
-    _, corners = cellbench.load_corners(LIMITS)
+    _, corners = load_corners(LIMITS)
     candidates, chosen = sizing.search(DESIGN, device_tables, DESIGN.kit, corners)
     assert chosen.pair == WIDE
     # 32 x 5 um meets the budgets on the same gate area
@@ -260,9 +262,9 @@ def test_search_on_the_tables_breaks_the_area_tie(device_tables):
 @pytest.mark.parametrize("name", ["cdn6_n", "cdn6_p"])
 def test_search_gives_the_committed_candidates(device_tables, name):
     design_data = replace(DESIGN, name=name, polarity=name[-1])
-    _, corners = cellbench.load_corners(ROOT / "signoff" / f"{name}.limits.toml")
+    _, corners = load_corners(ROOT / "signoff" / f"{name}.limits.toml")
     candidates, _ = sizing.search(design_data, device_tables, design_data.kit, corners)
-    text = "\n".join(line for candidate in candidates for line in sizing.candidate_text(candidate))
+    text = "\n".join(line for candidate in candidates for line in sizingfile.candidate_text(candidate))
     assert tomllib.loads(text)["candidate"] == committed(name)["candidate"]
 
 
@@ -274,7 +276,7 @@ def test_search_gives_the_committed_candidates(device_tables, name):
                           "ss 85 C)")
 def test_uniform_pair_fits_the_sizing_file(device_tables):
     uniform = replace(DESIGN, cells="uniform")
-    _, corners = cellbench.load_corners(LIMITS)
+    _, corners = load_corners(LIMITS)
     _, chosen = sizing.search(uniform, device_tables, uniform.kit, corners)
     built = sizing.divider(uniform, chosen.pair, sizing.levels(6), device_tables)
     sizingfile.check(sizing.sizing_data(uniform, built, sizing.levels(6)))
@@ -593,7 +595,8 @@ def test_cli_garbled_design_writes_nothing(target):
 def test_cli_missing_table_folder_writes_nothing(target, tmp_path):
     run = run_cli("size", "designs/cdn6_n.toml", "-o", target, "--tables", tmp_path / "no_tables")
     assert run.returncode == 2
-    [line] = run.stderr.splitlines()
+    *steps, line = run.stderr.splitlines()
+    assert steps == ["ladder_sizer: cdn6_n: searching the pairs on the tables"]
     assert line.startswith("ladder_sizer: error: no table for sg13_lv_nmos at mos_tt and 0 C")
     assert untouched(target)
 
@@ -601,8 +604,9 @@ def test_cli_missing_table_folder_writes_nothing(target, tmp_path):
 # writing the sizing file
 
 def stubbed_write(monkeypatch, target, text):
-    monkeypatch.setattr(sizing, "size", lambda design_data, tables, corners, *sources: SimpleNamespace())
-    monkeypatch.setattr(sizing, "sizing_text", lambda result, design_path: text)
+    monkeypatch.setattr(sizing, "size", lambda design_data, tables, limits, *sources: SimpleNamespace())
+    monkeypatch.setattr(sizing, "sizing_text", lambda result, design_path, tables_version: text)
+    monkeypatch.setattr(Tables, "version", property(lambda tables: "stub models"))
     return sizing.write(ROOT / "designs" / "cdn6_n.toml", target, Tables(TABLES, "ihp-sg13g2"), LIMITS)
 
 

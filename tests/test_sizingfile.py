@@ -60,6 +60,16 @@ def test_missing_nested_section(tmp_path, pdk_root):
     assert "section [cell5.switch] is missing" in load_error(path)
 
 
+@pytest.mark.parametrize("value", [None, '""', "1.0"])
+def test_sizing_without_its_tables_fails(sizing_copy, pdk_root, value):
+    message = load_error(sizing_copy("source", "tables", value))
+    assert "[source] has no tables" in message
+
+
+def test_committed_file_names_its_tables(pdk_root):
+    assert sizingfile.load(SIZING)["source"]["tables"].startswith("ihp-sg13g2 MOS models sha256:")
+
+
 @pytest.mark.parametrize("section, key, value", [
     ("cell5", "l_um", '"7.0"'),
     ("cell5", "fingers", "16.0"),

@@ -90,12 +90,45 @@ def runs_named(*names):
     return [spice.Run(name, Path("unused"), "", ()) for name in names]
 
 
-@pytest.mark.parametrize("jobs, cores, count, most", [(2, 8, 6, 2), (None, 3, 6, 3), (10, 8, 4, 4), (None, None, 3, 1)])
-def test_runs_share_the_cores(fake_runs, monkeypatch, jobs, cores, count, most):
-    monkeypatch.setattr(spice.os, "cpu_count", lambda: cores)
+@pytest.mark.parametrize("jobs, cores, count, most", [(2, {0, 1, 2, 3, 4, 5, 6, 7}, 6, 2), (None, {1, 2, 3}, 6, 3),
+                                                     (10, set(range(8)), 4, 4), (None, {6, 7}, 6, 2)])
+def test_runs_share_the_cores_this_process_may_use(fake_runs, monkeypatch, jobs, cores, count, most):
+    # eight cores in the machine, fewer under taskset
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: cores)
     results = spice.execute_all(runs_named(*(f"run{index}" for index in range(count))), "ihp-sg13g2", jobs)
     assert len(results) == count
     assert fake_runs["most"] == most
+
+
+@pytest.mark.parametrize("cores, usable", [(None, 1), (3, 3)])
+def test_without_an_affinity_the_machine_count_is_taken(monkeypatch, cores, usable):
+    monkeypatch.delattr(spice.os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: cores)
+    assert spice.usable_cores() == usable
+
+
+def test_the_command_line_default_follows_the_affinity(monkeypatch):
+    from ladder_sizer import __main__, tablecheck
+
+    seen = {}
+
+    def check(tables, kit_name, build, jobs, command):
+        seen["jobs"] = jobs
+        raise spice.SpiceError("stopped here")
+
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {6, 7})
+    monkeypatch.setattr(tablecheck, "check", check)
+    assert __main__.main(["tablecheck"]) == 2
+    assert seen["jobs"] == 2
+
+
+def test_every_run_prints_a_progress_line(fake_runs, capsys):
+    with pytest.raises(SpiceError):
+        spice.execute_all(runs_named("good1", "bad1"), "ihp-sg13g2", 1)
+    lines = capsys.readouterr().err.splitlines()
+    assert lines == ["ladder_sizer: 2 ngspice runs, 1 at once", "ladder_sizer: run 1 of 2 ended: good1",
+                     "ladder_sizer: run 2 of 2 ended: bad1 (failed)"]
 
 
 def test_no_runs_give_no_results(fake_runs):
@@ -193,6 +226,7 @@ def test_every_module_that_runs_ngspice_is_held(module):
 def test_the_held_modules_are_every_one_that_runs_ngspice():
     from conftest import ROOT
 
-    running = {path.stem for path in (ROOT / "ladder_sizer").glob("*.py")
+    package = ROOT / "ladder_sizer"
+    running = {".".join(path.relative_to(package).with_suffix("").parts) for path in package.rglob("*.py")
                if path.stem != "spice" and "execute_all" in path.read_text()}
     assert running == set(RUNNING_MODULES)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from ladder_sizer import kit, sizing, spice, stack
-from ladder_sizer.cellbench import load_corners
+from ladder_sizer.limits import load_corners
 from ladder_sizer.stack import Stack, StackError
 
 from conftest import ROOT, SIZING

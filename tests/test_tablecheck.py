@@ -12,6 +12,7 @@ from conftest import ROOT, TABLES
 NMOS, PMOS = tablecheck.NMOS, tablecheck.PMOS
 POINT = Point(NMOS, "tt", 27.0, 10.0, 7.0, 0.43, 0.051, 0.0)
 HELD_POINT = Point(NMOS, "tt", 0.0, 6.76, 5.5, 0.43, 0.12, 0.4)
+MODELS = "ihp-sg13g2 MOS models sha256:999ce24213d8988a"
 
 # points of the lists that miss a band, by figure
 LISTED_MISSES = {
@@ -65,8 +66,9 @@ HAND = HandCheck(0.1, 0.2, 1e-9, 1e-8, 23.0)
 QUANTITIES = [QuantityCheck("gds_id", 0.1, 0.1, "test"), QuantityCheck("vdsat", 0.3, 0.3, "test")]
 
 
-def result_with(current_error=0.0, vgs_error=0.0, gm_id_error=0.0, point=POINT):
-    return Result(point, 1e-7, 1e-7 * (1 + current_error), point.vgs + vgs_error, 20.0, 20.0 * (1 + gm_id_error))
+def result_with(current_error=0.0, vgs_error=0.0, gm_id_error=0.0, point=POINT, kit_version=MODELS):
+    return Result(point, 1e-7, 1e-7 * (1 + current_error), point.vgs + vgs_error, 20.0, 20.0 * (1 + gm_id_error),
+                  kit_version)
 
 
 def errors(figure, value):
@@ -93,7 +95,7 @@ def test_bands(figure, band, scale, passed, sign):
 
 def test_errors_have_the_table_high_when_positive():
     result = Result(POINT, density_sim=2e-7, density_table=2.04e-7, vgs_table=POINT.vgs - 0.0005,
-                    gm_id_sim=20.0, gm_id_table=19.0)
+                    gm_id_sim=20.0, gm_id_table=19.0, kit_version=MODELS)
     assert result.current_error == pytest.approx(0.02)
     assert result.vgs_error == pytest.approx(-0.0005)
     assert result.gm_id_error == pytest.approx(-0.05)
@@ -427,6 +429,25 @@ def test_report_names_a_missed_quantity():
     assert "Every quantity is within its band." in text
 
 
+def test_report_names_the_models_of_its_tables():
+    text = tablecheck.report([result_with(0.002), result_with()], HAND, QUANTITIES, "test")
+    assert f"The tables checked here were built from the {MODELS}." in text
+    assert "sizing file" not in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_on_tables_of_two_models_fails(order):
+    other = "nokit MOS models sha256:0000000000000000"
+    results = [result_with(), result_with(point=HELD_POINT, kit_version=other)][::order]
+    with pytest.raises(CheckError, match=f"tables of 2 model versions, not one: {MODELS}, {other}$"):
+        tablecheck.report(results, HAND, QUANTITIES, "test")
+
+
+def test_report_without_results_fails():
+    with pytest.raises(CheckError, match="tables of 0 model versions"):
+        tablecheck.report([], HAND, QUANTITIES, "test")
+
+
 # against ngspice
 
 @pytest.fixture(scope="module")
@@ -482,6 +503,16 @@ def test_gm_id_is_read_midway_between_the_hand_points(checked, device_tables):
     middle = 0.5 * (hand.vgs_low + hand.vgs_high)
     table = device_tables.get(device, process, temp)
     assert hand.gm_id_table == pytest.approx(table.gm_id(finger, length, middle, vds, vsb), rel=1e-12)
+
+
+@pytest.mark.ngspice
+def test_results_name_the_models_of_their_tables(checked, device_tables):
+    results, hand, quantities = checked
+    for point, result in results.items():
+        assert result.kit_version == device_tables.get(point.device, point.process, point.temp).kit_version
+    version = device_tables.get(NMOS, "tt", 27.0).kit_version
+    text = tablecheck.report(list(results.values()), hand, quantities, "test")
+    assert f"The tables checked here were built from the {version}." in text
 
 
 @pytest.mark.ngspice

@@ -55,7 +55,7 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make bisect` | finds the same widths by bisection in ngspice on the whole divider's netlist, the check that the tests also run for cell 5 |
 | `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-`make` never writes the committed netlists in cells/, only `make sizing` writes the sizing files, and only `make cellbench`, `make biasbench`, `make headroom`, `make tablecheck` and `make charts` write into doc/. A test sizes both designs afresh from the tables and compares the result with the committed sizing files, so a stale sizing file fails `make check`. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+`make` never writes the committed netlists in cells/, only `make sizing` writes the sizing files, and only `make cellbench`, `make biasbench`, `make headroom`, `make tablecheck` and `make charts` write into doc/. Every command of `python -m ladder_sizer` writes into build/ unless given another place with -o or --report. The commands that run ngspice start as many runs at once as the cores that the process may use (so `taskset -c 6,7 make` runs two), unless -j says otherwise, and every step that takes more than a few seconds prints a progress line on stderr, each ngspice run as it ends and each step of the sizing. A test sizes both designs afresh from the tables and compares the result with the committed sizing files, so a stale sizing file fails `make check`. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
 
 ## Device tables
 
@@ -92,7 +92,7 @@ The tables are not committed, because they are rebuilt from the kit in about fou
 | I_IN from the bench mirror's 10 uA reference | 9.27 to 10.58 uA | 9.64 to 9.74 uA |
 | 0-to-63 step, bench mirror (ideal source) | 1.09 to 1.31 us (1.42 to 1.61 us) | 0.80 to 0.98 us (0.52 to 0.61 us) |
 
-The testbench feeds IIN from a 1:1 mirror of 40 x 10/10 um (sg13_lv_nmos for cdn6_n, sg13_lv_pmos for cdn6_p) from an ideal 10 uA reference, the plain mirror that a user of the block would build, at the longest L that the kit's model card covers. Every device of every bench deck and committed netlist stays inside the card's ranges (tests/test_bench_ranges.py). The input node sits about 4 U_T from the rail, so whatever feeds it must hold its current there, and the headroom reports give the node for the datasheet. Fed by an ideal source, cdn6_n settles later than the plan's 1.4 us aim at all four corners, though within the specification's 2 us, and this stays open (row 13 of doc/design_review.rst). cdn6_p's change over OUT is twice its prediction at 85 C because the tables hold the channel current alone and the PMOS devices' junction and gate currents flow into OUT (doc/sizing.rst).
+The testbench feeds IIN from a 1:1 mirror of 40 x 10/10 um (sg13_lv_nmos for cdn6_n, sg13_lv_pmos for cdn6_p) from an ideal 10 uA reference, the plain mirror that a user of the block would build, at the longest L that the kit's model card covers. Every device of every bench deck and committed netlist stays inside the card's ranges (tests/test_bench_ranges.py). The input node sits about 4 U_T from the rail, so whatever feeds it must hold its current there, and the headroom reports give the node for the datasheet. Fed by an ideal source, cdn6_n settles later than our settling aim of 1.4 us on the schematic at all four corners, though within the specification's 2 us, and this stays open (row 13 of doc/design_review.rst). cdn6_p's change over OUT is twice its prediction at 85 C because the tables hold the channel current alone and the PMOS devices' junction and gate currents flow into OUT (doc/sizing.rst).
 
 A design file is sized at the supply of the corners in its limits file. One whose vdd differs is refused with one line, and nothing is written. ladder_sizer sizes 6-bit dividers only, and the design check refuses any other bit count.
 
@@ -100,13 +100,13 @@ A design file is sized at the supply of the corners in its limits file. One whos
 
 `signoff` judges what the project has built, and its verdict is the last line it prints. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists what is not built yet. The limits (signoff/cdn6_n.limits.toml and signoff/cdn6_p.limits.toml) and the pending list are locked copies. The project never edits the limits. It may drop or narrow rows of the pending list, and add only rows whose reason starts with `tool:`.
 
-A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff extract signoff/cdn6_n.toml cdn6_n_cell5`, which `make` runs, takes a few seconds and writes the flat extracted netlist with the schematic's port order.
+A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff extract signoff/cdn6_n.toml cdn6_n_cell5`, which `make` runs, writes the flat extracted netlist with the schematic's port order. Timed as a whole process over three runs on two cores of our machine on 2026-12-24, with other ngspice runs going, it took 21.6 to 24.0 s (median 21.8 s), nearly all of it one core's time. It has also been seen to take 42 s, so allow up to a minute.
 
 ## Repository layout
 
 | Path | Contents |
 |---|---|
-| ladder_sizer/ | the package, with its Jinja2 and Magic templates in templates/ |
+| ladder_sizer/ | the package, with its Jinja2 and Magic templates in templates/. Each study is split by job: benches/ holds one module a testbench (the whole divider's, the MSB cell's), which renders its decks and reads their results, figures.py computes the figures from plain arrays, the study module (headroom.py, cellbench.py) runs the decks and holds the corners to their budgets, and the report's prose and tables sit in its .rst template. Limits of the specification are read from the limits file through limits.py |
 | designs/ | the design file of each block, written by hand |
 | sizing/ | the sizing file of each block, generated by `make sizing` and committed |
 | cells/ | committed netlists, each equal to what the build writes |
