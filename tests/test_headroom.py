@@ -1025,6 +1025,25 @@ def test_a_limits_file_without_a_row_fails_before_any_run(tmp_path, pdk_root, ca
     assert not (tmp_path / "build").exists()
 
 
+@pytest.mark.parametrize("dnl_max, inl_max", [(0.4, 0.45), (0.45, 0.4)])
+def test_the_dnl_and_inl_budgets_keep_their_rows(tmp_path, dnl_max, inl_max):
+    text = (ROOT / "signoff" / "cdn6_n.limits.toml").read_text()
+    for row, value in (("dnl", dnl_max), ("inl", inl_max)):
+        text = text.replace(f'name = "{row}"\nfigure = "linearity.{row}_lsb"\nmax = 0.5',
+                            f'name = "{row}"\nfigure = "linearity.{row}_lsb"\nmax = {value}')
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    budgets = headroom.budgets(load(limits))
+    assert (budgets.dnl_lsb, budgets.inl_lsb) == (dnl_max, inl_max)
+
+
+def test_a_miss_without_a_sentence_fails(monkeypatch):
+    monkeypatch.setattr(report, "miss_records", lambda result: [report.Miss("change", "ss_85", {
+        "code": 42, "spread": 0.3, "budget": 0.25}), report.Miss("unknown", "ss_85", {})])
+    with pytest.raises(HeadroomError, match="2 misses gave 1 sentences; a kind has no sentence"):
+        report.misses(made_study([figures()]))
+
+
 def test_a_settling_row_in_other_units_fails(tmp_path):
     text = (ROOT / "signoff" / "cdn6_n.limits.toml").read_text()
     limits = tmp_path / "limits.toml"

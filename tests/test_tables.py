@@ -1,5 +1,6 @@
 import io
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -395,3 +396,22 @@ def test_scalar_lookup_of_an_unknown_quantity_fails(device_tables):
     table = device_tables.get(NMOS, "tt", 27.0)
     with pytest.raises(TableError, match="no quantity 'ids'; they hold id_w, gm_id"):
         table.lookup("ids", 5.0, 2.0, 0.3, 0.3)
+
+
+def loaded_tables(tmp_path, versions):
+    """Tables that hold one loaded table for each version given."""
+    folder = tables.Tables.__new__(tables.Tables)
+    folder.folder, folder.kit_name = tmp_path, "ihp-sg13g2"
+    folder.loaded = {("sg13_lv_nmos", "tt", float(index)): SimpleNamespace(kit_version=version)
+                     for index, version in enumerate(versions)}
+    return folder
+
+
+def test_the_version_is_that_of_the_loaded_tables(tmp_path):
+    assert loaded_tables(tmp_path, ["a models", "a models"]).version == "a models"
+
+
+@pytest.mark.parametrize("versions", [[], ["a models", "b models"], ["b models", "a models"]])
+def test_no_or_mixed_versions_fail(tmp_path, versions):
+    with pytest.raises(TableError, match=f"{len(set(versions))} model versions are loaded, not one"):
+        loaded_tables(tmp_path, versions).version
