@@ -96,8 +96,10 @@ def fresh_sizing(tmp_path_factory, pytestconfig):
     import subprocess
     import sys
     import threading
+    from queue import Queue
 
     terminal = pytestconfig.pluginmanager.get_plugin("terminalreporter")
+    capture = pytestconfig.pluginmanager.get_plugin("capturemanager")
 
     folder = tmp_path_factory.mktemp("fresh_sizing")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
@@ -108,25 +110,36 @@ def fresh_sizing(tmp_path_factory, pytestconfig):
         command = [sys.executable, "-m", "ladder_sizer", "size", f"designs/{name}.toml", "-o", str(path)]
         started[name] = (subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE,
                                           stderr=subprocess.PIPE, text=True), command, path)
-    def pass_on(stream, lines):
-        for line in stream:
-            lines.append(line)
-            if terminal is not None:
-                terminal.write_line(f"fresh_sizing {line.rstrip()}")
 
-    readers = {}
-    for name, (process, command, path) in started.items():
-        lines = []
-        reader = threading.Thread(target=pass_on, args=(process.stderr, lines))
+    # the readers queue each line, and the main thread shows it with capture off
+    queue = Queue()
+
+    def pass_on(name, stream):
+        for line in stream:
+            queue.put((name, line))
+        queue.put((name, None))
+
+    readers = [threading.Thread(target=pass_on, args=(name, process.stderr))
+               for name, (process, _, _) in started.items()]
+    for reader in readers:
         reader.start()
-        readers[name] = (reader, lines)
+    lines, open_streams = {name: [] for name in started}, len(started)
+    while open_streams:
+        name, line = queue.get()
+        if line is None:
+            open_streams -= 1
+            continue
+        lines[name].append(line)
+        if terminal is not None and capture is not None:
+            with capture.global_and_fixture_disabled():
+                terminal.write_line(f"fresh_sizing {line.rstrip()}")
+    for reader in readers:
+        reader.join()
     runs = {}
     for name, (process, command, path) in started.items():
         stdout = process.stdout.read()
         process.wait()
-        reader, lines = readers[name]
-        reader.join()
-        runs[name] = (subprocess.CompletedProcess(command, process.returncode, stdout, "".join(lines)), path)
+        runs[name] = (subprocess.CompletedProcess(command, process.returncode, stdout, "".join(lines[name])), path)
     return runs
 
 
