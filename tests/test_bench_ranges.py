@@ -219,6 +219,16 @@ def sweep_deck(kit_folder):
     return deck
 
 
+def held_or_refused(sweep_deck, line, fails):
+    """The deck with its mirror line replaced passes, or fails naming fails."""
+    edited = sweep_deck.replace(MIRROR_LINE, line)
+    if fails is None:
+        assert check_ranges("edited", edited) >= 1
+    else:
+        with pytest.raises(RangeError, match=re.escape(fails)):
+            check_ranges("edited", edited)
+
+
 @pytest.mark.parametrize("line, fails", [
     ("XMF1 feed feed 0 0 sg13_lv_nmos w=40u l=10.005u ng=4", "L 10.005 um"),
     ("XMF1 feed feed 0 0 sg13_lv_nmos w=40u l=10u ng=4", None),
@@ -232,12 +242,7 @@ def sweep_deck(kit_folder):
     ("XMF1 feed feed 0 0 sg13_lv_nmos w=40u\n+ l=15u ng=4", "L 15 um"),
     ("MF1 feed feed 0 0 sg13_lv_nmos w=40u l=15u ng=4", "L 15 um")])
 def test_a_device_just_past_a_limit_fails(sweep_deck, line, fails):
-    edited = sweep_deck.replace(MIRROR_LINE, line)
-    if fails is None:
-        assert check_ranges("edited", edited) >= 1
-    else:
-        with pytest.raises(RangeError, match=re.escape(fails)):
-            check_ranges("edited", edited)
+    held_or_refused(sweep_deck, line, fails)
 
 
 def test_every_device_outside_is_named(sweep_deck):
@@ -284,9 +289,4 @@ def test_every_scale_suffix_is_read(text, value):
     ("XMF1 feed feed 0 0 sg13_lv_nmos w=40u l=1e-11meg ng=4", None),
     ("XMF1 feed feed 0 0 sg13_lv_nmos w=40u l=1.2e-11meg ng=4", "L 12 um")])
 def test_a_limit_in_other_units_holds(sweep_deck, line, fails):
-    edited = sweep_deck.replace(MIRROR_LINE, line)
-    if fails is None:
-        assert check_ranges("edited", edited) >= 1
-    else:
-        with pytest.raises(RangeError, match=re.escape(fails)):
-            check_ranges("edited", edited)
+    held_or_refused(sweep_deck, line, fails)
