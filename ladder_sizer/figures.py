@@ -5,7 +5,8 @@ import math
 import numpy as np
 
 from . import LadderError
-from .linearity import worst_code
+# headroom takes dnl and inl from here
+from .linearity import check_codes, dnl, inl, lsb_current, worst_code
 
 GRID_TOLERANCE_V = 1e-6
 
@@ -21,40 +22,6 @@ def checked(name, label, values):
     if not np.all(np.isfinite(values)):
         raise FigureError(f"{name}: {label} holds a NaN or infinite value")
     return values
-
-
-def check_codes(name, codes, currents):
-    codes = checked(name, "the code axis", codes)
-    currents = checked(name, "I_OUT", currents)
-    if codes.size < 2 or codes[0] != 0 or np.any(np.diff(codes) <= 0):
-        raise FigureError(f"{name}: the codes must rise from 0 and hold two at least")
-    if currents.shape[0] != codes.size:
-        raise FigureError(f"{name}: I_OUT holds {currents.shape[0]} codes, the code axis {codes.size}")
-    return codes, currents
-
-
-def lsb_current(name, codes, currents):
-    """(I_OUT(last) - I_OUT(0)) / last code, at one OUT voltage."""
-    codes, currents = check_codes(name, codes, currents)
-    step = (currents[-1] - currents[0]) / codes[-1]
-    if not step > 0:
-        raise FigureError(f"{name}: I_OUT does not rise from code 0 to code {codes[-1]:.0f}, "
-                            "so there is no LSB")
-    return float(step)
-
-
-def dnl(name, codes, currents):
-    """DNL of every code but 0, in LSB; a step over several codes is shared out among them."""
-    codes, currents = check_codes(name, codes, currents)
-    step = lsb_current(name, codes, currents)
-    return np.diff(currents) / (step * np.diff(codes)) - 1.0
-
-
-def inl(name, codes, currents):
-    """Endpoint INL of every code, in LSB."""
-    codes, currents = check_codes(name, codes, currents)
-    step = lsb_current(name, codes, currents)
-    return (currents - currents[0]) / step - codes
 
 
 def window_mask(name, out_volts, window):

@@ -8,7 +8,6 @@ voltages, the compliance voltage and the figures of the compliance budget at eve
 """
 
 import math
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,10 +15,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import LadderError, bias, design, equations, kit, progress, sizingfile, stack
+from . import LadderError, bias, design, equations, progress, sizingfile, stack
 from .bias import Device
 from .limits import load as load_limits
 from .linearity import worst_code
+from .mismatch import mismatch
 from .render import write_atomic
 from .sizingfile import candidate_text, prediction_text, section_text
 from .tables import AXES, TableError
@@ -78,8 +78,6 @@ CHANGE_STEP_V = 0.05
 NOMINAL_V = 0.75
 SUPPLY_TOLERANCE_V = 1e-9
 
-KIT_MISMATCH_FILE = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-
 
 class SizingError(LadderError):
     pass
@@ -104,23 +102,6 @@ def magnitudes(design_data, values):
     if design_data.polarity == "n":
         return tuple(sorted(values))
     return tuple(sorted(round(design_data.vdd - value, 9) for value in values))
-
-
-def mismatch(kit_name, device):
-    """Threshold (V um) and current-factor (fraction um) mismatch of one device, from the kit."""
-    path = kit.kit_root(kit_name) / KIT_MISMATCH_FILE
-    try:
-        text = path.read_text()
-    except OSError:
-        raise SizingError(f"the kit's mismatch file {path} cannot be read") from None
-    values = {}
-    for key in ("delvto", "factuo"):
-        match = re.search(rf"^\.param\s+{device.replace('sg13_', 'sg13g2_')}_{key}_mm\s*=\s*([0-9.eE+-]+)\s*$",
-                          text, re.MULTILINE)
-        if match is None:
-            raise SizingError(f"the kit's mismatch file {path} gives no {key} for {device}")
-        values[key] = float(match.group(1))
-    return values["delvto"], values["factuo"]
 
 
 # cells

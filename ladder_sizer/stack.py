@@ -110,6 +110,17 @@ class Operating:
         return self.voltages[:, self.nodes.index(name)]
 
 
+@dataclass
+class Linear:
+    """Device currents, their partials by source and drain voltage, and the Jacobian of the inner
+    nodes' current balance by their voltages, at each code; gm/ID where small_signal fills it."""
+    currents: np.ndarray
+    by_source: np.ndarray
+    by_drain: np.ndarray
+    jacobian: np.ndarray
+    gm_id: np.ndarray = None
+
+
 class Stack:
     """The divider at one corner: its devices, its lines and its table."""
 
@@ -162,22 +173,25 @@ class Stack:
                 drains[:, position] = values[terminal]
         return drains
 
+    def reading(self, gate, source, drain):
+        """Where the tables are read for every device: (V_GS, V_DS, V_SB) held to the axes, with the
+        V_DS before it is raised to the axis, and the finger widths and lengths to match."""
+        vgs = np.clip(gate - source, self.vgs_low, self.vgs_high)
+        vds = np.minimum(drain - source, self.vds_high)
+        vsb = np.clip(source, 0.0, self.vsb_high)
+        shape = np.broadcast_shapes(vgs.shape, self.finger.shape)
+        return (vgs, np.maximum(vds, self.vds_low), vsb, vds, np.broadcast_to(self.finger, shape),
+                np.broadcast_to(self.length, shape))
+
     def device_currents(self, gate, source, drain):
         """Drain-to-source current of every device, arrays of (codes, parts). Newton's trial points
         may leave the tables and are read at their edge; check_inside holds the solution."""
         overdrive = gate - source
-        vgs = np.clip(overdrive, self.vgs_low, self.vgs_high)
-        vds = np.minimum(drain - source, self.vds_high)
-        vsb = np.clip(source, 0.0, self.vsb_high)
-        inside = np.maximum(vds, self.vds_low)
-        shape = np.broadcast_shapes(vgs.shape, self.finger.shape)
-        density = self.table.lookup("id_w", np.broadcast_to(self.finger, shape),
-                                    np.broadcast_to(self.length, shape), vgs, inside, vsb)
+        vgs, inside, vsb, vds, finger, length = self.reading(gate, source, drain)
+        density = self.table.lookup("id_w", finger, length, vgs, inside, vsb)
         under = overdrive < self.vgs_low
         if np.any(under):
-            slope = self.table.lookup("gm_id", np.broadcast_to(self.finger, shape)[under],
-                                      np.broadcast_to(self.length, shape)[under], vgs[under], inside[under],
-                                      vsb[under])
+            slope = self.table.lookup("gm_id", finger[under], length[under], vgs[under], inside[under], vsb[under])
             density[under] *= np.exp(slope * (overdrive[under] - self.vgs_low))
         ut = self.table.ut
         below = vds < self.vds_low
@@ -236,21 +250,10 @@ class Stack:
         gate = self.gates(codes)
         fixed = self.terminals(count, out, dump)
         voltages = self.first_guess(count) if start is None else np.array(start, dtype=float)
-        size = len(self.nodes)
-        rows = np.arange(count)[:, None]
         for _ in range(MAX_ITERATIONS):
-            source, drain = self.node_voltages(voltages, fixed)
-            currents = self.device_currents(gate, source, drain)
-            balance = self.residual(currents)
-            by_source = (self.device_currents(gate, source + FINITE_STEP_V, drain) - currents) / FINITE_STEP_V
-            by_drain = (self.device_currents(gate, source, drain + FINITE_STEP_V) - currents) / FINITE_STEP_V
-
-            # d(balance at node n)/d(voltage at node m): a device adds +I at its source and -I at its drain
-            jacobian = np.zeros((count, size + 1, size + 1))
-            for partials, node in ((by_source, self.source_index), (by_drain, self.drain_index)):
-                np.add.at(jacobian, (rows, self.source_index[None, :], node[None, :]), partials)
-                np.add.at(jacobian, (rows, self.drain_index[None, :], node[None, :]), -partials)
-            jacobian = jacobian[:, :size, :size]
+            linear = self.linearise(gate, voltages, fixed)
+            balance = self.residual(linear.currents)
+            jacobian = linear.jacobian
 
             # rows scaled by their diagonal, since a deselected chain carries picoamperes
             scale = 1.0 / np.maximum(np.abs(np.diagonal(jacobian, axis1=1, axis2=2)), 1e-30)
@@ -272,6 +275,34 @@ class Stack:
             if terminal is not None:
                 into[terminal] += currents[:, position]
         return Operating(codes, list(self.nodes), voltages, currents, into["out"], into["dump"], self.iin)
+
+    def linearise(self, gate, voltages, fixed):
+        """Device currents at each code, their partials by source and drain voltage, and the
+        Jacobian of the inner nodes' current balance, all by finite steps."""
+        count = voltages.shape[0]
+        size = len(self.nodes)
+        rows = np.arange(count)[:, None]
+        source, drain = self.node_voltages(voltages, fixed)
+        currents = self.device_currents(gate, source, drain)
+        by_source = (self.device_currents(gate, source + FINITE_STEP_V, drain) - currents) / FINITE_STEP_V
+        by_drain = (self.device_currents(gate, source, drain + FINITE_STEP_V) - currents) / FINITE_STEP_V
+
+        # d(balance at node n)/d(voltage at node m): a device adds +I at its source and -I at its drain
+        jacobian = np.zeros((count, size + 1, size + 1))
+        for partials, node in ((by_source, self.source_index), (by_drain, self.drain_index)):
+            np.add.at(jacobian, (rows, self.source_index[None, :], node[None, :]), partials)
+            np.add.at(jacobian, (rows, self.drain_index[None, :], node[None, :]), -partials)
+        return Linear(currents, by_source, by_drain, jacobian[:, :size, :size])
+
+    def small_signal(self, operating, out, dump):
+        """The divider linearised at an operating point that solve found with OUT and DUMP at out and
+        dump, with every device's gm/ID read from the tables' own column where its current is read."""
+        gate = self.gates(operating.codes)
+        fixed = self.terminals(operating.codes.size, out, dump)
+        linear = self.linearise(gate, operating.voltages, fixed)
+        vgs, inside, vsb, _, finger, length = self.reading(gate, *self.node_voltages(operating.voltages, fixed))
+        linear.gm_id = self.table.lookup("gm_id", finger, length, vgs, inside, vsb)
+        return linear
 
     def first_guess(self, count):
         """Each inner node at the level its devices copy: sources on their levels, chain nodes on the

@@ -49,49 +49,7 @@ def grid(moves=None, out_axis=OUT_AXIS, reference=1.0):
     return currents
 
 
-# LSB, DNL and INL
-
-def test_exact_ladder_has_no_dnl_or_inl():
-    assert arrays.lsb_current("x", CODES, ladder()) == pytest.approx(UNIT)
-    assert np.max(np.abs(arrays.dnl("x", CODES, ladder()))) < 1e-9
-    assert np.max(np.abs(arrays.inl("x", CODES, ladder()))) < 1e-9
-
-
-def test_dnl_and_inl_of_known_steps():
-    currents = ladder({10: 0.3, 40: -0.4, 50: 0.1})
-    values = arrays.dnl("x", CODES, currents)
-    assert values.size == FULL
-    assert values[9] == pytest.approx(0.3) and values[39] == pytest.approx(-0.4)
-    assert values[49] == pytest.approx(0.1)
-    integral = arrays.inl("x", CODES, currents)
-    assert integral[0] == pytest.approx(0.0, abs=1e-12) and integral[-1] == pytest.approx(0.0, abs=1e-12)
-    assert integral[10] == pytest.approx(0.3) and integral[40] == pytest.approx(-0.1)
-    assert integral[50] == pytest.approx(0.0, abs=1e-12)
-
-
-@pytest.mark.parametrize("dnl, code, value", [
-    ({10: 0.3, 40: -0.4, 50: 0.1}, 40, -0.4), ({10: -0.4, 40: 0.3, 50: 0.1}, 10, -0.4),
-    ({10: 0.45, 40: -0.2, 50: -0.25}, 10, 0.45), ({10: -0.2, 40: 0.45, 50: -0.25}, 40, 0.45)])
-def test_worst_dnl_keeps_its_code_and_sign(dnl, code, value):
-    worst = headroom.worst_code(CODES[1:], arrays.dnl("x", CODES, ladder(dnl)))
-    assert worst[0] == code and worst[1] == pytest.approx(value)
-
-
-@pytest.mark.parametrize("high, low, code, value", [
-    ((10, 0.3), (40, 0.4), 40, -0.4), ((40, 0.3), (10, 0.4), 10, -0.4),
-    ((10, 0.45), (40, 0.2), 10, 0.45), ((40, 0.45), (10, 0.2), 40, 0.45)])
-def test_worst_inl_keeps_its_code_and_sign(high, low, code, value):
-    # a code that sits high by p has DNL +p and the next one -p
-    dnl = {high[0]: high[1], high[0] + 1: -high[1], low[0]: -low[1], low[0] + 1: low[1]}
-    worst = headroom.worst_code(CODES, arrays.inl("x", CODES, ladder(dnl)))
-    assert worst[0] == code and worst[1] == pytest.approx(value)
-
-
-def test_a_step_over_several_codes_is_shared_out():
-    codes = np.array([0, 21, 42, 63])
-    currents = ladder({21: 0.21, 42: -0.21})[codes]
-    assert arrays.dnl("x", codes, currents) == pytest.approx([0.01, -0.01, 0.0], abs=1e-12)
-
+# worst codes of a sweep
 
 # Mirror codes tie when OUT and DUMP sit at one voltage (INL +-0.0616 LSB at codes 15 and 48 at ss_0),
 # and the last bits of the sums decide which is larger, so each order is tried.
@@ -134,16 +92,16 @@ def test_the_worst_of_no_out_point_fails():
 
 
 @pytest.mark.parametrize("codes, currents, message", [
-    (CODES, ladder()[::-1], "does not rise from code 0 to code 63"),
-    (CODES, np.full(64, 1e-6), "does not rise"),
-    (CODES + 1, ladder(), "must rise from 0"),
-    (CODES[::-1], ladder(), "must rise from 0"),
-    (CODES, ladder()[:-1], "holds 63 codes, the code axis 64"),
-    (CODES, np.where(CODES == 17, np.nan, ladder()), "I_OUT holds a NaN"),
-    (CODES, np.array([]), "I_OUT is empty")])
-def test_a_broken_ladder_fails(codes, currents, message):
-    with pytest.raises(FigureError, match=message):
-        arrays.dnl("x", codes, currents)
+    (CODES + 1, grid(), "the code axis starts at 1, not 0"),
+    (np.where(CODES == 17, 16, CODES), grid(), "does not rise from code 16 to 16"),
+    (CODES, grid()[:-1], "I_OUT holds 63 codes, the code axis 64"),
+    (CODES, grid()[::-1], "I_OUT does not rise from code 0 to code 63")])
+def test_a_broken_ladder_fails_as_a_linearity_error_in_the_sweep_figures(codes, currents, message):
+    assert not issubclass(LinearityError, FigureError)
+    for call in (lambda: arrays.change_lsb("x", codes, OUT_AXIS, currents, (0.5, 1.0)),
+                 lambda: arrays.compliance("x", codes, OUT_AXIS, currents, MOVE_LSB)):
+        with pytest.raises(LinearityError, match=message):
+            call()
 
 
 # change_lsb

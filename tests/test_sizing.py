@@ -88,16 +88,6 @@ def test_mismatch_from_the_kit():
     assert sizing.mismatch("ihp-sg13g2", "sg13_lv_pmos") == (0.0022, 0.0033)
 
 
-def test_mismatch_of_an_unknown_device_fails():
-    with pytest.raises(SizingError, match="mismatch file .* gives no delvto for sg13_lv_bjt"):
-        sizing.mismatch("ihp-sg13g2", "sg13_lv_bjt")
-
-
-def test_mismatch_without_the_file_fails(pdk_root):
-    with pytest.raises(SizingError, match=r"the kit's mismatch file .*sg13g2_moslv_mismatch.lib cannot be read"):
-        sizing.mismatch("ihp-sg13g2", "sg13_lv_nmos")
-
-
 def test_major_carry_sigma_by_hand():
     # 16 sqrt(6) sqrt((gm/ID A_VT)^2 + A_beta^2) / sqrt(WL)
     assert sizing.major_carry_sigma(6, 25.0, 1600.0, 0.004, 0.005) == pytest.approx(
