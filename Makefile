@@ -48,6 +48,7 @@ table-benchmark: $(VENV)/ready
 netlist: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer netlist $(SIZING) -o build/cells
 	$(PYTHON) -m ladder_sizer netlist sizing/cdn6_p.toml -o build/cells
+	$(PYTHON) -m ladder_sizer bench $(SIZING) -o build/benches
 
 layout: $(VENV)/ready
 	$(PYTHON) -m ladder_sizer layout $(SIZING) -o build/gds --work build/magic
@@ -57,6 +58,7 @@ extract: netlist layout
 
 views: netlist
 	cp build/cells/*.spice cells/
+	cp build/benches/*.spice benches/
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest

@@ -91,6 +91,15 @@ def main(argv=None):
                          help="go on when the sizing file has no predicted compliance voltage, and say so in the "
                               "report")
 
+    command = commands.add_parser("bench", help="write the signoff benches' decks of a sizing file")
+    command.add_argument("sizing")
+    command.add_argument("-o", "--out", default="build/benches")
+
+    command = commands.add_parser("post", help="print a signoff bench's figures from its run folder, as signoff's "
+                                               "post script")
+    command.add_argument("bench", choices=("linearity",))
+    command.add_argument("sizing")
+
     arguments = parser.parse_args(argv)
     line = "python -m ladder_sizer " + shlex.join(sys.argv[1:] if argv is None else argv)
     try:
@@ -165,6 +174,15 @@ def main(argv=None):
             if arguments.report:
                 write_report(result, arguments.report, line)
             print(summary(result))
+        elif arguments.command == "bench":
+            from .benches import linearity
+            from .sizingfile import load
+            command = f"python -m ladder_sizer bench {arguments.sizing}"
+            print(linearity.write_deck(load(arguments.sizing), arguments.out, command))
+        elif arguments.command == "post":
+            from .benches import linearity
+            from .sizingfile import load
+            print("\n".join(linearity.figures(load(arguments.sizing))))
         elif arguments.command == "charts":
             from .charts import draw
             for path in draw(arguments.tables, arguments.kit, arguments.out, line):

@@ -265,8 +265,8 @@ def spread_text(spreads):
     first = next(iter(spreads.values()))
     lines = ["# sigma of DNL at each major carry in LSB, and of each cell's split at code "
              f"{SPLIT_CODE} in %, from the kit's mismatch",
-             f"# on the table model at OUT = {first.out_v:g} V and DUMP = {first.dump_v:g} V; gm_id_sigma_lsb "
-             f"is DNL({2 ** (BITS - 1)}) from the MSB device's gm/ID alone"]
+             f"# on the table model with OUT at {first.out_v:g} V and DUMP at {first.dump_v:g} V from the rail; "
+             f"gm_id_sigma_lsb is DNL({2 ** (BITS - 1)}) from the MSB device's gm/ID alone"]
     for name, spread in spreads.items():
         lines += [
             "[[mismatch]]",

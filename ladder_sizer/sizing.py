@@ -19,7 +19,7 @@ from . import LadderError, bias, design, equations, progress, sizingfile, stack
 from .bias import Device
 from .limits import load as load_limits
 from .linearity import worst_code
-from .mismatch import mismatch
+from .mismatch import mismatch, predict as predict_spread, spread_text
 from .render import write_atomic
 from .sizingfile import candidate_text, prediction_text, section_text
 from .tables import AXES, TableError
@@ -36,6 +36,7 @@ LEAST_STEP_UT = 1.0
 # matching target, sigma of DNL at the major carry where gm/ID is highest
 SIGMA_DNL_LSB = 0.13
 MATCHING_CORNER = ("tt", 0.0)
+MISMATCH_CORNERS = (("tt", 27.0), ("tt", 0.0), ("tt", 85.0))
 # Headroom: the MSB pair at its V_DS of d5 sits below its level by more than its diode replica
 # does, and S5 must keep 3 U_T for the feeding mirror out of its 4 U_T. Half of that margin is
 # left for the pair; the rest is for the levels' spread, the tables' reading and the mirror.
@@ -229,6 +230,10 @@ class Candidate:
     sag_ut: float
     sag_corner: str
     chosen: bool = False
+    # sigma(DNL) at the major carry from the network model of the sized divider, and why a
+    # candidate tried on it was passed over
+    network_sigma: float = None
+    refused: str = None
 
     @property
     def meets(self):
@@ -536,6 +541,7 @@ class Result:
     gen: object
     solutions: dict
     predictions: dict
+    spreads: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
 
 
@@ -557,6 +563,78 @@ def check_supply(design_data, corners, source="the design", limits="the limits f
                           f"{limits} ({shown} V), at which the divider is sized")
 
 
+@dataclass
+class Sized:
+    sizing: dict
+    gen: object
+    solutions: dict
+    models: dict
+
+
+def sized_divider(design_data, pair, tables, corners, levels_ut):
+    """The divider on pair with its bias generator sized and MA6 and MA7 trimmed."""
+    built = divider(design_data, pair, levels_ut, tables)
+    sizing = sizing_data(design_data, built, levels_ut)
+    progress(f"{design_data.name}: sizing the bias generator of {pair.fingers} x {pair.finger_um:g}/"
+             f"{pair.l_um:g} um at {len(corners)} corners")
+    try:
+        gen, solutions = bias.size(sizing, tables, corners)
+    except bias.BiasError as error:
+        raise SizingError(f"bias generator: {error}") from None
+    models = corner_models(sizing, gen, solutions, tables)
+    progress(f"{design_data.name}: trimming MA6 and MA7 on the whole divider's model")
+    return Sized(trim(sizing, models), gen, solutions, models)
+
+
+def spreads_of(sized, corners=MISMATCH_CORNERS):
+    """The mismatch prediction at each of corners that the sizing holds, {corner name: CornerSpread}."""
+    chosen = [by_process_temp(sized.models, *corner) for corner in corners]
+    return predict_spread(sized.sizing, {model.corner.name: model.stack(sized.sizing) for model in chosen},
+                          NOMINAL_V)
+
+
+def matching_sigma(sized):
+    return float(spreads_of(sized, (MATCHING_CORNER,)).popitem()[1].dnl_sigma[-1])
+
+
+def order(candidate):
+    """The least gate area, then the fewest fingers."""
+    return round(candidate.gate_area, 6), candidate.pair.fingers
+
+
+def choose(design_data, tables, corners, candidates, first, levels_ut):
+    """The candidate of least gate area whose sized divider meets the matching target by the network
+    model, with its Sized. The gm/ID-only figure ranks the candidates, scaled by the network's ratio
+    to it at the first pick; each one that may then meet is sized and judged on its own network."""
+    sized = sized_divider(design_data, first.pair, tables, corners, levels_ut)
+    first.network_sigma = matching_sigma(sized)
+    scale = first.network_sigma / first.sigma_dnl
+    hopeful = sorted((candidate for candidate in candidates
+                      if candidate.sag_ut <= SAG_LIMIT_UT and candidate.sigma_dnl * scale <= SIGMA_DNL_LSB),
+                     key=order)
+    for candidate in hopeful:
+        if candidate is not first:
+            try:
+                trial = sized_divider(design_data, candidate.pair, tables, corners, levels_ut)
+                candidate.network_sigma = matching_sigma(trial)
+            except (SizingError, TableError, stack.StackError) as error:
+                candidate.refused = str(error)
+                progress(f"{design_data.name}: {candidate.pair.fingers} x {candidate.pair.finger_um:g}/"
+                         f"{candidate.pair.l_um:g} um passed over: {error}")
+                continue
+        else:
+            trial = sized
+        if candidate.network_sigma <= SIGMA_DNL_LSB:
+            first.chosen = False
+            candidate.chosen = True
+            return candidate, trial
+        candidate.refused = (f"sigma(DNL) of {candidate.network_sigma:.4f} LSB on the network model is over "
+                             f"{SIGMA_DNL_LSB} LSB")
+    raise SizingError(f"no pair meets sigma(DNL) of {SIGMA_DNL_LSB} LSB at tt 0 C on the network model; "
+                      f"{first.pair.fingers} x {first.pair.finger_um:g}/{first.pair.l_um:g} um gives "
+                      f"{first.network_sigma:.3f} LSB")
+
+
 def size(design_data, tables, limits, source="the design"):
     """Size the divider and predict it at every corner; raises before anything is written."""
     corners = list(limits.corners)
@@ -565,24 +643,17 @@ def size(design_data, tables, limits, source="the design"):
     equations.require()
     levels_ut = levels(design_data.bits)
     progress(f"{design_data.name}: searching the pairs on the tables")
-    candidates, chosen = search(design_data, tables, design_data.kit, corners)
-    built = divider(design_data, chosen.pair, levels_ut, tables)
-    sizing = sizing_data(design_data, built, levels_ut)
-    progress(f"{design_data.name}: sizing the bias generator at {len(corners)} corners")
-    try:
-        gen, solutions = bias.size(sizing, tables, corners)
-    except bias.BiasError as error:
-        raise SizingError(f"bias generator: {error}") from None
-    models = corner_models(sizing, gen, solutions, tables)
-    progress(f"{design_data.name}: trimming MA6 and MA7 on the whole divider's model")
-    sizing = trim(sizing, models)
+    candidates, first = search(design_data, tables, design_data.kit, corners)
+    chosen, sized = choose(design_data, tables, corners, candidates, first, levels_ut)
+    sizing = sized.sizing
     out_range = magnitudes(design_data, design_data.out_v)
     move_lsb = limits.most("compliance", "LSB")
     predictions = {}
-    for name, model in models.items():
+    for name, model in sized.models.items():
         progress(f"{design_data.name}: predicting the whole divider at {name}")
         predictions[name] = predict(model, sizing, out_range, move_lsb)
-    result = Result(design_data, sizing, candidates, chosen, gen, solutions, predictions)
+    result = Result(design_data, sizing, candidates, chosen, sized.gen, sized.solutions, predictions,
+                    spreads_of(sized))
     result.misses = misses(result, out_range)
     return result
 
@@ -619,8 +690,9 @@ def sizing_text(result, design_path, tables_version):
     out.append("# nodes S5 to S0 and SC at code 63 in mV, and the compliance voltage, as magnitudes from the rail")
     for name, prediction in result.predictions.items():
         out += prediction_text(name, prediction)
-    out.append(f"# the pairs searched at tt {MATCHING_CORNER[1]:g} C against sigma(DNL) of {SIGMA_DNL_LSB} LSB; "
-               "saturation voltage at tt 85 C")
+    out += spread_text(result.spreads)
+    out.append(f"# the pairs searched at tt {MATCHING_CORNER[1]:g} C against sigma(DNL) of {SIGMA_DNL_LSB} LSB, "
+               "from gm/ID alone and, where sized, on the network model; saturation voltage at tt 85 C")
     for candidate in result.candidates:
         out += candidate_text(candidate)
     return "\n".join(out).rstrip("\n") + "\n"
@@ -642,7 +714,8 @@ def write(design_path, sizing_path, tables, limits_path):
 def summary(result):
     chosen = result.chosen.pair
     out = [f"pair {chosen.fingers} x {chosen.finger_um:g}/{chosen.l_um:g} um, gm/ID {result.chosen.gm_id:.1f} /V, "
-           f"sigma(DNL) {result.chosen.sigma_dnl:.3f} LSB at tt 0 C"]
+           f"sigma(DNL) at tt 0 C {result.chosen.network_sigma:.3f} LSB on the network model, "
+           f"{result.chosen.sigma_dnl:.3f} LSB from gm/ID alone"]
     for index in range(BITS - 1, 1, -1):
         cell = result.sizing[f"cell{index}"]
         out.append(f"cell {index}: MA6 {cell['upper_fingers']} x {cell['upper_finger_um']:.2f} um")

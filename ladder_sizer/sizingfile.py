@@ -1,5 +1,6 @@
 """Reading, checking and writing the sizing file that every writer reads."""
 
+import json
 import tomllib
 from pathlib import Path
 
@@ -178,5 +179,5 @@ def candidate_text(candidate):
         f"sag_ut = {candidate.sag_ut:.3f}",
         f'sag_corner = "{candidate.sag_corner}"',
         f"chosen = {'true' if candidate.chosen else 'false'}",
-        "",
-    ]
+    ] + ([f"network_sigma_dnl_lsb = {candidate.network_sigma:.4f}"] if candidate.network_sigma is not None else []) \
+      + ([f"refused = {json.dumps(candidate.refused)}"] if candidate.refused is not None else []) + [""]

@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,18 @@ def edit_sizing(text, section, key, value):
             lines[index] = "" if value is None else f"{key} = {value}\n"
             return "".join(lines)
     raise KeyError(f"[{section}] {key} is not in the sizing file")
+
+
+def rawfile(path, data, cut=0):
+    """Write data, {vector: values}, as a binary ngspice rawfile, less its last cut bytes."""
+    names = list(data)
+    length = len(data[names[0]])
+    header = ["Title: test", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {length}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = np.column_stack([data[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+    return path
 
 
 # CI has two cores, and every ngspice run of the tests takes one thread

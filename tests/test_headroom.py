@@ -15,7 +15,7 @@ from ladder_sizer.limits import Corner, LimitsError, load, load_corners
 from ladder_sizer.linearity import LinearityError
 from ladder_sizer.tables import thermal_voltage
 
-from conftest import ROOT, SIZING
+from conftest import ROOT, SIZING, rawfile
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = ROOT / "cells" / "cdn6_n.spice"
@@ -477,17 +477,6 @@ def test_a_broken_sweep_fails(change, message):
     change(data)
     with pytest.raises(BenchError, match=message):
         divider.sweep_grid("dc_x", data, CODES, OUT_AXIS, NMOS)
-
-
-def rawfile(path, data, cut=0):
-    names = list(data)
-    length = len(data[names[0]])
-    header = ["Title: test", "Date: none", "Plotname: DC transfer characteristic", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {length}", "Variables:"]
-    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
-    body = np.column_stack([data[name] for name in names]).astype("<f8").tobytes()
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
-    return path
 
 
 def test_a_rawfile_round_trip_gives_the_sweep(tmp_path):

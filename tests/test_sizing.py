@@ -174,6 +174,82 @@ def test_budgets_of_the_pair(sigma, sag, meets):
     assert candidate(sigma, sag).meets is meets
 
 
+# the choice on the network model
+
+def choice(monkeypatch, network, refused=()):
+    """choose over candidates whose sized divider gives network[pair] as sigma(DNL), or is refused."""
+    tried = []
+
+    def sized(design_data, pair, tables, corners, levels_ut):
+        tried.append(pair)
+        if pair in refused:
+            raise SizingError("bias generator: the stack top and 3 U_T pass the budget's 500 mV")
+        return SimpleNamespace(pair=pair)
+
+    monkeypatch.setattr(sizing, "sized_divider", sized)
+    monkeypatch.setattr(sizing, "matching_sigma", lambda trial: network[trial.pair])
+    monkeypatch.setattr(sizing, "progress", lambda message: None)
+    return tried
+
+
+def area_candidate(fingers, sigma, gate_area, sag=0.4):
+    return Candidate(Device(10.0, fingers, 7.0), 26.0, sigma, 70.0 * fingers, gate_area, 0.83, sag, "ss_0")
+
+
+def test_the_network_keeps_the_first_pick(monkeypatch):
+    first = area_candidate(16, 0.121, 15716.0)
+    larger = area_candidate(32, 0.09, 30000.0)
+    tried = choice(monkeypatch, {first.pair: 0.094, larger.pair: 0.07})
+    chosen, trial = sizing.choose(SimpleNamespace(name="cdn6_n"), None, [], [larger, first], first, None)
+    assert chosen is first and trial.pair == first.pair and tried == [first.pair]
+    assert first.network_sigma == 0.094 and first.refused is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_network_takes_a_smaller_pair_in_either_order(monkeypatch, order):
+    first = area_candidate(16, 0.121, 15716.0)
+    smaller = area_candidate(8, 0.16, 10000.0)
+    # 0.16 scaled by 0.094 / 0.121 is 0.1243, under the target
+    tried = choice(monkeypatch, {first.pair: 0.094, smaller.pair: 0.125})
+    chosen, trial = sizing.choose(SimpleNamespace(name="cdn6_n"), None, [], [first, smaller][::order], first, None)
+    assert chosen is smaller and trial.pair == smaller.pair and smaller.chosen and not first.chosen
+    assert tried == [first.pair, smaller.pair]
+
+
+def test_a_smaller_pair_just_past_the_target_is_passed_over(monkeypatch):
+    first = area_candidate(16, 0.121, 15716.0)
+    smaller = area_candidate(8, 0.16, 10000.0)
+    choice(monkeypatch, {first.pair: 0.094, smaller.pair: 0.1301})
+    chosen, _ = sizing.choose(SimpleNamespace(name="cdn6_n"), None, [], [first, smaller], first, None)
+    assert chosen is first
+    assert smaller.refused == "sigma(DNL) of 0.1301 LSB on the network model is over 0.13 LSB"
+
+
+def test_a_pair_that_cannot_be_sized_is_passed_over(monkeypatch):
+    first = area_candidate(16, 0.121, 15716.0)
+    smaller = area_candidate(8, 0.15, 15368.0)
+    choice(monkeypatch, {first.pair: 0.094}, refused=(smaller.pair,))
+    chosen, _ = sizing.choose(SimpleNamespace(name="cdn6_n"), None, [], [first, smaller], first, None)
+    assert chosen is first and smaller.refused.startswith("bias generator: ")
+
+
+def test_a_pair_whose_scaled_sigma_misses_is_not_tried(monkeypatch):
+    first = area_candidate(16, 0.121, 15716.0)
+    sagging = area_candidate(8, 0.10, 10000.0, sag=0.51)
+    # 0.18 scaled by 0.094 / 0.121 is 0.1398
+    missing = area_candidate(4, 0.18, 9000.0)
+    tried = choice(monkeypatch, {first.pair: 0.094})
+    chosen, _ = sizing.choose(SimpleNamespace(name="cdn6_n"), None, [], [first, sagging, missing], first, None)
+    assert chosen is first and tried == [first.pair]
+
+
+def test_no_pair_on_the_network_fails(monkeypatch):
+    first = area_candidate(16, 0.121, 15716.0)
+    choice(monkeypatch, {first.pair: 0.1301})
+    with pytest.raises(SizingError, match="no pair meets sigma\\(DNL\\) of 0.13 LSB at tt 0 C on the network model"):
+        sizing.choose(SimpleNamespace(name="cdn6_n"), None, [], [first], first, None)
+
+
 def searched(monkeypatch, figures, reverse):
     """search over the pairs of figures alone, each with its (sigma(DNL), sag, gate area), in the
     loop's order or in reverse."""
