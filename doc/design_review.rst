@@ -77,9 +77,11 @@ the MA1-wider fault) have no row.
        cascodes above MA3 untrimmed, so that weight is not the divider's
        DNL(32). On the whole divider's schematic the headroom study finds
        the largest DNL at OUT = DUMP = 0.75 V to be -0.104 LSB (ss 0 C,
-       code 32) over its four corners (doc/headroom.rst). The dnl row (the
-       specification's 0.5 LSB) waits for the whole divider's benches and
-       its extracted netlist.
+       code 32) over its four corners (doc/headroom.rst). signoff's
+       linearity bench holds the dnl row (the specification's 0.5 LSB) on
+       the schematic at all 11 corners, 0.104 LSB at worst (ss 0 C, code 32,
+       doc/linearity.rst). Its layout item waits for the extracted divider
+       (cdn6_n:spec:dnl on the pending list).
    * - 3
      - The matching budget was 1.3 times too low
      - The budget took sigma(DNL) as 22 times the pair error, while the major
@@ -91,13 +93,16 @@ the MA1-wider fault) have no row.
        1,130 um2 per MSB device unless the headroom allows a lower gm/ID. The
        mismatch module uses the 16 sqrt(6) factor. The area stretch row is now
        expected to be missed.
-     - Partly by the sizing of cell 5 in ``sizing/cdn6_n.toml``, at 160/7 um
-       (1,120 um2) per pair device. ratio_sigma_prediction (the
-       specification's band of 0.75 to 1.33) waits for the ratio-sigma
-       prediction and its mismatch bench (sizer:ratio_sigma on the pending
-       list). dnl_mc and dnl_mc_cold_hot (the specification's 0.5 LSB over
-       40 samples) wait for the whole divider's benches and its extracted
-       netlist.
+     - The sizing takes the MSB area from the network prediction of
+       ``ladder_sizer.mismatch`` (doc/sizing.rst). Cell 5 keeps 160/7 um
+       (1,120 um2) per pair device, at 0.094 LSB at tt 0 C on the network
+       model and 0.121 LSB from gm/ID alone. On the schematic (signoff's
+       linearity bench, doc/linearity.rst) the sigma of msb_ratio_z over 40
+       samples is 0.964, inside the specification's 0.75 to 1.33, and the
+       largest DNL is 0.198 LSB over the 40 samples at tt 27 C and 0.263 LSB
+       over the 80 at tt 0 C and 85 C, against 0.5 LSB. The layout items of
+       ratio_sigma_prediction, dnl_mc and dnl_mc_cold_hot wait for the
+       extracted divider.
    * - 4
      - The bias current row counted the dump current
      - With DUMP tied to VDD and ibias_ua read at VDD, a correct block read
@@ -135,11 +140,14 @@ the MA1-wider fault) have no row.
        would only measure the bench's mirror, so I_IN is still taken at the
        pin. The datasheet says that the row catches leakage and a faulty
        switch.
-     - gain_error and gain_error_mc wait for the whole divider's benches and
-       its extracted netlist, and the datasheet text for the datasheet
-       (views:datasheet on the pending list). The cell bench measures
-       20.7 nA through cell 5's deselected MA2 alone at ff 85 C
-       (``doc/cell5_split.rst``), more than the review's sum.
+     - On the schematic the gain error runs from -0.002 % (ss 0 C) to
+       -0.236 % (ff 85 C) over the 11 corners, and to -0.0148 % over the 40
+       samples at tt 27 C (doc/linearity.rst), so the leakage at ff 85 C is
+       about 24 nA, above the review's 15 nA and well within 2 %. The cell
+       bench measures 20.7 nA through cell 5's deselected MA2 alone at
+       ff 85 C (``doc/cell5_split.rst``). The layout items of gain_error and
+       gain_error_mc wait for the extracted divider, and the datasheet text
+       for the datasheet (views:datasheet on the pending list).
    * - 7
      - The device tables had no width axis
      - At equal density and L = 4 um, V_GS is 25.5 mV higher at a 3.1 um
@@ -244,9 +252,12 @@ of row A.
        0.01 LSB. Its offset is the bench's own (row 2). On the whole
        divider's schematic the largest DNL over both ends of OUT and DUMP
        is -0.166 LSB (ss 0 C, code 32) at the headroom study's four corners
-       (doc/headroom.rst). The new rows wait for the whole divider's
-       linearity bench and stand under cdn6_n:spec:* on the pending list.
-     - Fixed in cell 5. Open for the divider.
+       (doc/headroom.rst). signoff's linearity bench holds the new rows on
+       the schematic: with OUT at 0.5 and 1.0 V, DNL 0.137 and INL 0.091 LSB
+       at 11 corners and 0.231 and 0.200 LSB over 40 samples, and with DUMP
+       at 0.5 V and VDD, 0.134 and 0.092 LSB (doc/linearity.rst).
+     - Fixed on the schematic. The layout items wait for the extracted
+       divider.
    * - No allowed range for DUMP
      - No DUMP range was given, and an unused DUMP is likely to be tied
        to VDD. MA5's drain-induced shift then pulls more current into DUMP at
@@ -260,10 +271,89 @@ of row A.
        (ss 0 C), against -0.574 LSB with DUMP at 0.75 V
        (``doc/cell5_split.rst``). The design files give DUMP from 0.5 V to
        VDD (cdn6_p from 0 to 0.7 V), and the headroom study of the whole
-       divider runs DUMP at both ends, with DNL within 0.17 LSB. The rows
-       wait for the whole divider's linearity bench and the range's
-       statement for the datasheet.
-     - Fixed in cell 5. Open for the divider.
+       divider runs DUMP at both ends, with DNL within 0.17 LSB. signoff's
+       linearity bench holds both rows on the schematic at 11 corners, DNL
+       0.134 and INL 0.092 LSB at worst (ss 0 C, DUMP at VDD,
+       doc/linearity.rst). The range's statement waits for the datasheet.
+     - Fixed on the schematic. Open for the layout and the datasheet.
+
+Linearity bench of the whole divider
+------------------------------------
+
+The linearity bench found three cases of its own while it was built. Its figures
+come from the bench's signoff run of 2026-12-24 and from operating points of the
+mirror alone at the same corners (doc/linearity.rst).
+
+.. list-table:: Findings of the linearity bench
+   :header-rows: 1
+   :widths: 4 14 24 8 26 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - The bench's feeding mirror is not saturated at the input node
+     - The input node comes down to 114.3 mV (3.70 U_T) at ff 85 C, while
+       the 40 x 10/10 um mirror's vdss there is 135.2 mV. It is below vdss at
+       every corner run (tt 27 C, ff 0 C, tt 85 C, ss 85 C as well).
+     - Low
+     - No change. The mirror's vdss is 4.4 U_T at ff 85 C, and the stack
+       leaves the input node 3.7 to 4.0 U_T. Every figure is referred to I_IN at the pin,
+       and what reaches the figures is I_IN's move over the codes, under
+       2e-6 LSB at every corner. The datasheet states the input node's
+       voltage.
+     - A listed miss in ``tests/test_linearity_bench.py``
+       (test_the_feeding_mirror_is_saturated_at_the_worst_input_node), and
+       the post script's iin_move_lsb and vin_min_mv in every run.
+   * - L2
+     - A run of the linearity bench takes five times the time table's
+     - The time table gave 2 s for the 64 points. A run took about 10 s on
+       one idle core (14 s with the lead-in and tolerances of row L3),
+       because every change of code defeats Newton's method
+       from the last point and ngspice falls back to dynamic gmin stepping:
+       17 codes took 6,460 iterations, about 380 a code, and 93 % of the time
+       is spent evaluating the devices. The 306 runs come to about 72 CPU
+       minutes against the table's 10.
+     - Medium
+     - No change to the deck. None of these removed the gmin stepping on a
+       sweep of codes 24 to 40 at tt 27 C: 10 to 1,000 Newton iterations a
+       point (itl2), fixed gmin stepping in 2 to 10 steps (six times slower),
+       a gmin factor of 100 or 1,000, a shunt of 1e8 to 1e15 ohm at every
+       node, and the code swept in eighths or hundredths of a step with the
+       bits ramped between codes (slower; the carry from 31 to 32 in
+       hundredths still fell back at five points). KLU met singular
+       matrices in samples at tt 85 C. The time is paid in CI, and rows are
+       not cut for it.
+     - The stage times that ``.ci/run`` prints, and the run time in
+       doc/linearity.rst.
+   * - L3
+     - A code of some runs was left with the deselected chains unsettled
+     - With one point a code and reltol=1e-6, vntol=1e-9 and abstol=1e-15,
+       gmin and source stepping failed at one code in 4 of the 306 runs, and
+       signoff noted ngspice's transient fallback. Repeated outside signoff,
+       sample 23 at tt 27 C with OUT at 1.0 V had I_OUT at code 40 0.135 LSB
+       off, and its DNL read 0.221 LSB where the converged sweep gives
+       0.086 LSB. At ngspice's default tolerances Newton's method accepted
+       such points without a fallback (code 47 of sample 11 at OUT = 0.5 V,
+       0.021 LSB off).
+     - Medium
+     - Every code is solved twice, first half a code early with the new
+       bits from the last code, then at the whole code from that solution,
+       at the tight tolerances, with gmin stepped down by a factor of 3
+       rather than 10, and the post script reads the whole codes alone. A
+       shunt of 1 fS or 1 pS at every node and other tolerances only moved
+       the failures to 4 to 33 other runs, and the lead-in alone still let
+       one false state through (sample 31 at tt 85 C, code 29 0.137 LSB
+       off).
+     - Partly. In the seventh full signoff run of 2026-12-24 a lead-in point
+       still fell back in 3 of 306 runs, and their whole codes agree within
+       6e-5 LSB with sweeps of the same runs from code 63 down, repeated
+       outside signoff. Nothing fails a run that fell back, so a false state
+       like that of sample 31 would pass unseen apart from signoff's note;
+       it stays open as a listed weakness.
 
 Cascode chain of cell 5
 -----------------------
@@ -365,8 +455,12 @@ and are marked as the reviews'.
      - Medium
      - The prediction includes the feedback through MA1's drain and the
        chain.
-     - ratio_sigma_prediction, which waits for the ratio-sigma prediction
-       and its mismatch bench (sizer:ratio_sigma on the pending list).
+     - ``ladder_sizer.mismatch`` solves the table model of the whole
+       divider linearised at its operating point. At tt 0 C it gives 0.776
+       of the gm/ID-only figure for cdn6_n, and ``tests/test_mismatch.py``
+       holds that ratio between 0.6 and 1.0 and the linear solve against a
+       threshold shifted in the nonlinear model. ratio_sigma_prediction
+       passes on the schematic at 0.964 (doc/linearity.rst).
    * - G
      - The weight still moves with OUT and DUMP through cell 4
      - Cell 4's single cascodes move the drains that MA4 copies. The weight
@@ -484,7 +578,9 @@ review's come from that model. The others come from this project's cell bench
        ff 85 C within 0.001 LSB, the leakage's share against the hand form
        -(I_MA2 (1/2 + 1/64) + I_MA1/2)/LSB within 5 %, and r1, r2 and both
        leakage currents against operating points at tt 27 C and ff 85 C.
-       The divider's dnl and gain_error rows wait for its benches.
+       The divider's linearity bench takes every figure from I(OUT) and
+       I_IN at the pin, and its dnl and gain_error rows pass on the
+       schematic (doc/linearity.rst).
    * - 12
      - The planted compliance fault could not fail at every corner
      - The bias replicas are diodes, so a pair whose level is too low sinks
@@ -539,7 +635,8 @@ review's come from that model. The others come from this project's cell bench
        trim covers that range. In cell 5 the factor is 1.01.
      - The sizing starts MA6 at that form and trims it on the whole
        divider. Cell 2 ends at 4 x 4.70 um against 20 um at the start in
-       cdn6_n. The dnl rows wait for the whole divider's linearity bench.
+       cdn6_n. The dnl rows pass on the schematic at all 11 corners
+       (doc/linearity.rst).
    * - 15
      - The matching numbers disagreed with the kit
      - The matching budget took gm/ID as 28.6 at tt 0 C. The pair runs at
@@ -552,9 +649,12 @@ review's come from that model. The others come from this project's cell bench
        which puts the area need at about 850 to 1,000 um2 per MSB device,
        and the prediction takes every sensitivity from the tables. Cell 5
        keeps 160/7 um (1,120 um2).
-     - ratio_sigma_prediction waits for the ratio-sigma prediction and its
-       mismatch bench (sizer:ratio_sigma), and dnl_mc and dnl_mc_cold_hot
-       for the whole divider's linearity bench.
+     - ``ladder_sizer.mismatch`` takes gm/ID, gds and the body terms from
+       the tables at each device's own bias. For MA1 of cell 5 at tt 0 C its
+       gm/ID is 26.55 against 26.58 from ngspice at the same bias
+       (``tests/test_mismatch.py``). On the schematic the sigma of
+       msb_ratio_z is 0.964 over 40 samples, and dnl_mc and dnl_mc_cold_hot
+       pass (row 3, doc/linearity.rst).
 
 Review of the whole-block layout
 --------------------------------

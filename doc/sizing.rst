@@ -77,6 +77,53 @@ Among the pairs that pass both, the one with the least gate area in the whole di
 
 cdn6_n keeps the MSB cell's 160/7 um pair. cdn6_p takes 16 x 10/2 um. sg13_lv_pmos matches better (2.2 mV um), so a shorter pair at the same width meets 0.13 LSB (0.121 LSB at gm/ID 25.0) with a sag of 0.36 U_T, at 8,936 um2 of gate in the whole divider.
 
+Matching on the network model
+-----------------------------
+
+The gm/ID figure above ranks the pairs, but the pair's current error does not reach OUT unchanged. When MA1's threshold is low its current rises, MA4's source rises with it to carry that current, and MA1's drain comes down, which at 2 U_T across it takes back part of the rise. ``ladder_sizer.mismatch`` therefore puts each device's own offsets across it on the table model of the whole divider (below) and solves the linearised network for the change of I(OUT) at every code. Every gm, gds and body term comes from the tables at the device's own bias. The offsets are the kit's, read from its mismatch library, with the threshold and mobility sigmas over the root of each instance's total gate area and the width and length offsets added to the current factor, as the kit's models draw them. The reader checks the models' draw formulas and fails if they change. The sigmas add in quadrature over every device of the divider, both offsets, into the sigma of DNL at each major carry 2^k with the LSB's own change included. Bias generator mismatch is left out, since each line is shared by the devices whose split it sets.
+
+The sizing first sizes the gm/ID pick in full (its bias generator and trim), predicts its sigma(DNL(32)) at tt 0 C on the network, and scales every candidate's gm/ID figure by the ratio of the two. Each candidate of less gate area that may then meet 0.13 LSB is sized in full and judged on its own network figure, and the first to meet it is taken. A candidate that cannot be sized is passed over, and the sizing file records why (``refused``) beside each network figure (``network_sigma_dnl_lsb``).
+
+For cdn6_n the network gives 0.094 LSB at tt 0 C against 0.121 from gm/ID alone, a ratio of 0.78. Of that variance MA3 of cell 5 carries 63 %, MA2 16 % and MA1 15 % (``ladder_sizer.mismatch`` on sizing/cdn6_n.toml), and no other device more than 1.1 %. Scaled by 0.78, 32 x 7.5/4 um (15,368 um2 of gate) might meet the target, but its bias generator puts the stack top plus 3 U_T at 503.9 mV at ss 85 C, over the voltage budget, so both dividers keep their pairs. cdn6_p's network figure is 0.098 LSB. ``tests/test_mismatch.py`` holds one device against a hand calculation: for MA1 of cell 5 at tt 0 C, the table's gm/ID of 26.55 times 3.9 mV um / sqrt(1120 um2) is the module's own current error of that device with its nodes held, within 1 %, and the network's figure over 16 sqrt(6) times it lies between 0.6 and 1.0. A shifted threshold in the nonlinear model moves I(OUT) at codes 31 and 32 as the linear solve says.
+
+The sizing file holds the predictions at tt 27 C, 0 C and 85 C as ``[[mismatch]]``, and the linearity bench divides each mismatch sample's DNL(32) by the figure of its corner (msb_ratio_z in doc/linearity.rst).
+
+.. list-table:: sigma of DNL at the major carries of cdn6_n, OUT = DUMP = 0.75 V (sizing/cdn6_n.toml)
+   :header-rows: 1
+
+   * - Corner
+     - DNL(1)
+     - DNL(2)
+     - DNL(4)
+     - DNL(8)
+     - DNL(16)
+     - DNL(32)
+     - gm/ID alone, DNL(32)
+   * - tt 27 C
+     - 0.0098
+     - 0.0149
+     - 0.0221
+     - 0.0341
+     - 0.0542
+     - 0.0864
+     - 0.1109
+   * - tt 0 C
+     - 0.0108
+     - 0.0164
+     - 0.0242
+     - 0.0375
+     - 0.0607
+     - 0.0941
+     - 0.1213
+   * - tt 85 C
+     - 0.0081
+     - 0.0123
+     - 0.0182
+     - 0.0284
+     - 0.0452
+     - 0.0717
+     - 0.0929
+
 Cells and chains
 ----------------
 

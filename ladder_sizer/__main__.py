@@ -3,6 +3,7 @@ import shlex
 import sys
 
 from . import LadderError
+from .benches import SIGNOFF_BENCHES
 from .spice import usable_cores
 
 
@@ -97,7 +98,7 @@ def main(argv=None):
 
     command = commands.add_parser("post", help="print a signoff bench's figures from its run folder, as signoff's "
                                                "post script")
-    command.add_argument("bench", choices=("linearity",))
+    command.add_argument("bench", choices=SIGNOFF_BENCHES)
     command.add_argument("sizing")
 
     arguments = parser.parse_args(argv)
@@ -175,14 +176,16 @@ def main(argv=None):
                 write_report(result, arguments.report, line)
             print(summary(result))
         elif arguments.command == "bench":
-            from .benches import linearity
+            from .benches import module
             from .sizingfile import load
             command = f"python -m ladder_sizer bench {arguments.sizing}"
-            print(linearity.write_deck(load(arguments.sizing), arguments.out, command))
+            sizing = load(arguments.sizing)
+            for name in SIGNOFF_BENCHES:
+                print(module(name).write_deck(sizing, arguments.out, command))
         elif arguments.command == "post":
-            from .benches import linearity
+            from .benches import module
             from .sizingfile import load
-            print("\n".join(linearity.figures(load(arguments.sizing))))
+            print("\n".join(module(arguments.bench).figures(load(arguments.sizing))))
         elif arguments.command == "charts":
             from .charts import draw
             for path in draw(arguments.tables, arguments.kit, arguments.out, line):

@@ -11,9 +11,11 @@ ROW_PITCH = 16.4
 ROW_ORIGIN = 2.0        # bottom of row 0's active
 ISLAND_GAP = 2.0        # after the main island and after each level's pair
 PAIR_GAP = 1.0          # between the two sides of a level
+WIDTH_GAP = 0.6         # between main-array units of unequal finger width
 
-# unit device of the main array -> (gate, drain); the source is IIN
-MAIN_UNITS = {"A": ("GA1", "DA1"), "B": ("GA2", "DA2"), "C": ("VB5", "S4")}
+# unit device of the main array -> (gate, drain, finger width key); the source is IIN
+MAIN_UNITS = {"A": ("GA1", "DA1", "ma1_finger_um"), "B": ("GA2", "DA2", "ma2_finger_um"),
+              "C": ("VB5", "S4", "finger_um")}
 
 # cascode chain of each side: (source, drain, gate) of MA4/MA5, MA6/MA7, MA8/MA9
 CHAIN = {
@@ -34,16 +36,22 @@ def main_patterns(fingers):
     return [top, middle, middle, top]
 
 
-def main_island(pattern):
-    strips = ["IIN", "IIN"]
-    gates = ["VSS"]
+def main_islands(pattern, cell):
+    """The main array of a row as (finger width, strips, gates), one island while MA1, MA2 and MA3
+    share a width. Units of another width get a diffusion of their own, and each row-end dummy
+    takes the width of the unit beside it."""
+    runs = []
     for unit in pattern:
-        gate, drain = MAIN_UNITS[unit]
-        gates += [gate, gate]
-        strips += [drain, "IIN"]
-    gates.append("VSS")
-    strips.append("IIN")
-    return strips, gates
+        gate, drain, key = MAIN_UNITS[unit]
+        if not runs or runs[-1][0] != cell[key]:
+            runs.append((cell[key], ["IIN"], []))
+        runs[-1][1].extend([drain, "IIN"])
+        runs[-1][2].extend([gate, gate])
+    runs[0][1].insert(0, "IIN")
+    runs[0][2].insert(0, "VSS")
+    runs[-1][1].append("IIN")
+    runs[-1][2].append("VSS")
+    return runs
 
 
 def chain_island(source, drain, gate, fingers, dummies):
@@ -74,8 +82,10 @@ def rows(cell):
     )
     result = []
     for pattern, pair in zip(main_patterns(cell["fingers"]), CROSSED):
-        strips, gates = main_island(pattern)
-        row = [island("ndiff", cell["finger_um"], cell["l_um"], strips, gates, ISLAND_GAP)]
+        main = main_islands(pattern, cell)
+        row = [island("ndiff", finger_um, cell["l_um"], strips, gates,
+                      ISLAND_GAP if position == len(main) - 1 else WIDTH_GAP)
+               for position, (finger_um, strips, gates) in enumerate(main)]
         for level, (finger_um, l_um, fingers, dummies) in enumerate(levels):
             order = pair if dummies else ("A", "B")
             for position, side in enumerate(order):

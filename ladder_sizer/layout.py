@@ -22,20 +22,33 @@ SD_SLOTS = {"IIN": 0.8, "DA1": 2.0, "DA2": 3.2, "S4": 4.4, "OUT": 5.6, "DUMP": 6
             "DA1C": 0.8, "DA2C": 4.4, "DA1D": 8.0, "DA2D": 9.2}
 GATE_SLOTS = {"GA1": 11.2, "GA2": 12.0, "VB5": 12.8, "VB4": 13.6, "VSS": 14.4,
               "VB3": 11.2, "VBC": 12.0}
+TIE_RISE = 15.0
+
+# The gate tracks and the substrate ties clear fingers of up to 10 um. A taller
+# finger (MA1 or MA2 wider than the rest) lifts them and the row pitch by its excess.
+GATE_ROOM_UM = 10.0
+
+
+def lift(rows):
+    tallest = max(part["w"] for row in rows for part in row["islands"])
+    return round(max(0.0, tallest - GATE_ROOM_UM), 3)
 
 
 def context(sizing, sizing_path):
     cell = sizing["cell5"]
+    rows = floorplan.rows(cell)
+    rise = lift(rows)
     return {
         "sizing_path": sizing_path,
         "library": (TEMPLATES / "magic" / "cdn_draw.tcl").as_posix(),
         "c": cell,
         "s": cell["switch"],
-        "rows": floorplan.rows(cell),
-        "row_pitch": floorplan.ROW_PITCH,
+        "rows": rows,
+        "row_pitch": round(floorplan.ROW_PITCH + rise, 3),
         "row_origin": floorplan.ROW_ORIGIN,
+        "tie_rise": round(TIE_RISE + rise, 3),
         "sd_slots": SD_SLOTS,
-        "gate_slots": GATE_SLOTS,
+        "gate_slots": {net: round(height + rise, 3) for net, height in GATE_SLOTS.items()},
     }
 
 

@@ -25,10 +25,11 @@ def top_index(sizing):
     return sizing["design"]["bits"] - 1
 
 
-def sizes(section, prefix=""):
-    """w, l and ng of one device array of a sizing section."""
+def sizes(section, prefix="", finger_key=None):
+    """w, l and ng of one device array of a sizing section; MA1 and MA2 name their own finger key."""
     fingers = section[f"{prefix}fingers"]
-    return f"w={um(section[f'{prefix}finger_um'] * fingers)} l={um(section[f'{prefix}l_um'])} ng={fingers}"
+    finger_um = section[finger_key or f"{prefix}finger_um"]
+    return f"w={um(finger_um * fingers)} l={um(section[f'{prefix}l_um'])} ng={fingers}"
 
 
 # division cells
@@ -87,7 +88,7 @@ def cell_netlist(sizing, sizing_path, index=None):
     index = top_index(sizing) if index is None else index
     cell = sizing[f"cell{index}"]
     return render("cell.spice.j2", d=sizing["design"], c=cell, s=cell["switch"], p=polarity(sizing), um=um,
-                  size=lambda prefix: sizes(cell, prefix), role=cell_role(sizing, index),
+                  size=lambda prefix, finger_key=None: sizes(cell, prefix, finger_key), role=cell_role(sizing, index),
                   pins=cell_pins(sizing, index), source=source_net(sizing, index), tail=tail_net(index),
                   line=f"VB{index}", bit=f"D{index}", chain=chain(index),
                   dummies=floorplan.dummies(cell) if has_layout(sizing, index) else [],

@@ -347,6 +347,7 @@ def sizing_tables(built, names=None):
     for index, pair in built.pairs.items():
         section = {} if names is None else {"name": names[index]}
         section.update(device_keys("", pair))
+        section.update(ma1_finger_um=pair.finger_um, ma2_finger_um=pair.finger_um)
         for role, prefix in (("cascode", "cascode_"), ("upper", "upper_"), ("stack", "stack_")):
             if role in built.chains[index]:
                 section.update(device_keys(prefix, built.chains[index][role]))

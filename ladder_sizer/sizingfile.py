@@ -34,10 +34,18 @@ SWITCH = {
 }
 
 
+# MA1 and MA2 may reach a tenth past the widest finger, so that a pair of 10 um fingers can
+# still be skewed by 10 % in the netlists and the layout. The table model refuses a finger
+# past its 10 um axis, so such a file gets no prediction.
+SWITCHED_FINGER = (_NUMBER, 0.15, 11.0)
+
+
 def chain(index):
     """Devices of cell index: the pair, MA4 and MA5 (cascode_), MA6 and MA7 (upper_) in cells 2
-    and up, and MA8 and MA9 on VB_C (stack_) in cells 1 and up."""
-    keys = {"name": (str, None, None), **_device(), **_device("cascode_")}
+    and up, and MA8 and MA9 on VB_C (stack_) in cells 1 and up. MA1 and MA2 share the pair's
+    length and finger count, and each has a finger width of its own."""
+    keys = {"name": (str, None, None), **_device(), "ma1_finger_um": SWITCHED_FINGER,
+            "ma2_finger_um": SWITCHED_FINGER, **_device("cascode_")}
     if index >= 2:
         keys.update(_device("upper_"))
     if index >= 1:

@@ -49,8 +49,9 @@ class Part:
     source: str
 
 
-def device_of(cell, prefix=""):
-    return Device(cell[f"{prefix}finger_um"], cell[f"{prefix}fingers"], cell[f"{prefix}l_um"])
+def device_of(cell, prefix="", finger_key=None):
+    finger_um = cell[finger_key or f"{prefix}finger_um"]
+    return Device(finger_um, cell[f"{prefix}fingers"], cell[f"{prefix}l_um"])
 
 
 def chain_parts(sizing, index):
@@ -73,14 +74,14 @@ def parts(sizing):
     result = []
     for index in range(BITS - 1, -1, -1):
         cell = sizing[f"cell{index}"]
-        pair = device_of(cell)
         source = source_node(index)
         above = source_node(index - 1) if index > 0 else "sc"
-        result.append(Part(f"ma3_{index}", pair, str(index), above, source))
+        result.append(Part(f"ma3_{index}", device_of(cell), str(index), above, source))
         for side, terminal, pair_name in (("a", "out", "ma1"), ("b", "dump", "ma2")):
             chain = chain_parts(sizing, index)
             nodes = [f"{side}{index}_{position}" for position in range(len(chain))] + [terminal]
-            result.append(Part(f"{pair_name}_{index}", pair, f"{side}{index}", nodes[0], source))
+            switched = device_of(cell, finger_key=f"{pair_name}_finger_um")
+            result.append(Part(f"{pair_name}_{index}", switched, f"{side}{index}", nodes[0], source))
             for position, (prefix, gate) in enumerate(chain):
                 result.append(Part(f"{prefix.rstrip('_')}{side}_{index}", device_of(cell, prefix), gate,
                                    nodes[position + 1], nodes[position]))

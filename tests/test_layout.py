@@ -168,3 +168,96 @@ def test_cli_layout_error(pdk_root, sizing_copy, monkeypatch, tmp_path, case):
     assert result.returncode == 2
     assert result.stderr.startswith("ladder_sizer: error:") and result.stderr.count("\n") == 1
     assert not (tmp_path / "gds").exists()
+
+
+# MA1 and MA2 at finger widths of their own
+
+def main_islands(cell):
+    """The main array's islands of each row, left of the first cascode island."""
+    result = []
+    for row in floorplan.rows(cell):
+        parts = row["islands"]
+        count = next(index for index, part in enumerate(parts) if "VB4" in part["gates"])
+        result.append(parts[:count])
+    return result
+
+
+def test_equal_widths_keep_one_main_island(pdk_root):
+    cell = sizingfile.load(SIZING)["cell5"]
+    for parts, pattern in zip(main_islands(cell), floorplan.main_patterns(cell["fingers"])):
+        assert len(parts) == 1
+        strips, gates = parts[0]["strips"], parts[0]["gates"]
+        assert gates == ["VSS"] + [floorplan.MAIN_UNITS[unit][0] for unit in pattern for _ in "12"] + ["VSS"]
+        assert strips[:2] == ["IIN", "IIN"] and strips[-1] == "IIN" and len(strips) == len(gates) + 1
+        assert parts[0]["w"] == cell["finger_um"] and parts[0]["gap"] == floorplan.ISLAND_GAP
+
+
+@pytest.mark.parametrize("key, value, gate", [("ma1_finger_um", 11.0, "GA1"), ("ma1_finger_um", 9.0, "GA1"),
+                                              ("ma2_finger_um", 11.0, "GA2"), ("ma2_finger_um", 9.0, "GA2")])
+def test_switched_units_get_a_diffusion_of_their_own(pdk_root, sizing_copy, key, value, gate):
+    cell = sizingfile.load(sizing_copy("cell5", key, str(value)))["cell5"]
+    for parts in main_islands(cell):
+        assert len(parts) > 1
+        for part in parts:
+            used = set(part["gates"]) - {"VSS"}
+            assert part["w"] == (value if used == {gate} else cell["finger_um"]), part
+            assert used == {gate} or gate not in used
+            # every island starts and ends on the shared source
+            assert part["strips"][0] == part["strips"][-1] == "IIN"
+        assert [part["gap"] for part in parts] == [floorplan.WIDTH_GAP] * (len(parts) - 1) + [floorplan.ISLAND_GAP]
+        # fingers of each device per row as before the split
+        counts = {net: sum(part["gates"].count(net) for part in parts) for net in ("GA1", "GA2", "VB5", "VSS")}
+        assert counts == {"GA1": 4, "GA2": 4, "VB5": 4, "VSS": 2}
+
+
+@pytest.mark.parametrize("key", ["ma1_finger_um", "ma2_finger_um"])
+@pytest.mark.parametrize("value", ["11.0", "9.0"])
+def test_dummies_agree_at_unequal_widths(pdk_root, sizing_copy, key, value):
+    sizing = sizingfile.load(sizing_copy("cell5", key, value))
+    dummies = [line for line in netlist.cell_netlist(sizing, "x").splitlines() if line.startswith("XMD")]
+    drawn = [(part["strips"][index], part["w"]) for row in floorplan.rows(sizing["cell5"])
+             for part in row["islands"] for index, net in enumerate(part["gates"]) if net == "VSS"]
+    for net, width in set(drawn):
+        count = drawn.count((net, width))
+        assert any(line.startswith("XMD") and f" {net} VSS {net} VSS " in line
+                   and f"w={netlist.um(width * count)} " in line and line.endswith(f"ng={count}")
+                   for line in dummies), (net, width, count)
+    assert sum(int(line.rsplit("ng=", 1)[1]) for line in dummies) == len(drawn)
+
+
+def rule_values(text):
+    block, _ = rule_block(text)
+    return {line.split()[1]: line.split()[2] for line in block}
+
+
+def slots(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"set {name} [dict create"))
+    words = line.split("create", 1)[1].strip(" []").split()
+    return {net: float(height) for net, height in zip(words[::2], words[1::2])}
+
+
+def test_narrower_device_keeps_the_row_heights(pdk_root, sizing_copy):
+    before, after = script_for(SIZING), script_for(sizing_copy("cell5", "ma1_finger_um", "9.0"))
+    assert rule_values(after) == rule_values(before)
+    assert slots(after, "gate_slots") == slots(before, "gate_slots")
+
+
+@pytest.mark.parametrize("key", ["ma1_finger_um", "ma2_finger_um"])
+def test_taller_finger_lifts_gate_tracks_and_ties(pdk_root, sizing_copy, key):
+    before, after = script_for(SIZING), script_for(sizing_copy("cell5", key, "10.6"))
+    old, new = rule_values(before), rule_values(after)
+    assert float(new["row_pitch"]) == pytest.approx(float(old["row_pitch"]) + 0.6)
+    assert float(new["tie_rise"]) == pytest.approx(float(old["tie_rise"]) + 0.6)
+    assert {name: value for name, value in new.items() if name not in ("row_pitch", "tie_rise")} == \
+        {name: value for name, value in old.items() if name not in ("row_pitch", "tie_rise")}
+    lifted = slots(after, "gate_slots")
+    assert lifted == {net: pytest.approx(height + 0.6) for net, height in slots(before, "gate_slots").items()}
+    assert slots(after, "sd_slots") == slots(before, "sd_slots")
+
+
+def test_lift_follows_the_tallest_finger():
+    def rows(*widths):
+        return [{"islands": [{"w": width}]} for width in widths]
+    assert layout.lift(rows(10.0, 6.76)) == 0.0
+    assert layout.lift(rows(10.0, 10.001)) == pytest.approx(0.001)
+    assert layout.lift(rows(11.0, 10.0)) == layout.lift(rows(10.0, 11.0)) == pytest.approx(1.0)

@@ -76,10 +76,12 @@ def test_the_bits_decode_every_code(deck):
             assert decoded(expression, code) == pytest.approx(expected, abs=1e-12)
             # a code voltage that ngspice leaves a hair off its whole value
             assert decoded(expression, code - 1e-9) == pytest.approx(expected, abs=1e-12)
+            # the lead-in half a code early already carries the code's bits
+            assert decoded(expression, code - bench.LEAD_IN) == pytest.approx(expected, abs=1e-12)
 
 
 def test_the_sweep_runs_every_code_and_writes_the_terminal_currents(deck):
-    assert re.search(rf"(?m)^dc VCODE 0 {FULL} 1$", deck)
+    assert re.search(rf"(?m)^dc VCODE -0.5 {FULL} 0.5$", deck)
     written = re.search(r"(?m)^write linearity\.raw (.*)$", deck).group(1).split()
     assert set(bench.VECTORS) <= set(written)
 
@@ -93,11 +95,19 @@ def ladder(dnl=None):
     return UNIT * np.concatenate(([1.0], 1.0 + np.cumsum(steps)))
 
 
+def with_lead_in(values, lead_in_value):
+    """values at the whole codes, each after a lead-in point half a code early."""
+    values = np.asarray(values, dtype=float)
+    return np.column_stack([np.broadcast_to(lead_in_value, values.shape), values]).ravel()
+
+
 def run_folder(tmp_path, out_current, in_current=None, drop=None, codes=CODES, in_volts=None):
     in_current = np.full(codes.size, 10e-6) if in_current is None else in_current
     in_volts = np.full(codes.size, 0.1) if in_volts is None else in_volts
-    data = {"v(code)": codes, "v(iin)": in_volts, "i(vout)": -out_current, "i(viin)": in_current,
-            "i(vvdd)": np.full(codes.size, 8e-6)}
+    # the lead-in points carry currents far off, which the post must not read
+    data = {"v(code)": with_lead_in(codes, codes - bench.LEAD_IN), "v(iin)": with_lead_in(in_volts, 0.5),
+            "i(vout)": with_lead_in(-out_current, -3e-6), "i(viin)": with_lead_in(in_current, 20e-6),
+            "i(vvdd)": with_lead_in(np.full(codes.size, 8e-6), 8e-6)}
     if drop:
         del data[drop]
     rawfile(tmp_path / bench.RAW, data)
@@ -190,8 +200,9 @@ def test_a_bad_prediction_fails(sizing):
 @pytest.mark.parametrize("change, message", [
     ("no raw", "linearity.raw was not written"),
     ("no i(viin)", "lacks i\\(viin\\)"),
-    ("short", "holds 32 codes up to 31, not the 64 from 0 to 63"),
-    ("backwards", "holds 64 codes up to 0, not the 64"),
+    ("short", "holds 64 points from -0.5 to 31, not the 128 from -0.5 to 63 in steps of 0.5"),
+    ("backwards", "holds 128 points from 62.5 to 0, not the 128"),
+    ("no lead-in", "holds 64 points from 0 to 63, not the 128"),
     ("falling", "does not rise"),
     ("no environment", "SIGNOFF_CORNER is not set"),
     ("garbled vdd", "SIGNOFF_VDD 'high' is not a number"),
@@ -204,6 +215,10 @@ def test_a_broken_run_fails(tmp_path, sizing, change, message):
         run_folder(tmp_path, ladder()[:32], codes=CODES[:32])
     elif change == "backwards":
         run_folder(tmp_path, ladder()[::-1], codes=CODES[::-1])
+    elif change == "no lead-in":
+        data = {"v(code)": CODES, "v(iin)": np.full(CODES.size, 0.1), "i(vout)": -ladder(),
+                "i(viin)": np.full(CODES.size, 1e-5), "i(vvdd)": np.zeros(CODES.size)}
+        rawfile(tmp_path / bench.RAW, data)
     elif change == "falling":
         run_folder(tmp_path, ladder()[::-1])
     elif change == "no environment":
@@ -217,10 +232,8 @@ def test_a_broken_run_fails(tmp_path, sizing, change, message):
 
 
 def test_a_truncated_raw_fails(tmp_path, sizing):
-    data = {"v(code)": CODES, "v(iin)": np.full(CODES.size, 0.1), "i(vout)": -ladder(),
-            "i(viin)": np.full(CODES.size, 1e-5),
-            "i(vvdd)": np.zeros(CODES.size)}
-    rawfile(tmp_path / bench.RAW, data, cut=16)
+    run_folder(tmp_path, ladder())
+    (tmp_path / bench.RAW).write_bytes((tmp_path / bench.RAW).read_bytes()[:-16])
     with pytest.raises(BenchError, match="bytes of data"):
         bench.figures(sizing, environ(tmp_path))
 
@@ -240,3 +253,38 @@ def test_the_command_line_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert set(values) == {"dnl_lsb", "dnl_code", "inl_lsb", "inl_code", "gain_error_pct", "msb_ratio_z",
                            "vin_min_mv", "iin_move_lsb"}
     assert values["dnl_lsb"] == pytest.approx(0.2, abs=1e-6)
+
+
+# the feeding mirror at the input node
+
+# least V(IIN) of the linearity bench at ff 85 C, the fewest U_T of any corner (signoff run of 2026-12-24)
+WORST_INPUT_NODE_V = 0.114314
+
+
+def mirror_vdss(tmp_path, process, temp, volts):
+    """The model's V_DSS of the bench's mirror output device with its drain held at volts."""
+    from ladder_sizer import kit, spice
+    library = kit.kit_root("ihp-sg13g2") / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    device = "@n.xmf2.nsg13_lv_nmos"
+    deck = "\n".join([
+        f"* feeding mirror alone at {process} {temp} C", f".lib {library} mos_{process}", f".temp {temp}",
+        "VSUP vdd 0 1.2", "IFEED vdd feed 10u",
+        "XMF1 feed feed 0 0 sg13_lv_nmos w=400u l=10u ng=40", "XMF2 fed feed 0 0 sg13_lv_nmos w=400u l=10u ng=40",
+        f"VFED fed 0 {volts}", ".control", "set num_threads=1", "op",
+        f"print {device}[vdss]", f"echo {spice.MARKER}", "quit", ".endc", ".end", ""])
+    run = spice.Run("mirror", tmp_path / "mirror", deck, ())
+    spice.execute(run, "ihp-sg13g2")
+    log = (run.folder / "ngspice.log").read_text()
+    found = re.search(rf"{re.escape(device)}\[vdss\] = (\S+)", log)
+    assert found, f"the mirror's run printed no vdss; see {run.folder / 'ngspice.log'}"
+    return float(found.group(1))
+
+
+@pytest.mark.ngspice
+@pytest.mark.xfail(strict=True, reason="at ff 85 C the input node sits at 114.3 mV, 3.70 U_T, and the 40 x 10/10 um "
+                   "mirror's vdss there is 135.2 mV, so by the model's own measure it is not saturated; no "
+                   "sg13_lv_nmos mirror saturates at 4 U_T, so the bench reads I_IN at the pin instead")
+def test_the_feeding_mirror_is_saturated_at_the_worst_input_node(tmp_path):
+    vdss = mirror_vdss(tmp_path, "ff", 85, WORST_INPUT_NODE_V)
+    assert WORST_INPUT_NODE_V >= vdss
+

@@ -94,6 +94,56 @@ def test_fingers_reach_netlist(pdk_root, sizing_copy, tmp_path):
     ]
 
 
+@pytest.mark.parametrize("key, value, first, second", [
+    ("ma1_finger_um", "11.0", "w=176u", "w=160u"),
+    ("ma1_finger_um", "9.0", "w=144u", "w=160u"),
+    ("ma2_finger_um", "11.0", "w=160u", "w=176u"),
+    ("ma2_finger_um", "9.0", "w=160u", "w=144u"),
+])
+def test_switched_width_reaches_netlist(pdk_root, sizing_copy, tmp_path, key, value, first, second):
+    path = sizing_copy("cell5", key, value)
+    text = netlist.write_cell(path, tmp_path / "cells").read_text()
+    cards = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert cards["XMA1"] == f"XMA1 DA1 GA1 IIN VSS sg13_lv_nmos {first} l=7u ng=16"
+    assert cards["XMA2"] == f"XMA2 DA2 GA2 IIN VSS sg13_lv_nmos {second} l=7u ng=16"
+    assert cards["XMA3"] == "XMA3 S4 VB5 IIN VSS sg13_lv_nmos w=160u l=7u ng=16"
+    # besides the pair, only the row-end dummies that share a diffusion with the device change
+    before = {line.split()[0]: line for line in fresh_netlist().splitlines() if line.startswith("X")}
+    changed = sorted(name for name in cards.keys() | before.keys() if cards.get(name) != before.get(name))
+    assert [name for name in changed if not name.startswith("XMD")] == ["XMA1" if key == "ma1_finger_um" else "XMA2"]
+    assert all("IIN VSS IIN VSS" in cards[name] for name in changed if name.startswith("XMD"))
+
+
+def test_fault_widens_ma1_in_every_netlist(pdk_root, tmp_path):
+    copy = tmp_path / "sizing" / "cdn6_n.toml"
+    copy.parent.mkdir()
+    copy.write_bytes(SIZING.read_bytes())
+    fault = ROOT / "tests" / "faults" / "ma1_wider.patch"
+    result = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    clean = views_of(SIZING, tmp_path / "clean")
+    widened = views_of(copy, tmp_path / "widened")
+    assert widened.keys() == clean.keys() == {"cdn6_n_cell5.spice", "cdn6_n_bias.spice", "cdn6_n.spice"}
+    for name, text in widened.items():
+        before, after = blocks(clean[name]), blocks(text)
+        assert after.keys() == before.keys(), name
+        for block, (pins, cards) in after.items():
+            assert pins == before[block][0]
+            if block != "cdn6_n_cell5":
+                assert cards == before[block][1], (name, block)
+                continue
+            old, new = devices(before[block][1]), devices(cards)
+            moved = {card for card in old.keys() | new.keys()
+                     if old.get(card) != new.get(card) and not card.startswith("XMD")}
+            assert moved == {"XMA1"}, (name, moved)
+            assert new["XMA1"][2] == pytest.approx(176.0) and new["XMA2"][2] == pytest.approx(160.0)
+
+
+def views_of(path, out):
+    return {written.name: written.read_text().split("\n", 1)[1] for written in netlist.write_all(path, out)}
+
+
 def test_switch_size_reaches_netlist(pdk_root, sizing_copy, tmp_path):
     path = sizing_copy("cell5.switch", "pmos_w_um", "3.0")
     text = netlist.write_cell(path, tmp_path / "cells").read_text()
@@ -334,8 +384,11 @@ def expected_cell(sizing, index):
         return (model, cell[f"{prefix}finger_um"] * cell[f"{prefix}fingers"], cell[f"{prefix}l_um"],
                 cell[f"{prefix}fingers"])
 
-    result = {"XMA1": (("DA1", "GA1", source, rail), *array()),
-              "XMA2": (("DA2", "GA2", source, rail), *array()),
+    def switched(key):
+        return model, cell[key] * cell["fingers"], cell["l_um"], cell["fingers"]
+
+    result = {"XMA1": (("DA1", "GA1", source, rail), *switched("ma1_finger_um")),
+              "XMA2": (("DA2", "GA2", source, rail), *switched("ma2_finger_um")),
               "XMA3": ((tail, line, source, rail), *array())}
 
     # chain from each pair drain to OUT or DUMP

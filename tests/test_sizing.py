@@ -141,6 +141,23 @@ def test_upper_start_by_hand():
     assert (upper.fingers, upper.finger_um, upper.l_um) == (20, pytest.approx(6.27), 7.0)
 
 
+def test_switched_devices_take_the_pair_width():
+    cascode = Device(5.0, 2, 7.0)
+    built = SimpleNamespace(pairs={1: Device(10.0, 1, 7.0), 0: Device(5.0, 1, 7.0)},
+                            chains={1: {"cascode": cascode, "stack": cascode}, 0: {"cascode": cascode}},
+                            terminal=Device(5.0, 1, 7.0))
+    sections = sizing.sizing_tables(built, {1: "x_cell1", 0: "x_cell0"})
+    assert list(sections["cell1"]) == ["name", "l_um", "finger_um", "fingers", "ma1_finger_um", "ma2_finger_um",
+                                       "cascode_l_um", "cascode_finger_um", "cascode_fingers",
+                                       "stack_l_um", "stack_finger_um", "stack_fingers"]
+    for index, pair in built.pairs.items():
+        cell = sections[f"cell{index}"]
+        assert cell["ma1_finger_um"] == cell["ma2_finger_um"] == cell["finger_um"] == pair.finger_um
+    assert "ma1_finger_um" not in sections["terminal"]
+    text = "\n".join(sizingfile.section_text("cell1", sections["cell1"]))
+    assert "fingers = 1\nma1_finger_um = 10.0\nma2_finger_um = 10.0\ncascode_l_um = 7.0" in text
+
+
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name, pair", [("cdn6_n", Device(10.0, 16, 7.0)), ("cdn6_p", Device(10.0, 16, 2.0))])
 def test_divider_of_the_chosen_pair(device_tables, name, pair):

@@ -1,3 +1,5 @@
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -146,3 +148,92 @@ def test_sizing_with_pdk_root_unset(sizing_copy, monkeypatch):
 def test_sizing_with_nokit(sizing_copy, pdk_root):
     with pytest.raises(LadderError, match="kit 'nokit' is not supported"):
         sizingfile.load(sizing_copy("design", "kit", '"nokit"'))
+
+
+# finger widths of MA1 and MA2
+
+SWITCHED = ["ma1_finger_um", "ma2_finger_um"]
+
+
+def test_committed_pairs_share_one_width(pdk_root):
+    for name in ("cdn6_n", "cdn6_p"):
+        data = sizingfile.load(ROOT / "sizing" / f"{name}.toml")
+        for index in range(6):
+            cell = data[f"cell{index}"]
+            assert cell["ma1_finger_um"] == cell["ma2_finger_um"] == cell["finger_um"], (name, index)
+
+
+@pytest.mark.parametrize("section", ["cell5", "cell0"])
+@pytest.mark.parametrize("key", SWITCHED)
+def test_switched_width_missing(sizing_copy, pdk_root, section, key):
+    assert f"[{section}] has no key '{key}'" in load_error(sizing_copy(section, key, None))
+
+
+@pytest.mark.parametrize("key", SWITCHED)
+def test_switched_width_wrong_type(sizing_copy, pdk_root, key):
+    message = load_error(sizing_copy("cell5", key, '"10.0"'))
+    assert f"[cell5] {key} = " in message and "wrong type" in message
+
+
+@pytest.mark.parametrize("key", SWITCHED)
+@pytest.mark.parametrize("value", ["0.15", "11.0"])
+def test_switched_width_at_limit(sizing_copy, pdk_root, key, value):
+    assert sizingfile.load(sizing_copy("cell5", key, value))["cell5"][key] == float(value)
+
+
+@pytest.mark.parametrize("key", SWITCHED)
+@pytest.mark.parametrize("value, side", [("0.1499", "below 0.15"), ("11.001", "above 11.0")])
+def test_switched_width_past_limit(sizing_copy, pdk_root, key, value, side):
+    assert f"[cell5] {key} = {value} is {side}" in load_error(sizing_copy("cell5", key, value))
+
+
+def test_shared_width_keeps_its_limit(sizing_copy, pdk_root):
+    # only MA1 and MA2 may pass the tables' widest finger
+    assert "[cell5] finger_um = 10.001 is above 10.0" in load_error(sizing_copy("cell5", "finger_um", "10.001"))
+
+
+# the planted fault of the MSB pair
+
+FAULT = ROOT / "tests" / "faults" / "ma1_wider.patch"
+
+
+def changed_lines(before, after):
+    pairs = zip(before.splitlines(), after.splitlines(), strict=True)
+    return [(old, new) for old, new in pairs if old != new]
+
+
+def patched(tmp_path):
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "cdn6_n.toml").write_bytes(SIZING.read_bytes())
+    result = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch", "-i", str(FAULT)],
+                            cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "fuzz" not in result.stdout and "offset" not in result.stdout, result.stdout
+    assert sorted(path.name for path in (tmp_path / "sizing").iterdir()) == ["cdn6_n.toml"]
+    return tmp_path / "sizing" / "cdn6_n.toml"
+
+
+def test_fault_says_what_it_is():
+    first = FAULT.read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug: MA1 of the MSB cell is made 10 % wider than MA2")
+
+
+def test_fault_widens_ma1_of_cell5_alone(tmp_path, pdk_root):
+    path = patched(tmp_path)
+    lines = changed_lines(SIZING.read_text(), path.read_text())
+    assert lines == [("ma1_finger_um = 10.0", "ma1_finger_um = 11.0")]
+    before, after = tomllib.loads(SIZING.read_text()), tomllib.loads(path.read_text())
+    cell = before["cell5"]
+    assert cell["ma1_finger_um"] == cell["ma2_finger_um"] == cell["finger_um"]
+    before["cell5"]["ma1_finger_um"] = after["cell5"]["ma1_finger_um"]
+    assert after == before
+    assert after["cell5"]["ma1_finger_um"] == pytest.approx(1.1 * cell["finger_um"])
+    assert sizingfile.load(path)["cell5"]["ma1_finger_um"] == 11.0
+
+
+def test_fault_applies_only_once(tmp_path):
+    path = patched(tmp_path)
+    again = subprocess.run(["patch", "-p1", "--dry-run", "--forward", "-i", str(FAULT)],
+                           cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert again.returncode != 0
+    assert path.read_text() != SIZING.read_text()

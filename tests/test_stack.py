@@ -9,6 +9,7 @@ import pytest
 from ladder_sizer import kit, sizing, spice, stack
 from ladder_sizer.limits import load_corners
 from ladder_sizer.stack import Stack, StackError
+from ladder_sizer.tables import TableError
 
 from conftest import ROOT, SIZING
 
@@ -289,6 +290,61 @@ def test_parts_of_the_committed_sizing():
     assert (parts["cascodeb_0"].gate, parts["cascodeb_0"].drain) == ("c", "dump")
     assert (parts["ma3_0"].drain, parts["mc"].source, parts["mc"].drain) == ("sc", "sc", "out")
     assert len(parts) == 49
+
+
+@pytest.mark.parametrize("key, value", [("ma1_finger_um", 9.0), ("ma1_finger_um", 11.0),
+                                        ("ma2_finger_um", 9.0), ("ma2_finger_um", 11.0)])
+def test_parts_read_each_switched_width(key, value):
+    data = tomllib.loads(SIZING.read_text())
+    data["cell5"][key] = value
+    parts = {part.name: part.device for part in stack.parts(data)}
+    cell = data["cell5"]
+    assert parts["ma1_5"].finger_um == cell["ma1_finger_um"]
+    assert parts["ma2_5"].finger_um == cell["ma2_finger_um"]
+    assert parts["ma3_5"].finger_um == cell["finger_um"] == 10.0
+    for name in ("ma1_5", "ma2_5", "ma3_5"):
+        assert (parts[name].fingers, parts[name].l_um) == (cell["fingers"], cell["l_um"])
+    # the other cells keep their pairs
+    assert all(parts[f"ma1_{index}"] == parts[f"ma2_{index}"] == parts[f"ma3_{index}"] for index in range(5))
+
+
+def test_parts_need_each_switched_width():
+    data = tomllib.loads(SIZING.read_text())
+    del data["cell3"]["ma2_finger_um"]
+    with pytest.raises(KeyError, match="ma2_finger_um"):
+        stack.parts(data)
+
+
+def major_carry_dnl(model_stack):
+    out = model_stack.solve(np.arange(64), NOMINAL_V, NOMINAL_V).out
+    lsb = (out[-1] - out[0]) / 63
+    dnl = np.diff(out) / lsb - 1.0
+    return dnl[31], int(np.argmax(np.abs(dnl))) + 1
+
+
+# With equal density a 9 um MA1 or MA2 next to a 10 um MA3 puts DNL(32) at -1.63 LSB. The
+# tables give the narrower finger less current per um, so the model lies beyond that.
+NARROW_DNL_LSB = -1.63
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("key", ["ma1_finger_um", "ma2_finger_um"])
+def test_narrower_switched_device_moves_the_major_carry(divider_model, key):
+    data, model = divider_model("cdn6_n", "tt_27")
+    even, _ = major_carry_dnl(model.stack(data))
+    data["cell5"][key] = 9.0
+    skewed, worst = major_carry_dnl(model.stack(data))
+    assert abs(even) < 0.1
+    assert NARROW_DNL_LSB - 1.0 < skewed < NARROW_DNL_LSB
+    assert worst == 32
+
+
+@pytest.mark.ngspice
+def test_switched_finger_past_the_tables_is_refused(divider_model):
+    data, model = divider_model("cdn6_n", "tt_27")
+    data["cell5"]["ma1_finger_um"] = 11.0
+    with pytest.raises(TableError, match=r"finger_um = 11 um is outside the table's axis \(0.15 to 10 um\)"):
+        model.stack(data).solve([32], NOMINAL_V, NOMINAL_V)
 
 
 # change over OUT at 85 C against the schematic

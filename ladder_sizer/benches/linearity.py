@@ -10,16 +10,23 @@ from ..linearity import LinearityError
 from ..render import render, write_atomic
 from ..spice import SpiceError, read_raw
 from . import BenchError
-from .divider import CODE_OFFSET, FEED, IREF_A, MIDDLE_V, Polarity
+from .divider import FEED, IREF_A, MIDDLE_V, Polarity
 
 TEMPLATE = "bench_linearity.spice.j2"
 RAW = "linearity.raw"
 VECTORS = ("v(code)", "v(iin)", "i(vout)", "i(viin)", "i(vvdd)")
 # signoff's environment for a post script
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-MSB_STEP_LSB = 1.0
 # set by signoff where a row moves OUT or DUMP from the middle
 MOVED = ("SIGNOFF_VOUT", "SIGNOFF_VDUMP")
+
+# Every code is solved twice: half a code early, from the last code, and then at the whole code
+# from that first solution. When gmin stepping fails on the jump and ngspice's transient
+# fallback leaves the chains of the deselected side unsettled, the second solve settles them,
+# and only the whole codes are read.
+LEAD_IN = 0.5
+# the bits change at code - 0.75, a quarter code clear of both points of a code
+LEAD_IN_OFFSET = 0.75
 
 
 def deck_name(sizing):
@@ -33,7 +40,7 @@ def deck(sizing, command):
     return render(TEMPLATE, cell=design["name"], command=command, polarity=polarity.name,
                   vout=polarity.volts(MIDDLE_V), vdump=polarity.volts(MIDDLE_V), feed=FEED[polarity.name],
                   iin=design["iin_ua"] * 1e-6, iref=IREF_A, bits=list(range(design["bits"])), full=full,
-                  offset=CODE_OFFSET, raw=RAW)
+                  offset=LEAD_IN_OFFSET, lead_in=LEAD_IN, raw=RAW)
 
 
 def write_deck(sizing, folder, command):
@@ -52,11 +59,14 @@ def sweep(folder, polarity, full):
     missing = [name for name in VECTORS if name not in data]
     if missing:
         raise BenchError(f"the linearity sweep lacks {', '.join(missing)}")
-    codes = data["v(code)"]
-    if codes.size != full + 1 or abs(codes[-1] - full) > 1e-6:
-        raise BenchError(f"the linearity sweep holds {codes.size} codes up to {codes[-1]:g}, not the {full + 1} "
-                         f"from 0 to {full}")
-    return codes, polarity.sign * data["i(vout)"], data["i(viin)"], polarity.from_rail(data["v(iin)"])
+    points = data["v(code)"]
+    expected = np.arange(-LEAD_IN, full + LEAD_IN / 2, LEAD_IN)
+    if points.size != expected.size or np.max(np.abs(points - expected)) > 1e-6:
+        raise BenchError(f"the linearity sweep holds {points.size} points from {points[0]:g} to {points[-1]:g}, "
+                         f"not the {expected.size} from {-LEAD_IN:g} to {full} in steps of {LEAD_IN:g}")
+    whole = slice(1, None, 2)
+    return (np.round(points[whole]), polarity.sign * data["i(vout)"][whole], data["i(viin)"][whole],
+            polarity.from_rail(data["v(iin)"][whole]))
 
 
 def msb_sigma(sizing, corner):
@@ -106,6 +116,6 @@ def figures(sizing, environ=None):
     sigma = msb_sigma(sizing, corner) if nominal else None
     if sigma is not None:
         carry = (full + 1) // 2
-        step = (out_current[carry] - out_current[carry - 1]) / result.lsb - MSB_STEP_LSB
-        lines.append(f"msb_ratio_z = {step / sigma:.6g}")
+        carry_dnl = linearity.dnl("linearity", codes, out_current)[carry - 1]
+        lines.append(f"msb_ratio_z = {carry_dnl / sigma:.6g}")
     return lines

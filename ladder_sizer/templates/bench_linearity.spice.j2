@@ -1,17 +1,17 @@
 {% extends "bench_block.spice.j2" %}
 {% block title %}linearity bench: DC sweep of the code from 0 to {{ full }}{% endblock %}
 {% block bits %}
-
-* bits at CMOS levels, decoded from the code voltage; the offset keeps whole codes off the edges of floor()
-VCODE code 0 0
-{% for bit in bits %}
-BD{{ bit }} d{{ bit }} 0 V = {vdd} * (floor((v(code) + {{ offset }}) / {{ 2 ** bit }}) - 2 * floor((v(code) + {{ offset }}) / {{ 2 ** (bit + 1) }}))
-{% endfor %}
+{% include "bench_code_bits.spice.j2" %}
 {% endblock %}
 {% block control %}
-* Steps of 1e-3 LSB ride on currents of 64 LSB, which the default reltol would blur.
-option reltol=1e-6 vntol=1e-9 abstol=1e-15 klu
-dc VCODE 0 {{ full }} 1
+* Each code twice, from half a code early; the post reads the whole codes. The
+* chains of the deselected side float on femtoamperes, and at the default abstol
+* Newton's method stopped with them unsettled and a code 0.02 LSB off. Where gmin
+* stepping fails on the jump to a lead-in point, the second solve settles what the
+* transient fallback left. Gmin stepped by 3 rather than 10 fails less often, and
+* it settled the one run in which the second solve had kept a false state.
+option reltol=1e-6 vntol=1e-9 abstol=1e-15 gminfactor=3
+dc VCODE {{ -lead_in }} {{ full }} {{ lead_in }}
 set filetype=binary
 write {{ raw }} v(code) v(iin) i(vout) i(viin) i(vvdd)
 {% endblock %}

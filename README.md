@@ -37,7 +37,7 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 
 | Target | What it does |
 |---|---|
-| `make` or `make all` | builds the device tables that are missing in build/tables/, writes build/cells/cdn6_n_cell5.spice, build/cells/cdn6_n_bias.spice and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
+| `make` or `make all` | builds the device tables that are missing in build/tables/, writes the netlists of both blocks into build/cells/, the signoff benches into build/benches/ and build/gds/cdn6_n_cell5.gds, then the extracted netlist build/extracted/cdn6_n_cell5.spice |
 | `make tables` | builds the device tables that are missing or stale, with a progress line for each |
 | `make table-benchmark` | builds the whole table set afresh in build/table-benchmark/ with two ngspice runs at once and prints the time and the size on disk |
 | `make tablecheck` | compares the tables with direct ngspice operating points and writes doc/tables_check.rst |
@@ -46,7 +46,7 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make sizing` | sizes cdn6_n and cdn6_p from their design files on the tables and rewrites sizing/cdn6_n.toml and sizing/cdn6_p.toml |
 | `make headroom` | simulates the whole divider's compliance, its linearity at both ends of OUT and DUMP and its code steps at four corners and writes doc/headroom.rst |
 | `make biasbench` | simulates the bias generator alone at every corner, with start-up runs at ss 0 C and ff 85 C, and writes doc/bias_check.rst |
-| `make views` | copies the netlists just written in build/cells/ over the committed ones in cells/, after a change to the sizing file or a template |
+| `make views` | copies the netlists and benches just written in build/cells/ and build/benches/ over the committed ones in cells/ and benches/, after a change to the sizing file or a template |
 | `make test` | runs pytest |
 | `make signoff` | runs `signoff run signoff/cdn6_n.toml` |
 | `make check` | the test command above |
@@ -55,7 +55,7 @@ These come with the machine image (in /usr/local/bin and /opt/signoff) and are n
 | `make bisect` | finds the same widths by bisection in ngspice on the whole divider's netlist, the check that the tests also run for cell 5 |
 | `make clean` | removes build/ (the virtual environment in .venv stays) |
 
-`make` never writes the committed netlists in cells/, only `make sizing` writes the sizing files, and only `make cellbench`, `make biasbench`, `make headroom`, `make tablecheck` and `make charts` write into doc/. Every command of `python -m ladder_sizer` writes into build/ unless given another place with -o or --report. The commands that run ngspice start as many runs at once as the cores that the process may use (so `taskset -c 6,7 make` runs two), unless -j says otherwise, and every step that takes more than a few seconds prints a progress line on stderr, each ngspice run as it ends and each step of the sizing. A test sizes both designs afresh from the tables and compares the result with the committed sizing files, so a stale sizing file fails `make check`. Signoff's rebuilt check compares each netlist in cells/ with the one just written in build/cells/ byte for byte, so a stale or edited view fails `make check`.
+`make` never writes the committed netlists in cells/ or the benches in benches/, only `make sizing` writes the sizing files, and only `make cellbench`, `make biasbench`, `make headroom`, `make tablecheck` and `make charts` write into doc/. Every command of `python -m ladder_sizer` writes into build/ unless given another place with -o or --report. The commands that run ngspice start as many runs at once as the cores that the process may use (so `taskset -c 6,7 make` runs two), unless -j says otherwise, and every step that takes more than a few seconds prints a progress line on stderr, each ngspice run as it ends and each step of the sizing. A test sizes both designs afresh from the tables and compares the result with the committed sizing files, so a stale sizing file fails `make check`. Signoff's rebuilt check compares each netlist in cells/ and each bench in benches/ with the one just written under build/ byte for byte, so a stale or edited view fails `make check`.
 
 ## Device tables
 
@@ -84,7 +84,7 @@ The tables are not committed, because they are rebuilt from the kit in about fou
 
 | Figure | cdn6_n | cdn6_p |
 |---|---|---|
-| MSB pair | 16 x 10/7 um, sigma(DNL) 0.121 LSB at tt 0 C | 16 x 10/2 um, 0.121 LSB |
+| MSB pair, sigma(DNL) at tt 0 C on the network model (from gm/ID alone) | 16 x 10/7 um, 0.094 (0.121) LSB | 16 x 10/2 um, 0.098 (0.121) LSB |
 | change_lsb over OUT 0.5 to 1.0 V from the rail, simulated (predicted) | 0.109 (0.107) LSB at ss 85 C | 0.042 (0.019) LSB at ff 85 C |
 | compliance voltage from the rail, simulated against predicted | 0.320 to 0.400 V, within -0.4 to +1.2 % | 0.315 to 0.395 V, within +0.2 to +1.9 % |
 | largest DNL over both ends of OUT and DUMP | 0.166 LSB | 0.026 LSB |
@@ -96,6 +96,21 @@ The testbench feeds IIN from a 1:1 mirror of 40 x 10/10 um (sg13_lv_nmos for cdn
 
 A design file is sized at the supply of the corners in its limits file. One whose vdd differs is refused with one line, and nothing is written. ladder_sizer sizes 6-bit dividers only, and the design check refuses any other bit count.
 
+## Linearity in signoff
+
+signoff's linearity bench (benches/cdn6_n_linearity.spice, doc/linearity.rst) sweeps the whole divider's code from 0 to 63 at all 11 corners, over 40 mismatch samples at tt 27 C, 0 C and 85 C, with OUT and DUMP at the ends of their ranges and at 1.08 V. Until the block is laid out, it runs on the schematic, and each row's layout item stands on the pending list. The figures below come from `signoff run signoff/cdn6_n.toml` on 2026-12-24.
+
+| Figure | 11 corners | 40 samples at tt 27 C (at tt 0 and 85 C) |
+|---|---|---|
+| DNL | 0.104 LSB (ss 0 C) | 0.198 (0.263) LSB |
+| endpoint INL | 0.062 LSB (ss 0 C) | 0.148 (0.186) LSB |
+| gain error, I_IN at the pin | -0.236 % (ff 85 C) | -0.0148 % |
+| DNL and INL with OUT at 0.5 and 1.0 V | 0.137 and 0.091 LSB | 0.231 and 0.200 LSB |
+| DNL and INL with DUMP at 0.5 V and VDD | 0.134 and 0.092 LSB | |
+| sigma of msb_ratio_z (DNL(32) over its predicted sigma) | | 0.964 |
+
+A run of the bench takes about 14 s on one core, because every code change needs ngspice's gmin stepping and every code is solved twice to settle the deselected chains, and its rows need 306 runs.
+
 ## Sign-off
 
 `signoff` judges what the project has built, and its verdict is the last line it prints. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists what is not built yet. The limits (signoff/cdn6_n.limits.toml and signoff/cdn6_p.limits.toml) and the pending list are locked copies. The project never edits the limits. It may drop or narrow rows of the pending list, and add only rows whose reason starts with `tool:`.
@@ -106,12 +121,13 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 
 | Path | Contents |
 |---|---|
-| ladder_sizer/ | the package, with its Jinja2 and Magic templates in templates/. Each study is split by job: benches/ holds one module a testbench (the whole divider's, the MSB cell's), which renders its decks and reads their results, figures.py computes the figures from plain arrays, the study module (headroom.py, cellbench.py) runs the decks and holds the corners to their budgets, and the report's prose and tables sit in its .rst template. Limits of the specification are read from the limits file through limits.py |
+| ladder_sizer/ | the package, with its Jinja2 and Magic templates in templates/. Each study is split by job: benches/ holds one module a testbench (the whole divider's, the MSB cell's, and signoff's linearity bench with its post script), which renders its decks and reads their results, linearity.py computes DNL, INL and the gain error, mismatch.py predicts the sigma of every major carry from the kit's mismatch, figures.py computes the figures from plain arrays, the study module (headroom.py, cellbench.py) runs the decks and holds the corners to their budgets, and the report's prose and tables sit in its .rst template. Limits of the specification are read from the limits file through limits.py |
 | designs/ | the design file of each block, written by hand |
 | sizing/ | the sizing file of each block, generated by `make sizing` and committed |
 | cells/ | committed netlists, each equal to what the build writes |
+| benches/ | committed signoff benches, rendered from the templates by `python -m ladder_sizer bench` and each equal to what the build writes |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), the sizing (sizing.rst), the headroom study of each block (headroom.rst, headroom_p.rst), and the review table (design_review.rst) |
+| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), the sizing (sizing.rst), the headroom study of each block (headroom.rst, headroom_p.rst), the linearity bench and its signoff figures (linearity.rst), and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
 | build/ | everything generated (device tables, netlists, GDS, Magic work files, extraction, signoff reports), never committed |
