@@ -348,7 +348,11 @@ def test_search_gives_the_committed_candidates(device_tables, name):
     _, corners = load_corners(ROOT / "signoff" / f"{name}.limits.toml")
     candidates, _ = sizing.search(design_data, device_tables, design_data.kit, corners)
     text = "\n".join(line for candidate in candidates for line in sizingfile.candidate_text(candidate))
-    assert tomllib.loads(text)["candidate"] == committed(name)["candidate"]
+    # the network's sigma and the refusals come from choose(), after the search
+    chosen_keys = ("network_sigma_dnl_lsb", "refused")
+    searched = [{key: value for key, value in entry.items() if key not in chosen_keys}
+                for entry in committed(name)["candidate"]]
+    assert tomllib.loads(text)["candidate"] == searched
 
 
 @pytest.mark.ngspice
