@@ -433,8 +433,10 @@ and are marked as the reviews'.
        of MC on VB_C, and cell 0 MA4 on VB_C (doc/sizing.rst). Its model
        predicts change_lsb of at most 0.107 LSB, and the headroom study on
        the schematic finds 0.109 LSB at worst (ss 85 C, code 42).
-       compliance and compliance_mc wait for the whole divider's
-       compliance bench. Open.
+       The compliance bench finds 0.108 LSB at ss 85 C (code 42) and
+       0.088 LSB over the 40 samples under ``signoff sim``
+       (doc/block_benches.rst). It is not yet an entry of signoff, for CI's
+       time, so the row stays open.
    * - E
      - The planted compliance fault has no path into cell 5
      - With the chain, lowering d5 to 1.16 U_T or 0.7 U_T moves code 32 by
@@ -620,9 +622,11 @@ review's come from that model. The others come from this project's cell bench
        1.62 us with the same feeds in a deck of its own. One of the levers
        is needed before the layout, and this stays open. cdn6_p
        settles in 0.80 to 0.98 us with the mirror and 0.52 to 0.61 us with
-       the ideal source (doc/headroom_p.rst). The settling and settling_mc
-       rows wait for the whole divider's settling bench. Row J covers the
-       chain's share.
+       the ideal source (doc/headroom_p.rst). The settling bench gives
+       1.306 us at worst (ss 85 C, step up) and 1.238 us over the 40
+       samples under ``signoff sim`` (doc/block_benches.rst), and is not
+       yet an entry of signoff, for CI's time. Row J covers the chain's
+       share.
    * - 14
      - MA6 is not saturated below cell 5, so its starting width was short
      - V_DS6 = S_C - S_(k-2) is 4.75, 3.25, 2.0 and 1.0 U_T in cells 5 to 2,

@@ -10,7 +10,7 @@ class BenchError(LadderError):
 
 
 # signoff's benches of the whole divider, each a module with write_deck() and figures()
-SIGNOFF_BENCHES = ("linearity",)
+SIGNOFF_BENCHES = ("linearity", "compliance", "headroom", "settling", "bias")
 
 
 def module(name):

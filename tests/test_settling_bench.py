@@ -1,0 +1,374 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from ladder_sizer.__main__ import main
+from ladder_sizer import sizingfile, spice
+from ladder_sizer.benches import BenchError, divider
+from ladder_sizer.benches import linearity
+from ladder_sizer.benches import settling as bench
+from ladder_sizer.limits import load as load_limits
+
+from conftest import ROOT, SIZING, rawfile
+from test_bench_ranges import check_ranges, device_sizes
+
+CASES = ROOT / "tests" / "cases" / "settling"
+COMMAND = "python -m ladder_sizer bench sizing/cdn6_n.toml"
+FULL = 63
+UNIT = 10e-6 / 64
+# (settle time after the step up, after the step down) in us that each case is built to
+BUILT = {"up_inside.csv": (1.999, 1.2), "up_past.csv": (2.001, 1.2), "down_inside.csv": (1.3, 1.999),
+         "down_past.csv": (1.3, 2.001), "late.csv": (7.0, 1.2), "ringing.csv": (9.9, 1.2)}
+# what signoff's post script printed for the stored tt_27 run
+REAL_RUN = ("cdn6_n_tt_27.csv", 1.23032, 0.726838)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return sizingfile.load(SIZING)
+
+
+@pytest.fixture(scope="module")
+def deck(sizing):
+    return bench.deck(sizing, COMMAND)
+
+
+@pytest.fixture(scope="module")
+def limit_us():
+    return load_limits(ROOT / "signoff" / "cdn6_n.limits.toml").most("settling", "us")
+
+
+# the deck
+
+def test_the_deck_begins_with_its_title(deck):
+    first = deck.splitlines()[0]
+    assert first.startswith("cdn6_n settling bench: code steps from 0 to 63 and back") and "do not edit" in first
+
+
+def test_the_deck_leaves_models_and_cells_to_signoff(deck):
+    assert not re.search(r"(?im)^\s*\.(lib|include|temp)\b", deck)
+
+
+def test_the_linearity_deck_is_unchanged(sizing):
+    assert linearity.deck(sizing, COMMAND) == (ROOT / "benches" / "cdn6_n_linearity.spice").read_text()
+
+
+def test_out_is_read_by_a_mirror_diode_at_the_pin(deck):
+    assert re.search(r"(?m)^VOUT out read 0$", deck)
+    assert re.search(r"(?m)^CREAD read 0 5e-13$", deck)
+    assert re.search(r"(?m)^XMR read read vdd vdd sg13_lv_pmos w=10u l=1u ng=1$", deck)
+    assert not re.search(r"(?m)^V\w* out 0 ", deck)
+    assert re.search(r"(?m)^VDUMP dump 0 \{vdump\}$", deck) and re.search(r"(?m)^\.param .*vdump=0\.75", deck)
+    dut = re.search(r"(?m)^XDUT (.*) cdn6_n$", deck).group(1).split()
+    assert dut == ["iin", "out", "dump", "iref", "d5", "d4", "d3", "d2", "d1", "d0", "vddb", "0"]
+
+
+def test_the_pmos_twin_reads_out_with_an_nmos_diode(pmos_deck):
+    assert re.search(r"(?m)^XMR read read 0 0 sg13_lv_nmos w=2u l=1u ng=1$", pmos_deck)
+
+
+@pytest.fixture(scope="module")
+def pmos_deck():
+    return bench.deck(sizingfile.load(ROOT / "sizing" / "cdn6_p.toml"), "python -m ladder_sizer bench "
+                      "sizing/cdn6_p.toml")
+
+
+def test_every_device_stays_in_the_model_card(deck, pmos_deck):
+    for name, text in (("cdn6_n settling", deck), ("cdn6_p settling", pmos_deck)):
+        assert check_ranges(name, text) == 3
+        assert all(finger <= 10.0 for _, _, finger in device_sizes(name, text))
+
+
+def pwl_points(text):
+    words = text.split()
+    assert len(words) % 2 == 0
+    return [(float(time), value) for time, value in zip(words[::2], words[1::2])]
+
+
+def test_every_bit_steps_up_at_the_first_edge_and_down_one_segment_later(deck):
+    sources = dict(re.findall(r"(?m)^VD(\d) d\1 0 PWL\((.*)\)$", deck))
+    assert sorted(sources) == [str(bit) for bit in range(6)]
+    first, second = divider.FIRST_EDGE_S, divider.FIRST_EDGE_S + divider.SEGMENT_S
+    expected = [(0.0, "0"), (first, "0"), (first + divider.RISE_S, "{vdd}"), (second, "{vdd}"),
+                (second + divider.RISE_S, "0")]
+    for text in sources.values():
+        points = pwl_points(text)
+        assert [value for _, value in points] == [value for _, value in expected]
+        assert [time for time, _ in points] == pytest.approx([time for time, _ in expected], rel=1e-9, abs=1e-15)
+
+
+def test_the_transient_covers_both_segments_with_a_bounded_step(deck):
+    step, stop, start, most = re.search(r"(?m)^tran (\S+) (\S+) (\S+) (\S+)$", deck).groups()
+    assert float(step) == pytest.approx(10e-9) and float(most) == pytest.approx(10e-9) and float(start) == 0
+    assert float(stop) == pytest.approx(divider.FIRST_EDGE_S + 2 * divider.SEGMENT_S)
+    assert re.search(r"(?m)^option method=gear reltol=1e-4$", deck)
+    written = re.search(r"(?m)^write settling\.raw (.*)$", deck).group(1).split()
+    assert set(bench.VECTORS) <= set(written)
+
+
+def test_a_step_within_the_limit_has_stayed_in_its_band_for_most_of_its_segment(limit_us):
+    # A step that meets the limit stays inside the band for the rest of its segment, which is
+    # what shows that the value at the segment's end has settled.
+    assert limit_us * 1e-6 <= divider.SETTLED_BY * divider.SEGMENT_S
+    assert divider.SEGMENT_S - limit_us * 1e-6 >= 4 * limit_us * 1e-6
+
+
+# the post script
+
+def stored(name):
+    lines = (CASES / name).read_text().splitlines()
+    assert lines[0].startswith("# Generated by") and lines[1] == "time_s,i_out_a"
+    values = np.array([[float(word) for word in line.split(",")] for line in lines[2:]])
+    return values[:, 0], values[:, 1]
+
+
+def run_folder(folder, times, current, drop=None, cut=0):
+    data = {"time": times, "i(vout)": -current, "v(out)": np.full(times.size, 0.8),
+            "v(iin)": np.full(times.size, 0.1)}
+    if drop:
+        del data[drop]
+    rawfile(folder / bench.RAW, data, cut)
+    return folder
+
+
+def environ(folder, corner="tt_27", vdd="1.2"):
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": vdd}
+
+
+def printed(lines):
+    values = {}
+    for line in lines:
+        name, equals, number = line.partition(" = ")
+        assert equals, f"{line!r} is not 'name = number'"
+        values[name] = float(number)
+    return values
+
+
+def post(sizing, folder, times, current):
+    return printed(bench.figures(sizing, environ(run_folder(folder, times, current))))
+
+
+def twin_settle(times, current, edge, end, band, step=1e-11):
+    """The last time after edge that I_OUT lies outside the band, read off a fine resampling."""
+    fine = np.arange(edge, end, step)
+    values = np.interp(fine, times, current)
+    final = np.interp(end, times, current)
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    return fine[outside[-1]] - edge if outside.size else 0.0
+
+
+@pytest.mark.parametrize("name", sorted(BUILT))
+def test_each_step_settles_where_it_was_built_to(tmp_path, sizing, name):
+    values = post(sizing, tmp_path, *stored(name))
+    up, down = BUILT[name]
+    assert values["settle_up_us"] == pytest.approx(up, abs=1e-6)
+    assert values["settle_down_us"] == pytest.approx(down, abs=1e-6)
+    assert values["lsb_na"] == pytest.approx(UNIT * 1e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("name, past", [("up_inside.csv", False), ("up_past.csv", True), ("down_inside.csv", False),
+                                        ("down_past.csv", True)])
+def test_a_step_just_inside_or_past_the_limit(tmp_path, sizing, limit_us, name, past):
+    values = post(sizing, tmp_path, *stored(name))
+    assert values["settle_us"] == pytest.approx(max(BUILT[name]), abs=1e-6)
+    assert (values["settle_us"] > limit_us) == past
+
+
+@pytest.mark.parametrize("name, later", [("up_past.csv", "settle_up_us"), ("down_past.csv", "settle_down_us")])
+def test_settle_us_is_the_later_step(tmp_path, sizing, name, later):
+    values = post(sizing, tmp_path, *stored(name))
+    assert values["settle_us"] == values[later]
+    assert values["settle_us"] > min(values["settle_up_us"], values["settle_down_us"])
+
+
+@pytest.mark.parametrize("name", ["late.csv", "ringing.csv"])
+def test_a_step_that_has_not_settled_fails_with_a_number(tmp_path, sizing, limit_us, name):
+    values = post(sizing, tmp_path, *stored(name))
+    assert math.isfinite(values["settle_us"])
+    assert values["settle_us"] > divider.SETTLED_BY * divider.SEGMENT_S * 1e6 > limit_us
+
+
+def test_the_stored_run_gives_what_signoff_printed(tmp_path, sizing):
+    name, up, down = REAL_RUN
+    times, current = stored(name)
+    values = post(sizing, tmp_path, times, current)
+    assert values["settle_up_us"] == pytest.approx(up, abs=5e-6)
+    assert values["settle_down_us"] == pytest.approx(down, abs=5e-7)
+    assert values["settle_us"] == values["settle_up_us"]
+
+
+@pytest.mark.parametrize("name", [REAL_RUN[0], "ringing.csv", "down_past.csv"])
+def test_the_settle_times_against_a_fine_resampling(sizing, name):
+    times, current = stored(name)
+    lsb, up, down = bench.step_times(times, current, FULL)
+    first, second = divider.edges()
+    band = bench.BAND_LSB * lsb
+    assert up == pytest.approx(twin_settle(times, current, first, second, band), abs=2e-11)
+    assert down == pytest.approx(twin_settle(times, current, second, divider.stop_time(), band), abs=2e-11)
+
+
+def test_the_pmos_sign(tmp_path):
+    sizing = sizingfile.load(ROOT / "sizing" / "cdn6_p.toml")
+    times, current = stored("up_past.csv")
+    data = {"time": times, "i(vout)": current, "v(out)": np.full(times.size, 0.4),
+            "v(iin)": np.full(times.size, 1.1)}
+    rawfile(tmp_path / bench.RAW, data)
+    values = printed(bench.figures(sizing, environ(tmp_path)))
+    assert values["settle_up_us"] == pytest.approx(2.001, abs=1e-6)
+
+
+def broken(tmp_path, change):
+    times, current = stored("up_inside.csv")
+    if change == "no raw":
+        return tmp_path
+    if change == "no i(vout)":
+        return run_folder(tmp_path, times, current, drop="i(vout)")
+    if change == "truncated":
+        return run_folder(tmp_path, times, current, cut=24)
+    if change == "garbled":
+        (tmp_path / bench.RAW).write_text("Title: test\nthis is no rawfile\n")
+        return tmp_path
+    if change == "nan":
+        current = current.copy()
+        current[50] = np.nan
+        return run_folder(tmp_path, times, current)
+    if change == "stopped early":
+        keep = times <= 12e-6
+        return run_folder(tmp_path, times[keep], current[keep])
+    if change == "backwards":
+        times = times.copy()
+        times[[40, 41]] = times[[41, 40]]
+        return run_folder(tmp_path, times, current)
+    if change == "never moved":
+        return run_folder(tmp_path, times, np.full(times.size, UNIT))
+    raise AssertionError(change)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("no raw", "settling.raw was not written"),
+    ("no i(vout)", r"lacks i\(vout\)"),
+    ("truncated", "bytes of data"),
+    ("garbled", "not a binary rawfile"),
+    ("nan", "NaN"),
+    ("stopped early", "covers 0 to 1.2e-05 s, not 0 to 2.01e-05 s"),
+    ("backwards", "runs backwards"),
+    ("never moved", "has no LSB"),
+])
+def test_a_broken_run_fails(tmp_path, sizing, change, message):
+    with pytest.raises(BenchError, match=message):
+        bench.figures(sizing, environ(broken(tmp_path, change)))
+
+
+@pytest.mark.parametrize("drop, message", [("SIGNOFF_DIR", "SIGNOFF_DIR is not set"),
+                                           ("SIGNOFF_VDD", "SIGNOFF_VDD is not set")])
+def test_the_post_script_needs_signoff(tmp_path, sizing, drop, message):
+    values = environ(run_folder(tmp_path, *stored("up_inside.csv")))
+    del values[drop]
+    with pytest.raises(BenchError, match=message):
+        bench.figures(sizing, values)
+
+
+def test_the_command_line_fails_on_a_broken_run(tmp_path, monkeypatch, capsys):
+    for name, value in environ(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    assert main(["post", "settling", str(SIZING)]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("ladder_sizer: error: ") and "settling.raw was not written" in error
+    assert error.count("\n") == 1
+
+
+def test_the_command_line_prints_the_figures(tmp_path, monkeypatch, capsys):
+    for name, value in environ(run_folder(tmp_path, *stored("down_past.csv"))).items():
+        monkeypatch.setenv(name, value)
+    assert main(["post", "settling", str(SIZING)]) == 0
+    values = printed(capsys.readouterr().out.splitlines())
+    assert set(values) == {"settle_up_us", "settle_down_us", "settle_us", "lsb_na"}
+    assert values["settle_us"] == pytest.approx(2.001, abs=1e-6)
+
+
+# ngspice at tt 27 C
+
+def corner_deck(text, process="tt", temp=27, vdd=1.2, probes=()):
+    """The bench deck with the models, temperature, supply and netlist that signoff would add."""
+    from ladder_sizer import kit
+    body = text.split("\n", 1)[1].replace(" ".join(bench.VECTORS), " ".join((*bench.VECTORS, *probes)))
+    body = body.replace(".control\n", ".control\nset num_threads=1\n", 1)
+    body = body.replace(".endc", f"echo {spice.MARKER}\nquit\n.endc")
+    header = [f"* {text.splitlines()[0]}", f".lib {kit.mos_library('ihp-sg13g2')} mos_{process}", f".temp {temp}",
+              f".param vdd={vdd}", f".include {ROOT / 'cells' / 'cdn6_n.spice'}"]
+    return "\n".join(header) + "\n" + body
+
+
+PROBES = ("v(xdut.vb5)", "v(xdut.xcell5.da1)")
+
+
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory, sizing):
+    run = spice.Run("settling_tt_27", tmp_path_factory.mktemp("settling") / "run",
+                    corner_deck(bench.deck(sizing, COMMAND), probes=PROBES), ((bench.RAW, ()),))
+    return spice.execute(run, "ihp-sg13g2")[bench.RAW]
+
+
+@pytest.mark.ngspice
+def test_a_tenfold_finer_time_step_agrees(tmp_path, sizing, tt_run):
+    run = spice.Run("settling_fine", tmp_path / "fine",
+                    corner_deck(bench.deck(sizing, COMMAND, max_step=bench.MAX_STEP_S / 10)), ((bench.RAW, ()),))
+    fine = spice.execute(run, "ihp-sg13g2")[bench.RAW]
+    coarse_figures = bench.step_times(tt_run["time"], -tt_run["i(vout)"], FULL)
+    fine_figures = bench.step_times(fine["time"], -fine["i(vout)"], FULL)
+    print("LSB, up, down with a 10 ns step: " + ", ".join(f"{value:.5g}" for value in coarse_figures)
+          + "; with 1 ns: " + ", ".join(f"{value:.5g}" for value in fine_figures))
+    assert fine["time"].size > 5 * tt_run["time"].size
+    for coarse, finer in zip(coarse_figures, fine_figures):
+        assert coarse == pytest.approx(finer, rel=0.005)
+
+
+def gate_capacitances(tmp_path, sizing, source_v, drain_v, gate_vs):
+    """C_gg of MA1 of cell 5 alone, from the kit at tt 27 C, at each gate voltage."""
+    from ladder_sizer import kit
+    cell = sizing["cell5"]
+    width = cell["ma1_finger_um"] * cell["fingers"]
+    device = "@n.xm.nsg13_lv_nmos[cgg]"
+    lines = ["* MA1 of cell 5 alone at tt 27 C", f".lib {kit.mos_library('ihp-sg13g2')} mos_tt", ".temp 27",
+             "VG g 0 0", f"VS s 0 {source_v:.6g}", f"VD d 0 {drain_v:.6g}",
+             f"XM d g s 0 sg13_lv_nmos w={width:g}u l={cell['l_um']:g}u ng={cell['fingers']}",
+             ".control", "set num_threads=1"]
+    for volts in gate_vs:
+        lines += [f"alter VG dc={volts:.6g}", "op", f"print {device}"]
+    lines += [f"echo {spice.MARKER}", "quit", ".endc", ".end", ""]
+    run = spice.Run("msb_gate", tmp_path / "gate", "\n".join(lines), ())
+    spice.execute(run, "ihp-sg13g2")
+    found = re.findall(rf"{re.escape(device)} = (\S+)", (run.folder / "ngspice.log").read_text(), re.IGNORECASE)
+    assert len(found) == len(gate_vs), f"{len(found)} of {len(gate_vs)} capacitances printed"
+    return [float(value) for value in found]
+
+
+@pytest.mark.ngspice
+def test_the_line_recovers_at_its_branch_current(tmp_path, sizing, tt_run):
+    """MA1 of cell 5 takes its gate charge from VB5 at the step up, and the line's 15/16 uA branch
+    gives it back. The charge is C_gg of MA1 over its swing from VSS to VB5 (Simpson's rule on three
+    operating points), and the line should be back at its level after that charge over the branch
+    current. I_OUT settles some time later, once the lower lines and the input node follow."""
+    times, line = tt_run["time"], tt_run["v(xdut.vb5)"]
+    first, second = divider.edges()
+    at_full = np.nonzero(times <= second)[0][-1]
+    level, source, drain = line[at_full], tt_run["v(iin)"][at_full], tt_run["v(xdut.xcell5.da1)"][at_full]
+    low, middle, high = gate_capacitances(tmp_path, sizing, source, drain, (0.0, level / 2, level))
+    charge = (low + 4 * middle + high) / 6 * level
+    mirror = next(entry["mirror_fingers"] for entry in sizing["bias_line"] if entry["line"] == "5")
+    branch = sizing["bias"]["iref_ua"] * 1e-6 * mirror / sizing["bias"]["reference_fingers"]
+    hand = charge / branch
+
+    step = (times > first) & (times < second)
+    segment_times, step_line = times[step], line[step]
+    lowest = int(np.argmin(step_line))
+    back = lowest + int(np.argmax(step_line[lowest:] >= level))
+    recovered = segment_times[back] - first
+    _, up, _ = bench.step_times(times, -tt_run["i(vout)"], FULL)
+    print(f"C_gg {low * 1e12:.3f}, {middle * 1e12:.3f}, {high * 1e12:.3f} pF; {charge * 1e12:.3f} pC over "
+          f"{branch * 1e6:.4f} uA is {hand * 1e6:.3f} us; VB5 dips to {step_line[lowest]:.4f} V and is back at "
+          f"{level:.4f} V after {recovered * 1e6:.3f} us; I_OUT settles after {up * 1e6:.4f} us")
+    assert recovered == pytest.approx(hand, rel=0.25)
+    assert recovered < up < 2.5 * hand

@@ -111,6 +111,8 @@ signoff's linearity bench (benches/cdn6_n_linearity.spice, doc/linearity.rst) sw
 
 A run of the bench takes about 14 s on one core, because every code change needs ngspice's gmin stepping and every code is solved twice to settle the deselected chains, and its rows need 306 runs.
 
+The compliance, headroom, settling and bias benches (benches/, doc/block_benches.rst) are written and meet their rows on the schematic under `signoff sim`, but are not yet entries of signoff/cdn6_n.toml, because their runs would take CI past 60 minutes on two cores.
+
 ## Sign-off
 
 `signoff` judges what the project has built, and its verdict is the last line it prints. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists what is not built yet. The limits (signoff/cdn6_n.limits.toml and signoff/cdn6_p.limits.toml) and the pending list are locked copies. The project never edits the limits. It may drop or narrow rows of the pending list, and add only rows whose reason starts with `tool:`.
@@ -127,7 +129,7 @@ A run writes its report and every tool's log to build/signoff/cdn6_n/. `signoff 
 | cells/ | committed netlists, each equal to what the build writes |
 | benches/ | committed signoff benches, rendered from the templates by `python -m ladder_sizer bench` and each equal to what the build writes |
 | signoff/ | signoff configurations, the locked limits and the pending list |
-| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), the sizing (sizing.rst), the headroom study of each block (headroom.rst, headroom_p.rst), the linearity bench and its signoff figures (linearity.rst), and the review table (design_review.rst) |
+| doc/ | the cell's description (cell5.rst), its split report (cell5_split.rst), the device tables' description (tables.rst), their check against ngspice (tables_check.rst) and charts (tables_*.png), the equations (equations.rst), the bias generator (bias.rst) and its bench report (bias_check.rst), the sizing (sizing.rst), the headroom study of each block (headroom.rst, headroom_p.rst), the linearity bench and its signoff figures (linearity.rst), the compliance, headroom, settling and bias benches (block_benches.rst), and the review table (design_review.rst) |
 | tests/ | pytest, with cases/ for inputs written here, fixtures/ for files from elsewhere and faults/ for the patches of planted faults |
 | .ci/run | the CI script |
 | build/ | everything generated (device tables, netlists, GDS, Magic work files, extraction, signoff reports), never committed |
