@@ -597,8 +597,17 @@ review's come from that model. The others come from this project's cell bench
        fails are recorded. The rule that it fail at every corner is dropped,
        and the design is not weakened for it. This replaces the every-corner
        condition of rows 5 and E.
-     - The [[fault]] entry on spec:compliance, planted once signoff runs on
-       the extracted divider. fault:bias_ladder stays on the pending list.
+     - The compliance bench under ``signoff sim`` on the schematic found
+       one site. Sized by one step of (10) from ML5 with cell 4's pair, ML4
+       goes from 7 x 8.99/7 to 2 x 6.02/7 um, d5 rises from 2.1 to 5.6 U_T,
+       and change_lsb reaches 0.5205 LSB at ss 85 C (code 42), the only
+       corner that fails (sf 85 C 0.483, tt 85 C 0.441, the clean design
+       0.108 LSB at worst). ML_k taken from the paper's ladder of grounded
+       diodes fails at no site (0.210 LSB at worst). The margin is thin, so
+       the extracted netlist may turn it into a pass. The patch is
+       tests/faults/bias_ladder.patch; its [[fault]] entry waits for the
+       compliance bench in signoff, and fault:bias_ladder stays on the
+       pending list.
    * - 13
      - The settling budget stood on the wrong mechanism
      - The budget assumed a small-signal recovery of the line. When MA1's gate
