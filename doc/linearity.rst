@@ -81,8 +81,8 @@ Figures
      - 0.5 LSB
    * - dnl_out_ends_mc, inl_out_ends_mc
      - OUT at 0.5 and 1.0 V, 40 samples
-     - 0.231, 0.200 LSB
-     - OUT 0.5 V (DNL), 1.0 V (INL)
+     - 0.231, 0.176 LSB
+     - OUT 0.5 V, sample 32
      - 0.5 LSB
    * - dnl_dump_ends, inl_dump_ends
      - DUMP at 0.5 V and 1.2 V, 11 corners

@@ -105,7 +105,7 @@ signoff's linearity bench (benches/cdn6_n_linearity.spice, doc/linearity.rst) sw
 | DNL | 0.104 LSB (ss 0 C) | 0.198 (0.263) LSB |
 | endpoint INL | 0.062 LSB (ss 0 C) | 0.148 (0.186) LSB |
 | gain error, I_IN at the pin | -0.236 % (ff 85 C) | -0.0148 % |
-| DNL and INL with OUT at 0.5 and 1.0 V | 0.137 and 0.091 LSB | 0.231 and 0.200 LSB |
+| DNL and INL with OUT at 0.5 and 1.0 V | 0.137 and 0.091 LSB | 0.231 and 0.176 LSB |
 | DNL and INL with DUMP at 0.5 V and VDD | 0.134 and 0.092 LSB | |
 | sigma of msb_ratio_z (DNL(32) over its predicted sigma) | | 0.964 |
 
