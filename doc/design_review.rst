@@ -254,7 +254,7 @@ of row A.
        is -0.166 LSB (ss 0 C, code 32) at the headroom study's four corners
        (doc/headroom.rst). signoff's linearity bench holds the new rows on
        the schematic: with OUT at 0.5 and 1.0 V, DNL 0.137 and INL 0.091 LSB
-       at 11 corners and 0.231 and 0.200 LSB over 40 samples, and with DUMP
+       at 11 corners and 0.231 and 0.176 LSB over 40 samples, and with DUMP
        at 0.5 V and VDD, 0.134 and 0.092 LSB (doc/linearity.rst).
      - Fixed on the schematic. The layout items wait for the extracted
        divider.
