@@ -10,7 +10,7 @@ from ..netlist import polarity as rails
 from ..render import render, write_atomic
 from ..spice import SpiceError, read_raw
 from . import BenchError
-from .divider import FEED, IREF_A, MIDDLE_V, Polarity
+from .divider import block_context
 from .linearity import LEAD_IN_OFFSET, environment
 
 TEMPLATE = "bench_operating.spice.j2"
@@ -41,14 +41,9 @@ def deck_name(sizing):
 
 def deck(sizing, command, currents=False):
     """The deck; with currents, it also writes the drain current of every device in mirror_devices()."""
-    design = sizing["design"]
-    polarity = Polarity(design["polarity"], design["vdd"])
     saved = [f"@{device}[ids]" for device in mirror_devices(sizing)] if currents else []
-    return render(TEMPLATE, cell=design["name"], command=command, polarity=polarity.name,
-                  vout=polarity.volts(MIDDLE_V), vdump=polarity.volts(MIDDLE_V), feed=FEED[polarity.name],
-                  iin=design["iin_ua"] * 1e-6, iref=IREF_A, bits=list(range(design["bits"])),
-                  offset=LEAD_IN_OFFSET, codes=end_codes(sizing), raw=RAW, saved=saved,
-                  vectors=[CODE_VECTOR, SUPPLY_VECTOR, *line_vectors(), *saved])
+    return render(TEMPLATE, **block_context(sizing, command), offset=LEAD_IN_OFFSET, codes=end_codes(sizing),
+                  raw=RAW, saved=saved, vectors=[CODE_VECTOR, SUPPLY_VECTOR, *line_vectors(), *saved])
 
 
 def write_deck(sizing, folder, command):

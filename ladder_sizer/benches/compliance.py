@@ -11,8 +11,8 @@ from ..linearity import LinearityError, worst_code
 from ..render import render, write_atomic
 from ..sizing import CHANGE_STEP_V
 from ..spice import SpiceError, read_raw
-from . import BenchError
-from .divider import CODE_OFFSET, FEED, IREF_A, MIDDLE_V, SWEEP_VECTORS, Polarity, sweep_axis, sweep_grid
+from . import BenchError, divider
+from .divider import CODE_OFFSET, SWEEP_VECTORS, Polarity, sweep_axis, sweep_grid
 from .linearity import environment
 
 TEMPLATE = "bench_compliance.spice.j2"
@@ -39,12 +39,8 @@ def sweep_text(axis):
 
 def block_context(sizing, command):
     """What the circuit around the block takes: DUMP in the middle, OUT at the reference point."""
-    design = sizing["design"]
-    polarity = Polarity(design["polarity"], design["vdd"])
-    return dict(cell=design["name"], command=command, polarity=polarity.name,
-                vout=polarity.volts(WINDOW_V[0]), vdump=polarity.volts(MIDDLE_V), feed=FEED[polarity.name],
-                iin=design["iin_ua"] * 1e-6, iref=IREF_A, bits=list(range(design["bits"])),
-                full=2 ** design["bits"] - 1, offset=CODE_OFFSET, vectors=SWEEP_VECTORS, gathered=GATHERED)
+    return dict(divider.block_context(sizing, command, WINDOW_V[0]), offset=CODE_OFFSET, vectors=SWEEP_VECTORS,
+                gathered=GATHERED)
 
 
 def deck_name(sizing):

@@ -75,7 +75,15 @@ class Polarity:
         """DUMP at its low end, at the predictions' point and at its high end."""
         return (self.volts(DUMP_LOW_V), self.volts(MIDDLE_V), self.volts(self.vdd))
 
-# sweeps and waveforms from ngspice
+def block_context(sizing, command, out_v=MIDDLE_V):
+    """What bench_block.spice.j2 takes: the circuit around the block, OUT at out_v and DUMP in the middle,
+    as voltages from the block's own rail."""
+    design = sizing["design"]
+    polarity = Polarity(design["polarity"], design["vdd"])
+    return dict(cell=design["name"], command=command, polarity=polarity.name, vout=polarity.volts(out_v),
+                vdump=polarity.volts(MIDDLE_V), feed=FEED[polarity.name], iin=design["iin_ua"] * 1e-6,
+                iref=IREF_A, bits=list(range(design["bits"])), full=2 ** design["bits"] - 1)
+
 
 def checked(name, label, values):
     try:

@@ -10,7 +10,7 @@ from ..linearity import LinearityError
 from ..render import render, write_atomic
 from ..spice import SpiceError, read_raw
 from . import BenchError
-from .divider import FEED, IREF_A, MIDDLE_V, Polarity
+from .divider import Polarity, block_context
 
 TEMPLATE = "bench_linearity.spice.j2"
 RAW = "linearity.raw"
@@ -34,13 +34,7 @@ def deck_name(sizing):
 
 
 def deck(sizing, command):
-    design = sizing["design"]
-    polarity = Polarity(design["polarity"], design["vdd"])
-    full = 2 ** design["bits"] - 1
-    return render(TEMPLATE, cell=design["name"], command=command, polarity=polarity.name,
-                  vout=polarity.volts(MIDDLE_V), vdump=polarity.volts(MIDDLE_V), feed=FEED[polarity.name],
-                  iin=design["iin_ua"] * 1e-6, iref=IREF_A, bits=list(range(design["bits"])), full=full,
-                  offset=LEAD_IN_OFFSET, lead_in=LEAD_IN, raw=RAW)
+    return render(TEMPLATE, **block_context(sizing, command), offset=LEAD_IN_OFFSET, lead_in=LEAD_IN, raw=RAW)
 
 
 def write_deck(sizing, folder, command):

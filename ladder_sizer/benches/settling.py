@@ -9,8 +9,7 @@ from ..figures import FigureError, settle_time
 from ..render import render, write_atomic
 from ..spice import SpiceError, read_raw
 from . import BenchError
-from .divider import (FEED, IREF_A, MIDDLE_V, READ_CAP_F, READER, RISE_S, Polarity, checked, edges,
-                      stop_time)
+from .divider import READ_CAP_F, READER, RISE_S, Polarity, block_context, checked, edges, stop_time
 from .linearity import environment
 
 TEMPLATE = "bench_settling.spice.j2"
@@ -26,13 +25,8 @@ def deck_name(sizing):
 
 
 def deck(sizing, command, max_step=MAX_STEP_S):
-    design = sizing["design"]
-    polarity = Polarity(design["polarity"], design["vdd"])
-    reader_model, reader_device = READER[polarity.name]
-    return render(TEMPLATE, cell=design["name"], command=command, polarity=polarity.name,
-                  vout=polarity.volts(MIDDLE_V), vdump=polarity.volts(MIDDLE_V), feed=FEED[polarity.name],
-                  iin=design["iin_ua"] * 1e-6, iref=IREF_A, bits=list(range(design["bits"])),
-                  full=2 ** design["bits"] - 1, reader={"model": reader_model, "device": reader_device},
+    reader_model, reader_device = READER[sizing["design"]["polarity"]]
+    return render(TEMPLATE, **block_context(sizing, command), reader={"model": reader_model, "device": reader_device},
                   cap=READ_CAP_F, edges=edges(), rise=RISE_S, stop=stop_time(), print_step=PRINT_STEP_S,
                   max_step=max_step, raw=RAW, vectors=VECTORS)
 
